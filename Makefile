@@ -1,0 +1,56 @@
+# Leoset build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LIB_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+PYTHON ?= python3
+
+LEAVES := bandgap bandgap_amp bandgap_startup divider comparator supply_detector delay_timer qualify output_stage
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all deps netlists synth typical test results clean
+
+all: netlists synth
+
+# Python packages that the scripts import
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# Netlist each leaf schematic
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Synthesise the command register to kit cells
+synth: build/synth/command_register.spice
+
+build/synth/command_register.json: rtl/command_register.sv synth/command_register.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp LIB_TT=$(LIB_TT) yosys -q -l build/synth/yosys.log -c synth/command_register.tcl
+
+build/synth/command_register.spice: build/synth/command_register.json tools/netlist_spice.py
+	$(PYTHON) tools/netlist_spice.py $< $(CELLS_SPICE) command_register > $@.tmp
+	mv $@.tmp $@
+
+# Whole circuit at the typical corner, with a plot
+typical: deps all
+	signoff sim signoff/leoset.toml power_cycle --corner tt
+	@mkdir -p build/plots
+	$(PYTHON) tools/plot.py build/signoff/leoset.sim.power_cycle/spec/power_cycle/tt/wave.txt \
+	  build/plots/power_cycle_tt.png "Power cycle at tt, schematic"
+
+# Project tests
+test: deps all
+	$(PYTHON) -m pytest -q tests
+
+# README results table from the last whole sign-off run
+results:
+	$(PYTHON) tools/results_table.py signoff/leoset.toml build/signoff/leoset/spec/values.csv README.md "$(RUN)"
+
+clean:
+	rm -rf build

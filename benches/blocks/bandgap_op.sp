@@ -1,0 +1,64 @@
+Bandgap operating point
+
+* supply and enable
+vsup vdd 0 {vdd}
+ven enin 0 pwl(0 0 1u 0 1.1u {vdd})
+ren enin en 10k
+
+* reference
+xcore vdd 0 vg vta vtb vb vq vref ibc ibs ibr bandgap
+xamp vdd 0 en vtb vta vg mid vbp bandgap_amp
+xstart vdd 0 en vbp vb vq mid vg bandgap_startup
+
+* loads: comparator tail diode, timer stand-ins, vref pad and gate
+vmc ibc lc 0
+vms ibs ls 0
+vmr ibr lr 0
+xlc lc lc 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xls ls ls 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlr lr lr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cref vref 0 1.2p
+
+.control
+save vref vg vta vtb vb vq vbp mid xamp.tail xamp.d1 xstart.det ibc ibs ibr vsup#branch vmc#branch vms#branch vmr#branch
+save @m.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xm2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 50n 80u
+
+* settled values over the last 10 us
+let idd = -vsup#branch
+meas tran idd_avg avg idd from=70u to=80u
+meas tran vref_v avg v(vref) from=70u to=80u
+meas tran i_unit avg @m.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[id] from=70u to=80u
+meas tran i_array avg @m.xcore.xm2.msky130_fd_pr__pfet_01v8_lvt[id] from=70u to=80u
+meas tran i_out avg @m.xcore.xm3.msky130_fd_pr__pfet_01v8_lvt[id] from=70u to=80u
+meas tran i_ibc avg vmc#branch from=70u to=80u
+meas tran i_ibs avg vms#branch from=70u to=80u
+meas tran i_ibr avg vmr#branch from=70u to=80u
+let idd_ua = idd_avg * 1e6
+let unit_ua = abs(i_unit) * 1e6
+let array_ua = abs(i_array) * 1e6
+let out_ua = abs(i_out) * 1e6
+let ibc_ua = i_ibc * 1e6
+let ibs_ua = i_ibs * 1e6
+let ibr_ua = i_ibr * 1e6
+print vref_v idd_ua unit_ua array_ua out_ua ibc_ua ibs_ua ibr_ua
+
+* node voltages at the end of the run
+let n = length(time) - 1
+let vta_v = vta[n]
+let vtb_v = vtb[n]
+let vb_v = vb[n]
+let vq_v = vq[n]
+let vg_v = vg[n]
+let vbp_v = vbp[n]
+let mid_v = mid[n]
+let tail_v = xamp.tail[n]
+let det_v = xstart.det[n]
+let vsd_in_mv = 1e3 * (xamp.tail[n] - xamp.d1[n])
+let vsd_in_b_mv = 1e3 * (xamp.tail[n] - mid[n])
+let ibc_node_v = ibc[n]
+let ibs_node_v = ibs[n]
+let ibr_node_v = ibr[n]
+print vta_v vtb_v vb_v vq_v vg_v vbp_v mid_v tail_v det_v vsd_in_mv vsd_in_b_mv ibc_node_v ibs_node_v ibr_node_v
+.endc
+.end

@@ -1,0 +1,28 @@
+Leoset threshold core sweep
+
+.include $ROOT/spice/threshold_core.spice
+
+* Settle at the corner's supply, then 1.60 V to 1.30 V and back at 0.3 V/ms
+vsup sup 0 PWL(0 0 10u {vdd} 60u {vdd} 70u 1.60 1070u 1.30 2070u 1.60)
+rsup sup vdd 10
+ren vdd en 10k
+
+* Tap select on the comparator, so the hysteresis is the taps' alone
+xcore vdd 0 en above vref above ibs ibr threshold_core
+cvref vref 0 1p
+
+* Next stages: qualification logic, and both timers held clear
+xqual vdd 0 en vdd 0 0 above sclr rclr fall hold qualify
+xsettle vdd 0 ibs vdd sdone delay_timer
+xrelease vdd 0 ibr vdd rdone delay_timer
+
+.control
+save vdd above vref
+tran 100n 2070u 0 1u
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt vdd above vref
+echo sweep_start 70e-6 > checks.txt
+echo sweep_turn 1070e-6 >> checks.txt
+.endc
+.end

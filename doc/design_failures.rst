@@ -1,0 +1,96 @@
+Design failures
+===============
+
+Each failure met while the first cut was designed, with its cause and its fix. Runs are at tt
+on the schematic unless a corner is named.
+
+Reference
+---------
+
+Start-up never released
+   The injector's gate could only fall to the sense pair's common source, about 0.25 V,
+   where an LVT NMOS still conducts. The injector is now an nfet_01v8.
+
+Start-up sense too close to normal operation
+   The sense pair ran in moderate inversion and tripped at about 90% of the normal drop across
+   R1, which fails at ss, -40 C. A wider pair with a 2:1 width ratio and a weaker pull-up now
+   trips near a quarter of the normal 84 mV.
+
+Input pair short of drain room at ff, 125 C
+   The pair had 64 mV of source-drain voltage and the amplifier 40 dB. Wider LVT loads (12/6)
+   and a 15/14 pair give 164 mV and 63 dB (``bandgap_loop`` at ff_hot).
+
+Phase margin of 38 degrees
+   The first compensation was too small. A larger MIM capacitor with a series resistor gave
+   72 degrees, and after the loop was made faster for start-up, 58 degrees.
+
+Start-up fought the loop
+   Injecting into the mirror gates fought the Miller capacitor, and an unlimited follower into
+   the first-stage output pulled ``vg`` to 0.2 V, so ``vref`` reached 1.5 V at ss_cold. The
+   injection is now current-limited and the sense is held off while ``en`` is low.
+
+Slow start-up, 32 us at tt
+   The amplifier bias came up through about 21 MOhm, and lifting the first-stage output only
+   passed the injected current on to the load mirror. A MIM capacitor from the inverted enable
+   now kicks the bias (0.2 us), and the start-up sinks current directly from ``vg``
+   (``startup``: 13.4 us at tt).
+
+False state at ff, 125 C
+   An LVT PMOS holding ``det`` high while disabled leaked 24 nA with its gate at ``vdd`` and
+   kept the sink on, so the reference latched with ``vref`` at 1.89 V. That device and the
+   enable inverter are now standard-threshold.
+
+Start-up limit cycle on a supply ramp
+   With ``en`` tied to a supply ramped to 1.8 V in 10 us, the reference cycled with a period
+   of about 25 us, ``vref`` between 0.28 and 0.58 V, and the threshold bench saw the comparator
+   toggle every 3 us. The pnp array's capacitance made ``vq`` lag ``vb`` when the core current
+   fell fast, so the drop across R1 looked like a stopped core while 75% of the current still
+   flowed, and each kick overshot. A copy of the core current now holds the sense off while the
+   core conducts, and a two-inverter buffer gives the kick full swing (``bandgap_ramp``).
+
+Core stuck at 1.30 V and after the 10 us ramp at ss_cold
+   With the current copy added, the weak sense pull-up left ``det`` at 0.67 to 1.0 V, and the
+   kick was too weak to restart a core whose pnps were off. A stronger pull-up, half the sense
+   tail and the full-swing buffer fixed both (``bandgap_ramp``).
+
+Sensing path
+------------
+
+No model for a 30 um channel
+   The kit's models that signoff loads stop at L = 20 um for the LVT devices. The comparator's
+   mirror is now 4/16.
+
+Leakage at ff, 125 C
+   A minimum pfet_01v8_lvt switch on the comparator's bias leaked 0.74 uA and starved the
+   mirror, and the LVT logic drew about 1.6 uA. Switches and logic are now standard-threshold.
+
+Comparator second stage at ff, 125 C
+   The first-stage output cannot rise above the tail, so a weak second-stage NMOS left its
+   output at mid-rail. A mirror of W/L 0.25 with the second stage matched to its current
+   density fixed it without a large systematic offset.
+
+Detector trips too low
+   An LVT sense NMOS tripped the detector near 0.8 V at tt. A standard-threshold sense device,
+   a retuned diode width and a 2 MOhm hysteresis resistor put the falling trip at ss_cold at
+   1.321 V with about 34 mV of hysteresis (``detector_sweep`` at ss_cold).
+
+Timers, logic and output
+------------------------
+
+Schmitt threshold too high
+   The feedback NMOS was stronger than the input NMOS, so the trip was 1.42 V and the release
+   delay 46 us. A 1/1 input pair and a 0.42/2 feedback device give 0.94 V and 32.6 us
+   (``timer_op``).
+
+Keeper lost the race with an undriven ``hold``
+   On a ramp the reset pull-up charged ``rst_n`` to the supply before the keeper lifted
+   ``hold``. A 0.2 pF MIM capacitor from ``hold`` to ``vdd`` makes ``hold`` follow the ramp
+   (``output_op``: 0.003% of the supply).
+
+LVT leakage at ff, 125 C
+   The NOR pull-ups leaked 50 nA per cleared timer, ``qualify`` up to 1.4 uA and the output
+   stage 308 nA. Longer channels brought these to 2.5 nA, 98 nA and 29 nA.
+
+Timer ``done`` rising at very low supply
+   It reached 0.23 V at a 0.4 V supply because an LVT pull-up beat a standard NMOS below
+   threshold. An LVT NMOS in the NOR brought it to 0.14 V, and it is not gone below 0.5 V.

@@ -1,0 +1,26 @@
+* Threshold core
+
+.include ../build/netlist/bandgap.spice
+.include ../build/netlist/bandgap_amp.spice
+.include ../build/netlist/bandgap_startup.spice
+.include ../build/netlist/divider.spice
+.include ../build/netlist/comparator.spice
+
+.subckt threshold_core vdd vss en fall vref above ibs ibr
+
+* Banba reference with its amplifier and start-up
+xcore vdd vss vg vta vtb vb vq vref ibc ibs ibr bandgap
+xamp vdd vss en vtb vta vg mid vbp bandgap_amp
+xstart vdd vss en vbp vb vq mid vg bandgap_startup
+
+* Supply divider and comparator
+xdivider vdd vss en fall tap divider
+xcomparator vdd vss en ibc vref tap above comparator
+
+* Wiring inside the core
+cwire_vg vg vss 15f $ 100 um of met2 across the mirror row
+cwire_tap tap vss 10f $ 60 um of met2, divider to comparator
+cwire_vref vref vss 20f $ 130 um of met2, reference to comparator and pin
+cwire_ibc ibc vss 10f $ 60 um of met1, bias leg to comparator
+
+.ends threshold_core

@@ -1,0 +1,266 @@
+# Bench measurements on signals with known answers
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import measure  # noqa: E402
+
+STEP = 1e-8
+
+
+def timeline(stop):
+    return np.arange(0.0, stop, STEP)
+
+
+def pwl(time, points):
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def logic(time, vdd, edges, start_high=False):
+    """A vdd-level signal that toggles at each edge time."""
+    high = np.full(time.shape, start_high)
+    for edge in edges:
+        high ^= time >= edge
+    return np.where(high, vdd, 0.0)
+
+
+# Primitives
+
+def test_crossing_rising_and_falling():
+    time = timeline(1e-5)
+    wave = pwl(time, [(0, 0), (5e-6, 1), (1e-5, 0)])
+    assert measure.crossings(time, wave, 0.5, "rise") == pytest.approx([2.5e-6], abs=1e-9)
+    assert measure.crossings(time, wave, 0.5, "fall") == pytest.approx([7.5e-6], abs=1e-9)
+
+
+def test_last_moment_is_the_last_not_the_first():
+    time = timeline(1e-5)
+    dips = pwl(time, [(0, 1), (2e-6, 1), (2.1e-6, 0), (3e-6, 0), (3.1e-6, 1), (6e-6, 1), (6.1e-6, 0), (7e-6, 0), (7.1e-6, 1), (1e-5, 1)])
+    assert measure.last_moment(time, dips, 0.5, True, 0, 1e-5) == pytest.approx(7.05e-6, abs=1e-9)
+    assert measure.last_moment(time, dips[::-1], 0.5, True, 0, 1e-5) == pytest.approx(7.95e-6, abs=1e-9)
+    assert measure.last_moment(time, dips, 0.5, False, 0, 6.5e-6) == pytest.approx(6.05e-6, abs=1e-9)
+    assert measure.last_moment(time, dips, 2.0, False, 0, 1e-5) == 0
+
+
+# Threshold sweep
+
+def sweep(fall_v, rise_v):
+    time = timeline(2e-3)
+    vdd = pwl(time, [(0, 1.6), (1e-3, 1.3), (2e-3, 1.6)])
+    down = 1e-3 * (1.6 - fall_v) / 0.3
+    up = 1e-3 + 1e-3 * (rise_v - 1.3) / 0.3
+    wave = {"time": time, "vdd": vdd, "above": logic(time, vdd, [down, up], start_high=True)}
+    return wave, [["sweep_start", "0"], ["sweep_turn", "1e-3"]]
+
+
+def test_threshold_known_answer():
+    figures = measure.threshold(*sweep(1.46, 1.50))
+    assert figures["fall_v"] == pytest.approx(1.46, abs=1e-3)
+    assert figures["hysteresis_mv"] == pytest.approx(40.0, abs=1.0)
+
+
+def test_threshold_reads_the_reference_at_each_decision():
+    wave, checks = sweep(1.46, 1.50)
+    wave["vref"] = np.where(wave["time"] < 1e-3, 0.350, 0.354)
+    figures = measure.threshold(wave, checks)
+    assert figures["vref_fall_v"] == pytest.approx(0.350, abs=1e-6)
+    assert figures["vref_rise_v"] == pytest.approx(0.354, abs=1e-6)
+
+
+def test_threshold_sign_of_hysteresis():
+    figures = measure.threshold(*sweep(1.50, 1.46))
+    assert figures["hysteresis_mv"] == pytest.approx(-40.0, abs=1.0)
+
+
+def test_threshold_without_decision_fails():
+    wave, checks = sweep(1.46, 1.50)
+    wave["above"] = np.full(wave["time"].shape, 1.6)
+    with pytest.raises(measure.MeasureError):
+        measure.threshold(wave, checks)
+
+
+# Power-up ramp
+
+def power_up(release_after, bumps=()):
+    """Slow ramp finds 1.50 V, supply back to zero, 10 us ramp to 1.8 V, release after the crossing."""
+    time = timeline(2.5e-4)
+    vdd = pwl(time, [(0, 0), (2e-5, 1.4), (1.2e-4, 1.6), (1.3e-4, 0), (1.5e-4, 0), (1.6e-4, 1.8), (2.5e-4, 1.8)])
+    slow_cross = 2e-5 + (1.5 - 1.4) / 0.2 * 1e-4
+    fast_cross = 1.5e-4 + 1e-5 * 1.5 / 1.8
+    above = logic(time, vdd, [slow_cross, 1.25e-4, fast_cross])
+    rst_n = logic(time, vdd, [fast_cross + release_after])
+    for moment, share in bumps:
+        rst_n = np.where(np.abs(time - moment) < 2e-7, share * vdd, rst_n)
+    wave = {"time": time, "vdd": vdd, "rst_n": rst_n, "above": above}
+    checks = [["slow_start", "2e-5"], ["slow_end", "1.2e-4"], ["fast_start", "1.4e-4"]]
+    return wave, checks
+
+
+def test_ramp_release_and_level():
+    figures = measure.ramp(*power_up(30e-6, bumps=[(1.55e-4, 0.04)]))
+    assert figures["rising_v"] == pytest.approx(1.5, abs=2e-3)
+    assert figures["release_us"] == pytest.approx(30.0, abs=0.1)
+    assert figures["asserted_peak_pct"] == pytest.approx(4.0, abs=0.2)
+
+
+def test_ramp_peak_is_the_highest_in_both_orders():
+    early_high = measure.ramp(*power_up(30e-6, bumps=[(1.55e-4, 0.07), (1.60e-4, 0.03)]))
+    late_high = measure.ramp(*power_up(30e-6, bumps=[(1.55e-4, 0.03), (1.60e-4, 0.07)]))
+    assert early_high["asserted_peak_pct"] == pytest.approx(7.0, abs=0.2)
+    assert late_high["asserted_peak_pct"] == pytest.approx(7.0, abs=0.2)
+
+
+def test_ramp_early_release_is_negative_and_seen():
+    figures = measure.ramp(*power_up(-2e-6))
+    assert figures["release_us"] == pytest.approx(-2.0, abs=0.1)
+    assert figures["asserted_peak_pct"] > 90
+
+
+def test_ramp_without_release_has_no_value():
+    figures = measure.ramp(*power_up(1.0))
+    assert math.isnan(figures["release_us"])
+
+
+# Held between the thresholds
+
+def test_held_takes_the_highest_window_in_both_orders():
+    time = timeline(1e-4)
+    vdd = np.full(time.shape, 1.48)
+    rst_n = np.where((time > 2e-5) & (time < 2.1e-5), 0.3, 0.0) + np.where((time > 7e-5) & (time < 7.1e-5), 0.1, 0.0)
+    wave = {"time": time, "vdd": vdd, "rst_n": rst_n}
+    first_high = measure.held(wave, [["window", "1e-5", "4e-5"], ["window", "6e-5", "9e-5"]])
+    second_high = measure.held(dict(wave, rst_n=rst_n[::-1]), [["window", "1e-5", "4e-5"], ["window", "6e-5", "9e-5"]])
+    assert first_high["asserted_peak_pct"] == pytest.approx(100 * 0.3 / 1.48, abs=0.1)
+    assert second_high["asserted_peak_pct"] == pytest.approx(100 * 0.3 / 1.48, abs=0.1)
+    assert measure.held(wave, [["window", "6e-5", "9e-5"]])["asserted_peak_pct"] == pytest.approx(100 * 0.1 / 1.48, abs=0.1)
+
+
+def test_held_needs_its_windows():
+    time = timeline(1e-5)
+    wave = {"time": time, "vdd": np.ones(time.shape), "rst_n": np.zeros(time.shape)}
+    with pytest.raises(measure.MeasureError):
+        measure.held(wave, [["window", "1e-6"]])
+    with pytest.raises(measure.MeasureError):
+        measure.held(wave, [])
+
+
+# Brown-out
+
+def step_down(response, release_at=None):
+    time = timeline(1e-4)
+    vdd = pwl(time, [(0, 1.8), (1e-5, 1.8), (1.1e-5, 1.3), (1e-4, 1.3)])
+    crossing = 1e-5 + 1e-6 * (1.8 - 1.535) / 0.5
+    edges = [crossing + response] + ([release_at] if release_at else [])
+    rst_n = logic(time, vdd, edges, start_high=True)
+    return {"time": time, "vdd": vdd, "rst_n": rst_n}, [["step_start", "9e-6"], ["hold_end", "9e-5"]]
+
+
+def test_brownout_response():
+    assert measure.brownout(*step_down(2e-6))["response_us"] == pytest.approx(2.0, abs=0.05)
+    assert measure.brownout(*step_down(1e-6))["response_us"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_brownout_release_during_hold_fails_the_figure():
+    assert measure.brownout(*step_down(1e-6, release_at=5e-5))["response_us"] > 70
+
+
+def test_brownout_needs_a_release_first():
+    wave, checks = step_down(2e-6)
+    wave["rst_n"] = np.zeros(wave["time"].shape)
+    with pytest.raises(measure.MeasureError):
+        measure.brownout(wave, checks)
+
+
+# Wake
+
+def waking(settle, late_dip=None):
+    time = timeline(1.2e-4)
+    vdd = pwl(time, [(0, 1.62), (8e-5, 1.62), (8.1e-5, 1.3), (1.2e-4, 1.3)])
+    en = logic(time, vdd, [1e-5, 5e-5], start_high=True)
+    sdone = logic(time, vdd, [5e-5 + settle])
+    edges = [8.1e-5]
+    if late_dip:
+        edges = [late_dip, late_dip + 1e-6] + edges
+    rst_n = logic(time, vdd, edges, start_high=True)
+    checks = [["sleep_start", "1e-5"], ["sleep_end", "5e-5"], ["step_start", "7.9e-5"], ["hold_end", "1.15e-4"]]
+    return {"time": time, "vdd": vdd, "en": en, "sdone": sdone, "rst_n": rst_n}, checks
+
+
+def test_wake_valid_is_the_settle_time_when_quiet():
+    figures = measure.wake(*waking(12e-6))
+    assert figures["valid_us"] == pytest.approx(12.0, abs=0.05)
+    assert figures["armed_response_us"] < 1.0
+
+
+def test_wake_valid_sees_a_false_reset():
+    figures = measure.wake(*waking(12e-6, late_dip=7e-5))
+    assert figures["valid_us"] == pytest.approx(21.0, abs=0.05)
+
+
+# Power cycle
+
+def frames(words, release_at):
+    time = timeline(2e-5)
+    vdd = np.full(time.shape, 1.8)
+    wave = {"time": time, "vdd": vdd, "rst_n": logic(time, vdd, [release_at])}
+    for bit in range(32):
+        wave[f"command_{bit}"] = np.where(time < 1e-5, 1.8 * (words[0] >> bit & 1), 1.8 * (words[1] >> bit & 1))
+    return wave
+
+
+def test_power_cycle_counts_wrong_bits_and_missing_events():
+    wave = frames([0xA0000000, 0xA2B40007], release_at=5e-6)
+    checks = [["frame", "8e-6", "A0000000"], ["frame", "1.5e-5", "A2B40001"], ["release", "2e-6", "9e-6"]]
+    assert measure.power_cycle(wave, checks)["frame_errors"] == 2
+    late = frames([0xA0000000, 0xA0000000], release_at=1.2e-5)
+    assert measure.power_cycle(late, [["release", "2e-6", "9e-6"], ["assert", "1.3e-5", "1.9e-5"]])["frame_errors"] == 2
+
+
+def test_power_cycle_sees_a_release_while_held():
+    wave = frames([0, 0], release_at=1.2e-5)
+    assert measure.power_cycle(wave, [["held", "2e-6", "1.1e-5"]])["frame_errors"] == 0
+    assert measure.power_cycle(wave, [["held", "2e-6", "1.3e-5"]])["frame_errors"] == 1
+
+
+def test_power_cycle_rejects_an_unknown_check():
+    with pytest.raises(measure.MeasureError):
+        measure.power_cycle(frames([0, 0], 5e-6), [["frames", "1e-6", "0"]])
+
+
+# Files
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wave(str(tmp_path / "wave.txt"))
+    (tmp_path / "wave.txt").write_text("time v(vdd)\n0 1.8\n1e-9 1.8 7\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wave(str(tmp_path / "wave.txt"))
+    (tmp_path / "wave.txt").write_text("time vdd\n0 1.8\n1e-9 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wave(str(tmp_path / "wave.txt"))
+
+
+def test_command_line_fails_without_files(tmp_path):
+    script = os.path.join(os.path.dirname(__file__), "..", "tools", "measure.py")
+    done = subprocess.run([sys.executable, script, "brownout", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "missing" in done.stderr
+
+
+def test_command_line_prints_figures(tmp_path):
+    wave, checks = step_down(2e-6)
+    rows = np.column_stack([wave["time"], wave["vdd"], wave["rst_n"]])
+    np.savetxt(tmp_path / "wave.txt", rows, header="time vdd rst_n", comments="")
+    (tmp_path / "checks.txt").write_text("\n".join(" ".join(words) for words in checks) + "\n")
+    script = os.path.join(os.path.dirname(__file__), "..", "tools", "measure.py")
+    done = subprocess.run([sys.executable, script, "brownout", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    name, _, value = done.stdout.strip().partition(" = ")
+    assert name == "response_us" and float(value) == pytest.approx(2.0, abs=0.01)

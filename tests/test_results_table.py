@@ -1,0 +1,53 @@
+# README results table
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import results_table  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "results")
+
+
+def rendered():
+    rows, corners = results_table.read_rows(os.path.join(CASES, "signoff", "demo.toml"))
+    values = results_table.read_values(os.path.join(CASES, "values.csv"))
+    return rows, corners, results_table.table(rows, corners, values)
+
+
+def test_rows_come_from_the_limits_and_the_configuration():
+    rows, corners, _ = rendered()
+    assert [row["name"] for row in rows] == ["window_row", "stretch_row", "own_row"]
+    assert corners == ["tt", "ss_cold"]
+
+
+def test_worst_value_in_each_corner_either_order():
+    _, _, text = rendered()
+    line = next(line for line in text.splitlines() if line.startswith("| window_row"))
+    assert "| 1.52 (2 samples) | 1.55 (2 samples) | missed |" in line
+
+
+def test_status_of_stretch_and_unmeasured_rows():
+    _, _, text = rendered()
+    assert "| stretch_row | <= 5 | 3.8 |  | met, corners missing (stretch) |" in text
+    assert "| own_row | <= 10 % |  |  | not measured |" in text
+
+
+def test_missing_or_garbled_values_fail(tmp_path):
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(str(tmp_path / "values.csv"))
+    (tmp_path / "values.csv").write_text("row,where,value\nwindow_row,tt,abc\n")
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(str(tmp_path / "values.csv"))
+
+
+def test_readme_needs_its_markers(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# Title\n")
+    with pytest.raises(results_table.TableError):
+        results_table.update(str(readme), "table")
+    readme.write_text(f"# Title\n{results_table.BEGIN}\nold\n{results_table.END}\nafter\n")
+    results_table.update(str(readme), "new")
+    assert readme.read_text() == f"# Title\n{results_table.BEGIN}\nnew\n{results_table.END}\nafter\n"

@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+"""Bench figures from waveforms"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+US = 1e6
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Waveform files
+
+def read_wave(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path} is missing")
+    with open(path) as stream:
+        header = stream.readline().split()
+        rows = []
+        for number, line in enumerate(stream, start=2):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != len(header):
+                raise MeasureError(f"{path}:{number} has {len(words)} columns, not {len(header)}")
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                raise MeasureError(f"{path}:{number} is not a row of numbers") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two rows")
+    data = np.array(rows)
+    names = [name.lower() for name in header]
+    if names[0] != "time":
+        raise MeasureError(f"{path} does not start with a time column")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_checks(path):
+    """Lines of 'name value ...' that a deck wrote beside its waveform."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path} is missing")
+    entries = []
+    with open(path) as stream:
+        for line in stream:
+            words = line.split()
+            if words:
+                entries.append(words)
+    return entries
+
+
+def setting(entries, name):
+    found = [words for words in entries if words[0] == name]
+    if len(found) != 1 or len(found[0]) != 2:
+        raise MeasureError(f"the checks file needs exactly one line '{name} VALUE'")
+    try:
+        return float(found[0][1])
+    except ValueError:
+        raise MeasureError(f"'{name}' is not a number: {found[0][1]}") from None
+
+
+def signal(wave, name):
+    if name not in wave:
+        raise MeasureError(f"no column {name} (there are {', '.join(wave)})")
+    return wave[name]
+
+
+# Primitives
+
+def crossings(time, values, level, edge, start=-math.inf, stop=math.inf):
+    """Times at which values cross level (a number or an array), rising or falling, by linear interpolation."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(edge)
+    excess = values - level
+    if edge == "fall":
+        excess = -excess
+    before, after = excess[:-1], excess[1:]
+    found = np.nonzero((before < 0) & (after >= 0))[0]
+    times = []
+    for index in found:
+        share = -before[index] / (after[index] - before[index])
+        moment = time[index] + share * (time[index + 1] - time[index])
+        if start <= moment <= stop:
+            times.append(moment)
+    return times
+
+
+def first(times, what):
+    if not times:
+        raise MeasureError(f"no {what}")
+    return times[0]
+
+
+def value_at(time, values, moment):
+    return float(np.interp(moment, time, values))
+
+
+def window(time, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasureError(f"no sample between {start:g} s and {stop:g} s")
+    return inside
+
+
+def last_moment(time, values, level, below, start, stop):
+    """Last moment in [start, stop] at which values lie below level (or not below it), interpolated; start where never."""
+    window(time, start, stop)
+    if (value_at(time, values, stop) < level) == below:
+        return stop
+    edge = "rise" if below else "fall"
+    found = crossings(time, values, level, edge, start, stop)
+    return found[-1] if found else start
+
+
+def share_of_supply(rst_n, vdd):
+    return 100.0 * rst_n / np.maximum(vdd, 1e-3)
+
+
+# Figures
+
+def threshold(wave, checks):
+    """Falling threshold and hysteresis from a sweep down and back up, with the select on the comparator."""
+    time, vdd, above = wave["time"], signal(wave, "vdd"), signal(wave, "above")
+    start, turn = setting(checks, "sweep_start"), setting(checks, "sweep_turn")
+    falls = crossings(time, above, 0.5 * vdd, "fall", start, turn)
+    rises = crossings(time, above, 0.5 * vdd, "rise", turn)
+    fall_at = first(falls, "falling decision on the way down")
+    rise_at = first(rises, "rising decision on the way up")
+    fall_v, rise_v = value_at(time, vdd, fall_at), value_at(time, vdd, rise_at)
+    figures = {"fall_v": fall_v, "rise_v": rise_v, "hysteresis_mv": 1000 * (rise_v - fall_v),
+               "decisions": len(falls) + len(rises)}
+    if "vref" in wave:
+        figures["vref_fall_v"] = value_at(time, wave["vref"], fall_at)
+        figures["vref_rise_v"] = value_at(time, wave["vref"], rise_at)
+    return figures
+
+
+def ramp(wave, checks):
+    """Reset level and release time on a power-up ramp, timed from the static rising threshold."""
+    time, vdd, rst_n, above = wave["time"], signal(wave, "vdd"), signal(wave, "rst_n"), signal(wave, "above")
+    slow_start, slow_end, fast_start = (setting(checks, name) for name in ("slow_start", "slow_end", "fast_start"))
+    rising_v = value_at(time, vdd, first(crossings(time, above, 0.5 * vdd, "rise", slow_start, slow_end),
+                                         "comparator decision on the slow ramp"))
+    crossing = first(crossings(time, vdd, rising_v, "rise", fast_start), "crossing of the rising threshold on the fast ramp")
+    powered = first(crossings(time, vdd, 0.9, "rise", fast_start), "crossing of 0.9 V on the fast ramp")
+    inside = window(time, powered, crossing + 15e-6)
+    peak = float(np.max(share_of_supply(rst_n, vdd)[inside]))
+    releases = crossings(time, rst_n, 0.5 * vdd, "rise", powered)
+    figures = {"rising_v": rising_v, "asserted_peak_pct": peak}
+    figures["release_us"] = (releases[0] - crossing) * US if releases else math.nan
+    return figures
+
+
+def held(wave, checks):
+    """Highest reset level, as a share of the supply, over every window in which reset must stay asserted."""
+    time, vdd, rst_n = wave["time"], signal(wave, "vdd"), signal(wave, "rst_n")
+    windows = [words for words in checks if words[0] == "window"]
+    if not windows or any(len(words) != 3 for words in windows):
+        raise MeasureError("the checks file needs lines 'window START STOP'")
+    peak = 0.0
+    for words in windows:
+        inside = window(time, float(words[1]), float(words[2]))
+        peak = max(peak, float(np.max(share_of_supply(rst_n, vdd)[inside])))
+    return {"asserted_peak_pct": peak}
+
+
+def assertion_time(time, vdd, rst_n, start, stop):
+    """Seconds from start until reset is asserted for good within [start, stop]."""
+    return last_moment(time, share_of_supply(rst_n, vdd), 10.0, False, start, stop) - start
+
+
+def require_release(time, vdd, rst_n, moment, what):
+    """A response means nothing unless reset was released before the event."""
+    if value_at(time, share_of_supply(rst_n, vdd), moment) < 90.0:
+        raise MeasureError(f"reset was not released {what}")
+
+
+def brownout(wave, checks):
+    time, vdd, rst_n = wave["time"], signal(wave, "vdd"), signal(wave, "rst_n")
+    step, hold_end = setting(checks, "step_start"), setting(checks, "hold_end")
+    require_release(time, vdd, rst_n, step, "before the step")
+    crossing = first(crossings(time, vdd, 1.535, "fall", step, hold_end), "falling crossing of 1.535 V")
+    return {"response_us": assertion_time(time, vdd, rst_n, crossing, hold_end) * US}
+
+
+def wake(wave, checks):
+    """Valid time after enable: the later of the settle time and the last moment reset was not released."""
+    time, vdd, rst_n = wave["time"], signal(wave, "vdd"), signal(wave, "rst_n")
+    en, settled = signal(wave, "en"), signal(wave, "sdone")
+    sleep_start, sleep_end, step, hold_end = (setting(checks, name) for name in ("sleep_start", "sleep_end", "step_start", "hold_end"))
+    require_release(time, vdd, rst_n, sleep_start, "before sleep")
+    enable = first(crossings(time, en, 0.5 * vdd, "rise", sleep_end - 5e-6, step), "rise of en")
+    settle = first(crossings(time, settled, 0.5 * vdd, "rise", enable, step), "end of the settle time")
+    last = last_moment(time, share_of_supply(rst_n, vdd), 90.0, True, enable, step)
+    crossing = first(crossings(time, vdd, 1.535, "fall", step, hold_end), "falling crossing of 1.535 V")
+    return {"valid_us": (max(settle, last) - enable) * US, "settle_us": (settle - enable) * US,
+            "armed_response_us": assertion_time(time, vdd, rst_n, crossing, hold_end) * US}
+
+
+def frame_at(wave, moment, width=32):
+    """The register's command word at a moment, each bit read against half the supply."""
+    time, vdd = wave["time"], signal(wave, "vdd")
+    half = 0.5 * value_at(time, vdd, moment)
+    word = 0
+    for bit in range(width):
+        if value_at(time, signal(wave, f"command_{bit}"), moment) > half:
+            word |= 1 << bit
+    return word
+
+
+def power_cycle(wave, checks):
+    """Wrong bits at each check, plus every release or assertion that did not come in its window."""
+    time, vdd, rst_n = wave["time"], signal(wave, "vdd"), signal(wave, "rst_n")
+    errors, checked = 0, 0
+    for words in checks:
+        kind = words[0]
+        if kind == "frame":
+            if len(words) != 3:
+                raise MeasureError(f"'frame' takes a time and a word: {' '.join(words)}")
+            moment, expected = float(words[1]), int(words[2], 16)
+            window(time, moment, moment)
+            errors += bin(frame_at(wave, moment) ^ expected).count("1")
+        elif kind == "held":
+            if len(words) != 3:
+                raise MeasureError(f"'held' takes a window: {' '.join(words)}")
+            inside = window(time, float(words[1]), float(words[2]))
+            errors += int(bool(np.any(share_of_supply(rst_n, vdd)[inside] >= 10.0)))
+        elif kind in ("release", "assert"):
+            if len(words) != 3:
+                raise MeasureError(f"'{kind}' takes a window: {' '.join(words)}")
+            start, stop = float(words[1]), float(words[2])
+            window(time, start, stop)
+            share = share_of_supply(rst_n, vdd)
+            inside = (time >= start) & (time <= stop)
+            reached = (share >= 90.0) if kind == "release" else (share < 10.0)
+            errors += 0 if (reached & inside).any() else 1
+        else:
+            raise MeasureError(f"unknown check '{kind}'")
+        checked += 1
+    if not checked:
+        raise MeasureError("the checks file holds no check")
+    return {"frame_errors": errors, "checks": checked}
+
+
+FIGURES = {"threshold": threshold, "ramp": ramp, "held": held, "brownout": brownout, "wake": wake, "power_cycle": power_cycle}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in FIGURES:
+        sys.exit(f"usage: measure.py {'|'.join(FIGURES)} [FOLDER]")
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        wave = read_wave(os.path.join(folder, "wave.txt"))
+        checks = read_checks(os.path.join(folder, "checks.txt"))
+        figures = FIGURES[argv[1]](wave, checks)
+    except MeasureError as error:
+        sys.exit(f"measure {argv[1]}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
