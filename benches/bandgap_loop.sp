@@ -6,9 +6,9 @@ ven enin 0 {vdd}
 ren enin en 10k
 
 * reference, loop broken between the amplifier output and the mirror gates
-xcore vdd 0 vg vta vtb vb vq vref ibc ibs ibr bandgap
-xamp vdd 0 en vtb vta ao mid vbp bandgap_amp
-xstart vdd 0 en vbp vb vq mid vg bandgap_startup
+xcore vdd 0 vg va vb vq vref ibc ibs ibr bandgap
+xamp vdd 0 en vb va ao x vbn bandgap_amp
+xstart vdd 0 en vbn vb vq x vg bandgap_startup
 vinj ao vg dc 0 ac 0
 iinj 0 vg dc 0 ac 0
 
@@ -20,16 +20,19 @@ cref vref 0 1.2p
 
 .control
 * Middlebrook double injection: T = (Tv*Ti - 1) / (Tv + Ti + 2), dc_gain_db is the
-* amplifier alone (output over the tap difference) at 0.1 Hz, loop_gain_db the loop
+* amplifier alone (output over the input difference) at 0.1 Hz, loop_gain_db the loop
 op
-let vsd_a = v(xamp.tail) - v(xamp.d1)
-let vsd_b = v(xamp.tail) - v(mid)
-let vsd_in_mv = 1e3 * vsd_a
-if vsd_b < vsd_a
-  let vsd_in_mv = 1e3 * vsd_b
+
+* Drain-source margin of the input pair at the operating point
+let vds_a = v(xamp.x) - v(xamp.tail)
+let vds_b = v(x) - v(xamp.tail)
+let vds_in_mv = 1e3 * vds_a
+if vds_b < vds_a
+  let vds_in_mv = 1e3 * vds_b
 end
+let tail_mv = 1e3 * v(xamp.tail)
 let vref_v = v(vref)
-print vref_v vsd_in_mv
+print vref_v vds_in_mv tail_mv
 
 alter vinj acmag=1
 alter iinj acmag=0
@@ -43,7 +46,7 @@ let ti = -ac2.i(vinj) / (1 + ac2.i(vinj))
 let t = (tv * ti - 1) / (tv + ti + 2)
 let tmag = db(t)
 let tph = 180 / pi * cph(t)
-let amp = ac1.v(ao) / (ac1.v(vtb) - ac1.v(vta))
+let amp = ac1.v(ao) / (ac1.v(vb) - ac1.v(va))
 let dc_gain_db = db(amp)[0]
 let loop_gain_db = tmag[0]
 print dc_gain_db loop_gain_db

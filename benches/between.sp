@@ -11,11 +11,12 @@ vsdin sdin_drive 0 0
 vload load_drive 0 0
 
 .control
-save vdd rst_n
-tran 20n 500u 0 200n
+save vdd rst_n i(vmon)
+tran 20n 500u 0 1u
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt vdd rst_n
+let imon = i(vmon)
+wrdata wave.txt vdd rst_n imon
 echo window 70e-6 250e-6 > checks.txt
 echo window 326e-6 500e-6 >> checks.txt
 .endc

@@ -10,11 +10,12 @@ vsdin sdin_drive 0 0
 vload load_drive 0 0
 
 .control
-save vdd rst_n
-tran 10n 235u 0 50n
+save vdd rst_n i(vmon)
+tran 10n 235u 0 200n
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt vdd rst_n
+let imon = i(vmon)
+wrdata wave.txt vdd rst_n imon
 echo step_start 149e-6 > checks.txt
 echo hold_end 231e-6 >> checks.txt
 .endc

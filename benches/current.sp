@@ -12,7 +12,7 @@ vload load_drive 0 0
 
 .control
 save vdd rst_n i(vmon)
-tran 20n 500u 0 200n
+tran 20n 500u 0 1u
 meas tran idd_avg avg i(vmon) from=180u to=280u
 meas tran sleep_avg avg i(vmon) from=400u to=500u
 meas tran rst_n_on find v(rst_n) at=280u

@@ -10,12 +10,13 @@ vsdin sdin_drive 0 0
 vload load_drive 0 0
 
 .control
-save vdd rst_n xdut.above
-tran 20n 520u 0 100n
+save vdd rst_n i(vmon) xdut.above
+tran 20n 520u 0 500n
 set wr_singlescale
 set wr_vecnames
 let above = v(xdut.above)
-wrdata wave.txt vdd rst_n above
+let imon = i(vmon)
+wrdata wave.txt vdd rst_n imon above
 echo slow_start 80e-6 > checks.txt
 echo slow_end 300e-6 >> checks.txt
 echo fast_start 395e-6 >> checks.txt

@@ -18,7 +18,7 @@ xrelease vdd 0 ibr vdd rdone delay_timer
 
 .control
 save vdd above vref
-tran 100n 2070u 0 1u
+tran 100n 2070u 0 2u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt vdd above vref

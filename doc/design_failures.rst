@@ -53,6 +53,36 @@ Core stuck at 1.30 V and after the 10 us ramp at ss_cold
    kick was too weak to restart a core whose pnps were off. A stronger pull-up, half the sense
    tail and the full-swing buffer fixed both (``bandgap_ramp``).
 
+Reference collapsed on a supply step
+   On a step from 1.8 V to 1.30 V in 1 us ``vref`` fell to 0.09 V and took 14 us to
+   recover, so the comparator missed the brown-out by 13.5 us (``brownout``). The Miller
+   capacitor joined ``vg``, which must follow the supply, to the first-stage output of a PMOS
+   input pair, which is referenced to ground. The step pulled about 400 nA out of that node
+   against a 150 nA tail, and the second stage let go. Decoupling ``vg`` and the amplifier bias
+   to the supply, a four times larger tail, a quarter of the capacitor, and cascode compensation
+   (21% dip) were tried first. The fix turns the amplifier over: an NMOS input pair on the core's
+   branch tops, a PMOS mirror, a PMOS second stage, and the capacitor between two nodes that both
+   follow the supply (``bandgap_ramp``: 1.7% dip at tt).
+
+Supply-dependent bias of the new amplifier
+   With its tail and sink fed from a resistor, the turned-over amplifier still dipped 18%,
+   because the resistor's current falls 37% on the step. A copy of the core current as the
+   sink's bias gave a local positive loop and 40 degrees of phase margin. The tail and the sink
+   now take their gates from the core node ``va`` with a resistor under each source.
+
+Start-up fought by the new output stage
+   With the kick sinking only from ``vg``, the PMOS second stage sourced what the kick sank, and
+   the core stayed under-current for 30 us. The kick now also pulls the first-stage load node
+   down so the second stage lets go (``startup``: 12.9 us at tt).
+
+Phase margin and start-up at ff, 125 C (open)
+   The tail current, set by the base-emitter voltage less a gate-source voltage over a resistor,
+   falls by about half from ss_cold to ff_hot, and the loop's unity-gain frequency falls five
+   times. At ff_hot the phase margin is 43.9 degrees and the start-up takes 32.7 us. A larger
+   nulling resistor with a larger capacitor gave 58 degrees at ff_hot but rang at ss_cold (35
+   degrees), and a smaller second stage gave 48.9 degrees at ff_hot but 37.7 at ss_cold. A tail
+   current that rises with temperature is the next step.
+
 Sensing path
 ------------
 
@@ -94,3 +124,23 @@ LVT leakage at ff, 125 C
 Timer ``done`` rising at very low supply
    It reached 0.23 V at a 0.4 V supply because an LVT pull-up beat a standard NMOS below
    threshold. An LVT NMOS in the NOR brought it to 0.14 V, and it is not gone below 0.5 V.
+
+Benches and simulation
+----------------------
+
+False operating point in the divider
+   On some supply ramps the whole circuit settled with the divider string at up to 3,600 V
+   inside, one segment in the negative-resistance region of the res_xhigh_po model, and 2.2 mA
+   flowing back into the supply pin. ``vdd`` then sat above its source, the comparator never
+   decided, and ``ramp_1ms`` found no threshold. The state began at a 0.5 V supply and grew
+   continuously. It appeared with the default second-order Gear integration and not with KLU
+   or with first-order integration in the same deck, so it is a numerical branch of the model,
+   not a circuit fault. The options in ``signoff/leoset.toml`` are chosen from those runs, and
+   the whole-circuit benches fail when the monitor's supply current leaves its range.
+
+Register clocked twice on slow edges
+   With ``sclk`` driving the register's 71 clock pins through 1 kOhm with 20 ns edges, the
+   shift register raced through, and with 1 ns edges the bit count still went wrong. The
+   register has no clock tree before layout, so the benches now drive ``sclk``, ``sdin`` and
+   ``load`` through kit buffers (clkbuf_16, buf_2, buf_4), as the chip's pads and clock tree
+   would.

@@ -23,6 +23,11 @@ def pwl(time, points):
     return np.interp(time, times, values)
 
 
+def quiet(time):
+    """A monitor supply current of 4 uA."""
+    return np.full(time.shape, 4e-6)
+
+
 def logic(time, vdd, edges, start_high=False):
     """A vdd-level signal that toggles at each edge time."""
     high = np.full(time.shape, start_high)
@@ -98,7 +103,7 @@ def power_up(release_after, bumps=()):
     rst_n = logic(time, vdd, [fast_cross + release_after])
     for moment, share in bumps:
         rst_n = np.where(np.abs(time - moment) < 2e-7, share * vdd, rst_n)
-    wave = {"time": time, "vdd": vdd, "rst_n": rst_n, "above": above}
+    wave = {"time": time, "vdd": vdd, "rst_n": rst_n, "above": above, "imon": quiet(time)}
     checks = [["slow_start", "2e-5"], ["slow_end", "1.2e-4"], ["fast_start", "1.4e-4"]]
     return wave, checks
 
@@ -134,7 +139,7 @@ def test_held_takes_the_highest_window_in_both_orders():
     time = timeline(1e-4)
     vdd = np.full(time.shape, 1.48)
     rst_n = np.where((time > 2e-5) & (time < 2.1e-5), 0.3, 0.0) + np.where((time > 7e-5) & (time < 7.1e-5), 0.1, 0.0)
-    wave = {"time": time, "vdd": vdd, "rst_n": rst_n}
+    wave = {"time": time, "vdd": vdd, "rst_n": rst_n, "imon": quiet(time)}
     first_high = measure.held(wave, [["window", "1e-5", "4e-5"], ["window", "6e-5", "9e-5"]])
     second_high = measure.held(dict(wave, rst_n=rst_n[::-1]), [["window", "1e-5", "4e-5"], ["window", "6e-5", "9e-5"]])
     assert first_high["asserted_peak_pct"] == pytest.approx(100 * 0.3 / 1.48, abs=0.1)
@@ -144,7 +149,7 @@ def test_held_takes_the_highest_window_in_both_orders():
 
 def test_held_needs_its_windows():
     time = timeline(1e-5)
-    wave = {"time": time, "vdd": np.ones(time.shape), "rst_n": np.zeros(time.shape)}
+    wave = {"time": time, "vdd": np.ones(time.shape), "rst_n": np.zeros(time.shape), "imon": quiet(time)}
     with pytest.raises(measure.MeasureError):
         measure.held(wave, [["window", "1e-6"]])
     with pytest.raises(measure.MeasureError):
@@ -159,7 +164,7 @@ def step_down(response, release_at=None):
     crossing = 1e-5 + 1e-6 * (1.8 - 1.535) / 0.5
     edges = [crossing + response] + ([release_at] if release_at else [])
     rst_n = logic(time, vdd, edges, start_high=True)
-    return {"time": time, "vdd": vdd, "rst_n": rst_n}, [["step_start", "9e-6"], ["hold_end", "9e-5"]]
+    return {"time": time, "vdd": vdd, "rst_n": rst_n, "imon": quiet(time)}, [["step_start", "9e-6"], ["hold_end", "9e-5"]]
 
 
 def test_brownout_response():
@@ -190,7 +195,7 @@ def waking(settle, late_dip=None):
         edges = [late_dip, late_dip + 1e-6] + edges
     rst_n = logic(time, vdd, edges, start_high=True)
     checks = [["sleep_start", "1e-5"], ["sleep_end", "5e-5"], ["step_start", "7.9e-5"], ["hold_end", "1.15e-4"]]
-    return {"time": time, "vdd": vdd, "en": en, "sdone": sdone, "rst_n": rst_n}, checks
+    return {"time": time, "vdd": vdd, "en": en, "sdone": sdone, "rst_n": rst_n, "imon": quiet(time)}, checks
 
 
 def test_wake_valid_is_the_settle_time_when_quiet():
@@ -209,7 +214,7 @@ def test_wake_valid_sees_a_false_reset():
 def frames(words, release_at):
     time = timeline(2e-5)
     vdd = np.full(time.shape, 1.8)
-    wave = {"time": time, "vdd": vdd, "rst_n": logic(time, vdd, [release_at])}
+    wave = {"time": time, "vdd": vdd, "rst_n": logic(time, vdd, [release_at]), "imon": quiet(time)}
     for bit in range(32):
         wave[f"command_{bit}"] = np.where(time < 1e-5, 1.8 * (words[0] >> bit & 1), 1.8 * (words[1] >> bit & 1))
     return wave
@@ -229,9 +234,41 @@ def test_power_cycle_sees_a_release_while_held():
     assert measure.power_cycle(wave, [["held", "2e-6", "1.3e-5"]])["frame_errors"] == 1
 
 
+def test_power_cycle_reads_a_frame_between_samples_and_not_past_the_run():
+    wave = frames([0xA0000000, 0xA360034B], release_at=5e-6)
+    assert measure.power_cycle(wave, [["frame", "1.50000004e-5", "A360034B"]])["frame_errors"] == 0
+    with pytest.raises(measure.MeasureError):
+        measure.power_cycle(wave, [["frame", "3e-5", "A360034B"]])
+
+
 def test_power_cycle_rejects_an_unknown_check():
     with pytest.raises(measure.MeasureError):
         measure.power_cycle(frames([0, 0], 5e-6), [["frames", "1e-6", "0"]])
+
+
+# Supply check
+
+def test_a_false_operating_point_voids_the_run():
+    wave, checks = step_down(2e-6)
+    wave["imon"] = np.where(wave["time"] > 5e-5, -2.2e-3, 4e-6)
+    with pytest.raises(measure.MeasureError, match="false operating point"):
+        measure.brownout(wave, checks)
+    wave["imon"] = np.where(wave["time"] > 5e-5, 2.2e-3, 4e-6)
+    with pytest.raises(measure.MeasureError, match="false operating point"):
+        measure.brownout(wave, checks)
+
+
+def test_a_short_charging_spike_is_no_false_state():
+    wave, checks = step_down(2e-6)
+    wave["imon"] = np.where((wave["time"] > 5e-5) & (wave["time"] < 5.01e-5), 50e-6, 4e-6)
+    assert measure.brownout(wave, checks)["response_us"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_the_supply_current_is_required():
+    wave, checks = step_down(2e-6)
+    del wave["imon"]
+    with pytest.raises(measure.MeasureError):
+        measure.brownout(wave, checks)
 
 
 # Files
@@ -256,8 +293,8 @@ def test_command_line_fails_without_files(tmp_path):
 
 def test_command_line_prints_figures(tmp_path):
     wave, checks = step_down(2e-6)
-    rows = np.column_stack([wave["time"], wave["vdd"], wave["rst_n"]])
-    np.savetxt(tmp_path / "wave.txt", rows, header="time vdd rst_n", comments="")
+    rows = np.column_stack([wave["time"], wave["vdd"], wave["rst_n"], wave["imon"]])
+    np.savetxt(tmp_path / "wave.txt", rows, header="time vdd rst_n imon", comments="")
     (tmp_path / "checks.txt").write_text("\n".join(" ".join(words) for words in checks) + "\n")
     script = os.path.join(os.path.dirname(__file__), "..", "tools", "measure.py")
     done = subprocess.run([sys.executable, script, "brownout", str(tmp_path)], capture_output=True, text=True)

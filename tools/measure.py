@@ -103,6 +103,11 @@ def value_at(time, values, moment):
     return float(np.interp(moment, time, values))
 
 
+def within_run(time, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:g} s lies outside the run")
+
+
 def window(time, start, stop):
     inside = (time >= start) & (time <= stop)
     if not inside.any():
@@ -122,6 +127,25 @@ def last_moment(time, values, level, below, start, stop):
 
 def share_of_supply(rst_n, vdd):
     return 100.0 * rst_n / np.maximum(vdd, 1e-3)
+
+
+def check_supply(wave, low=-1e-6, high=200e-6, span=5e-6):
+    """The monitor's own supply current, averaged over any span, stays in range.
+
+    A false operating point of the poly resistor models shows as milliamperes flowing
+    back out of the supply pin, and every figure of such a run is void.
+    """
+    time, current = wave["time"], signal(wave, "imon")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (current[1:] + current[:-1]))])
+    ends = time + span
+    usable = ends <= time[-1]
+    if not usable.any():
+        raise MeasureError("the run is shorter than the span of the supply check")
+    average = (np.interp(ends[usable], time, charge) - charge[usable]) / span
+    worst = average[np.argmax(np.abs(average - 0.5 * (low + high)))]
+    if not low <= worst <= high:
+        raise MeasureError(f"the monitor's supply current averages {worst * 1e6:.4g} uA over {span * 1e6:g} us, "
+                           "outside its range: a false operating point")
 
 
 # Figures
@@ -145,6 +169,7 @@ def threshold(wave, checks):
 
 def ramp(wave, checks):
     """Reset level and release time on a power-up ramp, timed from the static rising threshold."""
+    check_supply(wave)
     time, vdd, rst_n, above = wave["time"], signal(wave, "vdd"), signal(wave, "rst_n"), signal(wave, "above")
     slow_start, slow_end, fast_start = (setting(checks, name) for name in ("slow_start", "slow_end", "fast_start"))
     rising_v = value_at(time, vdd, first(crossings(time, above, 0.5 * vdd, "rise", slow_start, slow_end),
@@ -161,6 +186,7 @@ def ramp(wave, checks):
 
 def held(wave, checks):
     """Highest reset level, as a share of the supply, over every window in which reset must stay asserted."""
+    check_supply(wave)
     time, vdd, rst_n = wave["time"], signal(wave, "vdd"), signal(wave, "rst_n")
     windows = [words for words in checks if words[0] == "window"]
     if not windows or any(len(words) != 3 for words in windows):
@@ -184,6 +210,7 @@ def require_release(time, vdd, rst_n, moment, what):
 
 
 def brownout(wave, checks):
+    check_supply(wave)
     time, vdd, rst_n = wave["time"], signal(wave, "vdd"), signal(wave, "rst_n")
     step, hold_end = setting(checks, "step_start"), setting(checks, "hold_end")
     require_release(time, vdd, rst_n, step, "before the step")
@@ -193,6 +220,7 @@ def brownout(wave, checks):
 
 def wake(wave, checks):
     """Valid time after enable: the later of the settle time and the last moment reset was not released."""
+    check_supply(wave)
     time, vdd, rst_n = wave["time"], signal(wave, "vdd"), signal(wave, "rst_n")
     en, settled = signal(wave, "en"), signal(wave, "sdone")
     sleep_start, sleep_end, step, hold_end = (setting(checks, name) for name in ("sleep_start", "sleep_end", "step_start", "hold_end"))
@@ -218,6 +246,7 @@ def frame_at(wave, moment, width=32):
 
 def power_cycle(wave, checks):
     """Wrong bits at each check, plus every release or assertion that did not come in its window."""
+    check_supply(wave)
     time, vdd, rst_n = wave["time"], signal(wave, "vdd"), signal(wave, "rst_n")
     errors, checked = 0, 0
     for words in checks:
@@ -226,7 +255,7 @@ def power_cycle(wave, checks):
             if len(words) != 3:
                 raise MeasureError(f"'frame' takes a time and a word: {' '.join(words)}")
             moment, expected = float(words[1]), int(words[2], 16)
-            window(time, moment, moment)
+            within_run(time, moment)
             errors += bin(frame_at(wave, moment) ^ expected).count("1")
         elif kind == "held":
             if len(words) != 3:

@@ -8,8 +8,7 @@ T {Bandgap core} 0 -400 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 0 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 -280 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 0 -260 0 0 {name=p3 lab=vg}
-C {devices/opin.sym} 0 -240 0 0 {name=p4 lab=vta}
-C {devices/opin.sym} 0 -220 0 0 {name=p5 lab=vtb}
+C {devices/opin.sym} 0 -240 0 0 {name=p4 lab=va}
 C {devices/opin.sym} 0 -200 0 0 {name=p6 lab=vb}
 C {devices/opin.sym} 0 -180 0 0 {name=p7 lab=vq}
 C {devices/opin.sym} 0 -160 0 0 {name=p8 lab=vref}
@@ -158,7 +157,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 700 1350 0 0 {name=RA1 L=547 model=res_hig
 C {devices/lab_pin.sym} 700 1320 0 1 {name=l100 lab=va}
 C {devices/lab_pin.sym} 700 1380 0 1 {name=l101 lab=ra1}
 C {devices/lab_pin.sym} 680 1350 0 0 {name=l102 lab=vss}
-T {R2 of the unit branch, tapped at half} 760 1290 0 0 0.2 0.2 {}
+T {R2 of the unit branch} 760 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1200 1350 0 0 {name=RA2 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1320 0 1 {name=l103 lab=ra1}
 C {devices/lab_pin.sym} 1200 1380 0 1 {name=l104 lab=ra2}
@@ -181,10 +180,10 @@ C {devices/lab_pin.sym} 200 1630 0 1 {name=l116 lab=ra6}
 C {devices/lab_pin.sym} 180 1600 0 0 {name=l117 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 700 1600 0 0 {name=RA7 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1570 0 1 {name=l118 lab=ra6}
-C {devices/lab_pin.sym} 700 1630 0 1 {name=l119 lab=vta}
+C {devices/lab_pin.sym} 700 1630 0 1 {name=l119 lab=ra7}
 C {devices/lab_pin.sym} 680 1600 0 0 {name=l120 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1200 1600 0 0 {name=RA8 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1570 0 1 {name=l121 lab=vta}
+C {devices/lab_pin.sym} 1200 1570 0 1 {name=l121 lab=ra7}
 C {devices/lab_pin.sym} 1200 1630 0 1 {name=l122 lab=ra8}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l123 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1700 1600 0 0 {name=RA9 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
@@ -215,7 +214,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1700 1850 0 0 {name=RB1 L=547 model=res_hi
 C {devices/lab_pin.sym} 1700 1820 0 1 {name=l142 lab=vb}
 C {devices/lab_pin.sym} 1700 1880 0 1 {name=l143 lab=rb1}
 C {devices/lab_pin.sym} 1680 1850 0 0 {name=l144 lab=vss}
-T {R2 of the array branch, tapped at half} 1760 1790 0 0 0.2 0.2 {}
+T {R2 of the array branch} 1760 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2200 1850 0 0 {name=RB2 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 1820 0 1 {name=l145 lab=rb1}
 C {devices/lab_pin.sym} 2200 1880 0 1 {name=l146 lab=rb2}
@@ -238,10 +237,10 @@ C {devices/lab_pin.sym} 1200 2130 0 1 {name=l158 lab=rb6}
 C {devices/lab_pin.sym} 1180 2100 0 0 {name=l159 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1700 2100 0 0 {name=RB7 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 2070 0 1 {name=l160 lab=rb6}
-C {devices/lab_pin.sym} 1700 2130 0 1 {name=l161 lab=vtb}
+C {devices/lab_pin.sym} 1700 2130 0 1 {name=l161 lab=rb7}
 C {devices/lab_pin.sym} 1680 2100 0 0 {name=l162 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2200 2100 0 0 {name=RB8 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 2070 0 1 {name=l163 lab=vtb}
+C {devices/lab_pin.sym} 2200 2070 0 1 {name=l163 lab=rb7}
 C {devices/lab_pin.sym} 2200 2130 0 1 {name=l164 lab=rb8}
 C {devices/lab_pin.sym} 2180 2100 0 0 {name=l165 lab=vss}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2700 2100 0 0 {name=RB9 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}

@@ -6,9 +6,9 @@ ven enin 0 pwl(0 0 1u 0 1.1u {vdd})
 ren enin en 10k
 
 * reference
-xcore vdd 0 vg vta vtb vb vq vref ibc ibs ibr bandgap
-xamp vdd 0 en vtb vta vg mid vbp bandgap_amp
-xstart vdd 0 en vbp vb vq mid vg bandgap_startup
+xcore vdd 0 vg va vb vq vref ibc ibs ibr bandgap
+xamp vdd 0 en vb va vg x vbn bandgap_amp
+xstart vdd 0 en vbn vb vq x vg bandgap_startup
 
 * loads: comparator tail diode, timer stand-ins, vref pad and gate
 vmc ibc lc 0
@@ -20,7 +20,7 @@ xlr lr lr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=
 cref vref 0 1.2p
 
 .control
-save vref vg vta vtb vb vq vbp mid xamp.tail xamp.d1 xstart.det ibc ibs ibr vsup#branch vmc#branch vms#branch vmr#branch
+save vref vg va vb vq vbn x xamp.tail xamp.x xamp.ss xamp.st xstart.det ibc ibs ibr vsup#branch vmc#branch vms#branch vmr#branch
 save @m.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xm2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 50n 80u
 
@@ -45,20 +45,22 @@ print vref_v idd_ua unit_ua array_ua out_ua ibc_ua ibs_ua ibr_ua
 
 * node voltages at the end of the run
 let n = length(time) - 1
-let vta_v = vta[n]
-let vtb_v = vtb[n]
+let va_v = va[n]
 let vb_v = vb[n]
 let vq_v = vq[n]
 let vg_v = vg[n]
-let vbp_v = vbp[n]
-let mid_v = mid[n]
+let vbn_v = vbn[n]
+let x_v = xamp.x[n]
+let d1_v = x[n]
+let ss_v = xamp.ss[n]
+let st_v = xamp.st[n]
 let tail_v = xamp.tail[n]
 let det_v = xstart.det[n]
-let vsd_in_mv = 1e3 * (xamp.tail[n] - xamp.d1[n])
-let vsd_in_b_mv = 1e3 * (xamp.tail[n] - mid[n])
+let vds_in_mv = 1e3 * (xamp.x[n] - xamp.tail[n])
+let vds_in_a_mv = 1e3 * (x[n] - xamp.tail[n])
 let ibc_node_v = ibc[n]
 let ibs_node_v = ibs[n]
 let ibr_node_v = ibr[n]
-print vta_v vtb_v vb_v vq_v vg_v vbp_v mid_v tail_v det_v vsd_in_mv vsd_in_b_mv ibc_node_v ibs_node_v ibr_node_v
+print va_v vb_v vq_v vg_v vbn_v x_v d1_v ss_v st_v tail_v det_v vds_in_mv vds_in_a_mv ibc_node_v ibs_node_v ibr_node_v
 .endc
 .end

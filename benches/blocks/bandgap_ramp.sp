@@ -1,6 +1,6 @@
 Bandgap supply ramps and brown-out
 
-* ramp the supply in 10 us, drop it, ramp it over 1 ms, then step it to 1.30 V and back
+* ramp the supply in 10 us, drop it, ramp it over 1 ms, step it to 1.30 V in 1 us, hold, and return in 10 us
 vsup vsrc 0 pwl(0 0 10u {vdd} 100u {vdd} 101u 0 151u 0 1151u {vdd} 1251u {vdd} 1252u 1.3 1332u 1.3 1342u {vdd} 1442u {vdd})
 rsup vsrc vdd 10
 
@@ -8,9 +8,9 @@ rsup vsrc vdd 10
 ren vdd en 10k
 
 * reference
-xcore vdd 0 vg vta vtb vb vq vref ibc ibs ibr bandgap
-xamp vdd 0 en vtb vta vg mid vbp bandgap_amp
-xstart vdd 0 en vbp vb vq mid vg bandgap_startup
+xcore vdd 0 vg va vb vq vref ibc ibs ibr bandgap
+xamp vdd 0 en vb va vg x vbn bandgap_amp
+xstart vdd 0 en vbn vb vq x vg bandgap_startup
 
 * loads: comparator tail diode, timer stand-ins, vref pad and gate
 xlc ibc ibc 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -31,6 +31,9 @@ let ramp1m_max = -1
 let ramp1m_min = -1
 let brown_low_max = -1
 let brown_low_min = -1
+let brown_hold_end = -1
+let brown_step_max = -1
+let brown_step_min = -1
 let brown_end = -1
 let brown_max = -1
 let brown_min = -1
@@ -59,14 +62,22 @@ meas tran brown_low_min min v(vref) from=1312u to=1332u
 meas tran brown_max max v(vref) from=1422u to=1442u
 meas tran brown_min min v(vref) from=1422u to=1442u
 
+* compare the 20 us after the start of the 1 us step with the end of the hold
+echo measuring the brown-out step
+meas tran brown_hold_end find v(vref) at=1332u
+meas tran brown_step_max max v(vref) from=1251u to=1271u
+meas tran brown_step_min min v(vref) from=1251u to=1271u
+
 * print the figures, or -1 where a measure failed
 let ok = (ramp10_end gt 0) & (ramp10_max gt 0) & (ramp10_min gt 0) & (ramp1m_end gt 0) & (ramp1m_max gt 0) & (ramp1m_min gt 0)
 let ok = ok & (brown_end gt 0) & (brown_low_max gt 0) & (brown_low_min gt 0) & (brown_max gt 0) & (brown_min gt 0)
 let ok = ok & (ramp10_peak gt 0) & (idd_avg lt 0)
+let ok = ok & (brown_hold_end gt 0) & (brown_step_max gt 0) & (brown_step_min gt 0)
 let ramp10_err_pct = -1
 let ramp1m_err_pct = -1
 let brown_low_err_pct = -1
 let brown_err_pct = -1
+let brown_dip_pct = -1
 let ramp10_pp_mv = -1
 let ramp1m_pp_mv = -1
 let brown_low_pp_mv = -1
@@ -95,6 +106,11 @@ if ok
   if low gt brown_err_pct
     let brown_err_pct = low
   end
+  let brown_dip_pct = 100 * (brown_step_max - brown_hold_end) / brown_hold_end
+  let low = 100 * (brown_hold_end - brown_step_min) / brown_hold_end
+  if low gt brown_dip_pct
+    let brown_dip_pct = low
+  end
   let ramp10_pp_mv = 1e3 * (ramp10_max - ramp10_min)
   let ramp1m_pp_mv = 1e3 * (ramp1m_max - ramp1m_min)
   let brown_low_pp_mv = 1e3 * (brown_low_max - brown_low_min)
@@ -105,7 +121,7 @@ if ok
 else
   echo a measure failed
 end
-print ramp10_err_pct ramp1m_err_pct brown_low_err_pct brown_err_pct
+print ramp10_err_pct ramp1m_err_pct brown_low_err_pct brown_err_pct brown_dip_pct
 print ramp10_pp_mv ramp1m_pp_mv brown_low_pp_mv brown_pp_mv
 print ramp10_peak_v vref_v idd_ua
 .endc

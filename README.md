@@ -1,0 +1,110 @@
+# Leoset
+
+Leoset is a power-on reset and brown-out monitor for the 1.8 V logic domain of an automotive
+sensor-interface chip, built in SKY130 from 1.8 V devices. Its active-low reset `rst_n` loads
+the chip's 32-bit command register with an idle frame. The falling threshold is 1.46 V within
+±75 mV, untrimmed, with 20 to 65 mV of hysteresis.
+
+Reset is released only after the reference has had both headroom and time to settle. A MOS-only
+supply detector reports headroom, a settle timer then runs, and the comparator of a supply
+divider against a Banba bandgap reference is trusted only after that. A release timer, restarted
+by every raw "below" of the comparator, sets the release delay. A loss of headroom, or a "below"
+after the settle time, asserts reset at once.
+
+```
+ vdd ──┬──────────────┬────────────────────┬─────────────────────────────────┐
+ ┌─────┴─────┐  ┌─────┴───────┐  ┌─────────┴────────┐                        │
+ │ supply    │  │ bandgap     │  │ divider          │◄─ fall (tap select)    │
+ │ detector  │  │ 1:24 pnps,  │  │ res_xhigh_po,    │                        │
+ │           │  │ amp, start  │  │ 0.240 / 0.233    │                        │
+ └─────┬─────┘  └──┬──────┬───┘  └─────────┬────────┘                        │
+    ok │      vref │      │ bias      tap  │                                 │
+       │           └──────┼─────────►┌─────┴───────┐                         │
+       │                  │          │ comparator  ├── above                 │
+       │                  │          └─────────────┘     │                   │
+       │           ┌──────┴──────────────────────────────┴──┐   ┌───────────┴──┐
+       └──────────►│ qualify: settle and release timers,    ├──►│ output stage ├──► rst_n
+             en ──►│ gates and the output latch             │   │ LVT NMOS     │
+                   └────────────────────────────────────────┘   └──────────────┘
+```
+
+The tap select follows the output latch: the falling tap while reset is released, the rising
+tap while it is asserted. The detector and the latch stay powered while `en` is low, so `rst_n`
+keeps its state through sleep.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd` | supply | Monitored 1.8 V domain, 1.62 to 1.98 V in operation |
+| `vss` | ground | |
+| `en` | input | Monitor enable, `vdd` level |
+| `rst_n` | output | Active-low reset to the command register's flip-flops |
+| `vref` | output | Reference, for test only, loaded by at most 1 pF |
+
+## Command register
+
+`rtl/command_register.sv` shifts `sdin` in on the rising edge of `sclk`, most significant bit
+first, and counts the bits. A frame is taken on a separate 33rd `sclk` edge with `load` high.
+That edge shifts and counts no bit, and it clears the bit count. The frame replaces `command`
+only if exactly 32 bits came before it, its parity over all 32 bits is even and its chip ID
+matches `CHIP_ID`. Otherwise `parity_error` is set and `command` is kept. `parity_error` is also
+high while the stored command fails its own parity. `rst_n` low loads the idle frame and clears
+the shift register and the count.
+
+| Bits | Field | Idle value |
+|---|---|---|
+| 31:29 | chip ID | `CHIP_ID` (default 101) |
+| 28 | channel ID | `CHANNEL_ID` (default 0) |
+| 27:25 | mode: 000 idle, 001 to 011 stimulation, 100 calibration, 101 plating, 110 and 111 recording | 000 |
+| 24:20 | stimulus amplitude | 0 |
+| 19:11 | calibration | 0 |
+| 10:9 | recording gain | 0 |
+| 8 | bandwidth shift | 0 |
+| 7 | artifact detection enable | 0 |
+| 6:1 | pulse rate | 0 |
+| 0 | parity, even over all 32 bits | as needed |
+
+With the default parameters the idle frame is `0xA0000000`.
+
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet), from the named run of
+`signoff run signoff/leoset.toml`. The table is written by `make results RUN="..."` from that
+run's `build/signoff/leoset/spec/values.csv`. Rows that are not met, and parts not built yet,
+are listed with their reasons in `signoff/pending`.
+
+<!-- results begin -->
+<!-- results end -->
+
+## Using it
+
+You need the tools of the machine: xschem, ngspice, Yosys (with `read_slang`), GNU make,
+Python 3 with pip, the SKY130 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command.
+Only a run of `signoff` that ends in `SIGNOFF PASS` is signed off. While rows or parts stand in
+`signoff/pending`, it ends in `SIGNOFF OPEN`.
+
+Run the whole circuit at the typical corner and plot the supply and `rst_n`
+(`build/plots/power_cycle_tt.png`):
+
+    make typical
+
+Run the tests (this is what CI runs before the whole sign-off):
+
+    make test
+
+Both install the Python packages of `requirements.txt` and build the netlists from source first.
+The whole sign-off is `signoff run signoff/leoset.toml`, and `.ci/run` runs all of it.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | Leaf schematics |
+| `spice/` | `threshold_core` and `leoset`, written above the leaves |
+| `rtl/`, `synth/` | Command register and its synthesis script |
+| `benches/` | ngspice decks of the specification's rows, and `blocks/` for the leaves |
+| `tools/` | Bench measurements, the register's SPICE writer, the plot and the results table |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design notes, the design review, design failures |
+| `tests/` | Tests of the scripts |
