@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all deps netlists synth typical test results clean
 
-all: netlists synth
+all: netlists synth build/benches/step_limit.spice
 
 # Python packages that the scripts import
 deps:
@@ -36,6 +36,11 @@ build/synth/command_register.json: rtl/command_register.sv synth/command_registe
 build/synth/command_register.spice: build/synth/command_register.json tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $< $(CELLS_SPICE) command_register > $@.tmp
 	mv $@.tmp $@
+
+# Time-step limit while power_cycle clocks the register
+build/benches/step_limit.spice: tools/step_limit.py
+	@mkdir -p $(@D)
+	$(PYTHON) tools/step_limit.py step_limit 130 164 20 > $@
 
 # Whole circuit at the typical corner, with a plot
 typical: deps all

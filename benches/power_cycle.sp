@@ -15,9 +15,8 @@ vsdin sdin_drive 0 PWL(0 0 130u 0 130.001u {vdd} 131u {vdd} 131.001u 0 132u 0 13
 vload load_drive 0 PWL(0 0 162u 0 162.001u {vdd} 163u {vdd} 163.001u 0)
 
 * Time-step limit while the register is clocked: without it the flip-flops miscount on
-* multi-bit carries at the 0.5 us steps used elsewhere. The source drives only its load.
-vtick tick 0 PULSE(0 1 130u 10n 10n 0 20n 1700)
-rtick tick 0 1meg
+* multi-bit carries at the 0.5 us steps used elsewhere. Its source drives only its load.
+.include $ROOT/build/benches/step_limit.spice
 
 .control
 save vdd rst_n i(vmon) command_31 command_30 command_29 command_28 command_27 command_26 command_25 command_24

@@ -50,7 +50,35 @@ mode. With ``en`` low the monitor draws only the detector's and the latch's curr
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+The measured characteristics, with their limits and the corners at which each was run, are in
+the results table of the README, which is written from one whole sign-off run and names it.
+Rows that are not met yet, with their best figures and reasons, are in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply in operation
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 125 C
+   * - Falling threshold, specification
+     - 1.385 to 1.535 V, untrimmed
+   * - Hysteresis, specification
+     - 20 to 65 mV
+   * - Divider tap ratios, falling and rising
+     - 0.240 and 0.233 of the supply
+   * - Reference ``vref``, nominal
+     - 0.355 V
+   * - Release delay, specification
+     - 15 to 60 us after the rising crossing
+   * - Brown-out response, specification
+     - 3 us after the falling crossing of a 1 us step to 1.30 V
+   * - Output valid after ``en``, specification
+     - 25 us at 1.62 V
+   * - Enabled supply current, specification
+     - 12 uA at 1.8 V and 27 C
 
 Command register interface
 --------------------------

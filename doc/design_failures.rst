@@ -83,6 +83,14 @@ Phase margin and start-up at ff, 125 C (open)
    degrees), and a smaller second stage gave 48.9 degrees at ff_hot but 37.7 at ss_cold. A tail
    current that rises with temperature is the next step.
 
+Reference oscillates in some mismatch samples (open)
+   In the ``threshold`` run with 20 samples at each corner, one sample at tt and three at
+   ss_cold made 6 to 70 comparator decisions where two are expected, with ``vref`` swinging by
+   up to 0.15 V, and gave a negative hysteresis. The turned-over amplifier's phase margin is
+   50.9 degrees at ss_cold before mismatch, and the same samples also move the start-up's sense
+   threshold. The loop compensation and the start-up's release are to be set again with
+   mismatch samples at every corner.
+
 Sensing path
 ------------
 

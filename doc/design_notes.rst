@@ -260,3 +260,53 @@ Runs: ``qualify_op`` and ``output_op`` at tt.
 
 At ff_hot the ``qualify_op`` bench gave 98 nA in the released state, from LVT leakage, close
 to the plan's 0.1 uA for the block.
+
+Whole circuit
+-------------
+
+``threshold_core`` and ``leoset`` are written in SPICE above the leaves, with estimated wire
+capacitances named ``cwire_*``. The benches load ``rst_n`` with the synthesised command
+register (71 flip-flops of sky130_fd_sc_hd) and about 90 fF of routing, and feed the supply
+through 10 Ohm. The register's ``sclk``, ``sdin`` and ``load`` come through kit buffers.
+
+Figures from the whole sign-off run on commit 509a79d (schematic, no layout):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Static rising threshold on the 1 V/ms ramp of the ramp benches
+     - 1.524 V
+     - 1.527 V
+     - 1.507 V
+   * - Release after the rising crossing, 10 us ramp
+     - 36.1 us
+     - 49.5 us
+     - 26.5 us
+   * - Release after the rising crossing, 1 ms ramp
+     - void (false operating point)
+     - 45.8 us
+     - 21.4 us
+   * - Brown-out response from the 1.535 V crossing
+     - 2.05 us
+     - 1.15 us
+     - 2.54 us
+   * - Output valid after ``en`` at 1.62 V
+     - 14.1 us
+     - void (false operating point)
+     - 14.4 us
+   * - Response to a brown-out 25 us after ``en``
+     - 1.76 us
+     - void
+     - 1.55 us
+   * - Enabled and sleep supply current at 1.8 V
+     - 3.79 uA, 0.155 uA
+     -
+     -
+
+The void runs are those in which the divider's res_xhigh_po model fell into a false operating
+point during the supply ramp (the benches check the monitor's supply current and refuse such a
+run). They stand in ``signoff/pending``.
