@@ -18,6 +18,9 @@ C {devices/lab_pin.sym} 200 70 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 200 130 0 1 {name=l2 lab=nr1}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l3 lab=vss}
 T {bias resistor, about 60 nA} 260 40 0 0 0.2 0.2 {}
+T {bias resistor, second of four: one long string in 915 um pieces} 760 40 0 0 0.2 0.2 {}
+T {bias resistor, third of four} 1260 40 0 0 0.2 0.2 {}
+T {bias resistor, fourth of four} 1760 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 100 0 0 {name=R2 L=915 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 70 0 1 {name=l4 lab=nr1}
 C {devices/lab_pin.sym} 700 130 0 1 {name=l5 lab=nr2}

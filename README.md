@@ -75,6 +75,33 @@ run's `build/signoff/leoset/spec/values.csv`. Rows that are not met, and parts n
 are listed with their reasons in `signoff/pending`.
 
 <!-- results begin -->
+Run: the whole sign-off of commit cfb2dee by .ci/run in a fresh clone with an empty HOME on 2026-12-20 (SIGNOFF OPEN, 1849 s). Schematic netlists; no layout is extracted yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| threshold_fall | 1.385 to 1.535 V |  |  |  | not measured |
+| threshold_fall_stretch | 1.42 to 1.5 V |  |  |  | not measured (stretch) |
+| hysteresis | 20 to 65 mV |  |  |  | not measured |
+| hold_ramp_10us | <= 10 % | 0.004841 | 0.003168 | 0.01081 | met |
+| hold_ramp_1ms | <= 10 % |  |  |  | not measured |
+| release_delay_10us | 15 to 60 us | 36.13 | 49.51 | 26.52 | met |
+| release_delay_1ms | 15 to 60 us |  |  |  | not measured |
+| brownout_response | <= 3 us | 2.046 | 1.149 | 2.538 | met |
+| wake_valid | <= 25 us |  |  |  | not measured |
+| supply_current | <= 12 uA | 3.791 |  |  | met |
+| supply_current_stretch | <= 5 uA | 3.791 |  |  | met (stretch) |
+| function_typical | <= 0 | 0 |  |  | met |
+| function | <= 0 |  |  |  | not measured |
+| bandgap_stability | >= 45 deg | 60.44 | 50.9 | 43.9 | missed |
+| bandgap_startup | <= 20 us | 12.94 | 13.19 | 32.6 | missed |
+| model_agreement | <= 10 mV |  |  |  | not measured |
+| logic_bench | <= 0 |  |  |  | not measured |
+| logic_reset | <= 0 |  |  |  | not measured |
+| logic_routing | <= 0 |  |  |  | not measured |
+| logic_slack_slow | >= 0 ns |  |  |  | not measured |
+| logic_slack_fast | >= 0 ns |  |  |  | not measured |
+| startup_vref_window | 0.3 to 0.4 V | 0.3678 (5 samples) | 0.3727 (5 samples) | 0.3667 (5 samples) | met |
+| hold_between_thresholds | <= 10 % | 0.004131 |  |  | met |
 <!-- results end -->
 
 ## Using it
