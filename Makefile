@@ -9,9 +9,9 @@ PYTHON ?= python3
 LEAVES := bandgap bandgap_amp bandgap_startup divider comparator supply_detector delay_timer qualify output_stage
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all deps netlists synth typical test results clean
+.PHONY: all deps netlists synth layout typical test results clean
 
-all: netlists synth build/benches/step_limit.spice
+all: netlists synth layout build/benches/step_limit.spice
 
 # Python packages that the scripts import
 deps:
@@ -36,6 +36,21 @@ build/synth/command_register.json: rtl/command_register.sv synth/command_registe
 build/synth/command_register.spice: build/synth/command_register.json tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $< $(CELLS_SPICE) command_register > $@.tmp
 	mv $@.tmp $@
+
+# Threshold core layout from its Magic script, and its picture
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/threshold_core.gds build/layout/threshold_core.png
+
+build/layout/threshold_core.gds: layout/threshold_core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q 'problems occurred\|^Error' $(@D)/magic.log && { grep -B2 'problems occurred\|^Error' $(@D)/magic.log; exit 1; } || true
+	@test -s $@
+
+build/layout/threshold_core.png: build/layout/threshold_core.gds tools/layout_png.py
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@
 
 # Time-step limit while power_cycle clocks the register
 build/benches/step_limit.spice: tools/step_limit.py

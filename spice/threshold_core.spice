@@ -17,10 +17,4 @@ xstart vdd vss en vbn vb vq x vg bandgap_startup
 xdivider vdd vss en fall tap divider
 xcomparator vdd vss en ibc vref tap above comparator
 
-* Wiring inside the core
-cwire_vg vg vss 15f $ 100 um of met2 across the mirror row
-cwire_tap tap vss 10f $ 60 um of met2, divider to comparator
-cwire_vref vref vss 20f $ 130 um of met2, reference to comparator and pin
-cwire_ibc ibc vss 10f $ 60 um of met1, bias leg to comparator
-
 .ends threshold_core
