@@ -44,13 +44,13 @@ layout: build/layout/threshold_core.gds build/layout/threshold_core.png
 
 build/layout/threshold_core.gds: layout/threshold_core.tcl
 	@mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
-	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@grep -q 'problems occurred\|^Error' $(@D)/magic.log && { grep -B2 'problems occurred\|^Error' $(@D)/magic.log; exit 1; } || true
-	@test -s $@
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1
+	@if grep -A3 '^Error\|problems occurred\|must be at least' $(@D)/magic.log; then rm -f $@; exit 1; fi
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
 build/layout/threshold_core.png: build/layout/threshold_core.gds tools/layout_png.py
-	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@ -rd width=640
 
 # Time-step limit while power_cycle clocks the register
 build/benches/step_limit.spice: tools/step_limit.py

@@ -106,7 +106,7 @@ Run: the whole sign-off of commit cfb2dee by .ci/run in a fresh clone with an em
 
 ## Using it
 
-You need the tools of the machine: xschem, ngspice, Yosys (with `read_slang`), GNU make,
+You need the tools of the machine: xschem, ngspice, Yosys (with `read_slang`), Magic, KLayout, GNU make,
 Python 3 with pip, the SKY130 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 Only a run of `signoff` that ends in `SIGNOFF PASS` is signed off. While rows or parts stand in
 `signoff/pending`, it ends in `SIGNOFF OPEN`.
@@ -123,12 +123,18 @@ Run the tests (this is what CI runs before the whole sign-off):
 Both install the Python packages of `requirements.txt` and build the netlists from source first.
 The whole sign-off is `signoff run signoff/leoset.toml`, and `.ci/run` runs all of it.
 
+The threshold core is drawn by `layout/threshold_core.tcl` in Magic. `make layout` writes
+`build/layout/threshold_core.gds` and its picture (`doc/threshold_core_layout.png` is a copy), and
+`signoff run signoff/threshold_core.toml` checks the drawn core on its own: DRC, LVS, extraction
+and its falling threshold at the three corners.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf schematics |
 | `spice/` | `threshold_core` and `leoset`, written above the leaves |
+| `layout/` | Magic script that draws the threshold core |
 | `rtl/`, `synth/` | Command register and its synthesis script |
 | `benches/` | ngspice decks of the specification's rows, and `blocks/` for the leaves |
 | `tools/` | Bench measurements, the register's SPICE writer, the plot and the results table |
