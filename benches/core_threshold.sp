@@ -29,17 +29,23 @@ tran 100n 1070u 0 1u
 * of the res_xhigh_po model shows as milliamperes flowing out of the supply)
 meas tran idd_settle avg i(vsup) from=30u to=60u
 meas tran idd_sweep avg i(vsup) from=70u to=1070u
+meas tran idd_back max i(vsup) from=70u to=1070u
 let idd_settle_ua = -idd_settle * 1e6
 let idd_sweep_ua = -idd_sweep * 1e6
-print idd_settle_ua idd_sweep_ua
+let idd_back_ua = idd_back * 1e6
+print idd_settle_ua idd_sweep_ua idd_back_ua
 if idd_settle_ua < 0.5 or idd_settle_ua > 50 or idd_sweep_ua < 0.5 or idd_sweep_ua > 50
-  echo Error: supply current outside 0.5 to 50 uA, a false operating point
+  echo Error: supply current outside 0.5 to 50 uA
+end
+if idd_back_ua > 1
+  echo Error: current flows back into the supply
 end
 
-* Check that the comparator starts the sweep above the threshold
+* Check that the comparator starts the sweep high and ends it low
 meas tran above_start find v(above) at=70u
-if above_start < 1.2
-  echo Error: above is low at the start of the sweep
+meas tran above_end find v(above) at=1070u
+if above_start < 1.2 or above_end > 0.4
+  echo Error: above does not fall once through the sweep
 end
 
 * Read the supply at the falling decision
