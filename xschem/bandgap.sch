@@ -4,292 +4,381 @@ K {}
 V {}
 S {}
 E {}
-T {Bandgap core} 0 -400 0 0 0.4 0.4 {}
-C {devices/iopin.sym} 0 -300 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} 0 -280 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} 0 -260 0 0 {name=p3 lab=vg}
-C {devices/opin.sym} 0 -240 0 0 {name=p4 lab=va}
-C {devices/opin.sym} 0 -200 0 0 {name=p6 lab=vb}
-C {devices/opin.sym} 0 -180 0 0 {name=p7 lab=vq}
-C {devices/opin.sym} 0 -160 0 0 {name=p8 lab=vref}
-C {devices/opin.sym} 0 -140 0 0 {name=p9 lab=ibc}
-C {devices/opin.sym} 0 -120 0 0 {name=p10 lab=ibs}
-C {devices/opin.sym} 0 -100 0 0 {name=p11 lab=ibr}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=M1 W=8 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=vg}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l3 lab=va}
-C {devices/lab_pin.sym} 220 100 0 1 {name=l4 lab=vdd}
-T {unit branch: strong inversion, 128 um2 for ratio} 260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 100 0 0 {name=M2 W=8 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 70 0 1 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 680 100 0 0 {name=l6 lab=vg}
-C {devices/lab_pin.sym} 720 130 0 1 {name=l7 lab=vb}
-C {devices/lab_pin.sym} 720 100 0 1 {name=l8 lab=vdd}
-T {array branch: same as M1} 760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 100 0 0 {name=M3 W=8 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 70 0 1 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=l10 lab=vg}
-C {devices/lab_pin.sym} 1220 130 0 1 {name=l11 lab=vref}
-C {devices/lab_pin.sym} 1220 100 0 1 {name=l12 lab=vdd}
-T {output leg: same as M1} 1260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 100 0 0 {name=M4 W=2.04 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 70 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 1680 100 0 0 {name=l14 lab=vg}
-C {devices/lab_pin.sym} 1720 130 0 1 {name=l15 lab=ibc}
-C {devices/lab_pin.sym} 1720 100 0 1 {name=l16 lab=vdd}
-T {comparator bias, 0.20 uA} 1760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 100 0 0 {name=M5 W=1.5 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2220 70 0 1 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 2180 100 0 0 {name=l18 lab=vg}
-C {devices/lab_pin.sym} 2220 130 0 1 {name=l19 lab=ibs}
-C {devices/lab_pin.sym} 2220 100 0 1 {name=l20 lab=vdd}
-T {settle timer bias, 0.15 uA} 2260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 100 0 0 {name=M6 W=0.57 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2720 70 0 1 {name=l21 lab=vdd}
-C {devices/lab_pin.sym} 2680 100 0 0 {name=l22 lab=vg}
-C {devices/lab_pin.sym} 2720 130 0 1 {name=l23 lab=ibr}
-C {devices/lab_pin.sym} 2720 100 0 1 {name=l24 lab=vdd}
-T {release timer bias, 0.06 uA} 2760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 200 350 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 220 320 0 1 {name=l25 lab=va}
-C {devices/lab_pin.sym} 180 350 0 0 {name=l26 lab=vss}
-C {devices/lab_pin.sym} 220 380 0 1 {name=l27 lab=vss}
-T {unit pnp, array centre} 260 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 700 350 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 320 0 1 {name=l28 lab=vq}
-C {devices/lab_pin.sym} 680 350 0 0 {name=l29 lab=vss}
-C {devices/lab_pin.sym} 720 380 0 1 {name=l30 lab=vss}
-T {24 units around Q1} 760 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 1200 350 0 0 {name=Q3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 320 0 1 {name=l31 lab=vq}
-C {devices/lab_pin.sym} 1180 350 0 0 {name=l32 lab=vss}
-C {devices/lab_pin.sym} 1220 380 0 1 {name=l33 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1700 350 0 0 {name=Q4 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 320 0 1 {name=l34 lab=vq}
-C {devices/lab_pin.sym} 1680 350 0 0 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 1720 380 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 2200 350 0 0 {name=Q5 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 320 0 1 {name=l37 lab=vq}
-C {devices/lab_pin.sym} 2180 350 0 0 {name=l38 lab=vss}
-C {devices/lab_pin.sym} 2220 380 0 1 {name=l39 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 2700 350 0 0 {name=Q6 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 320 0 1 {name=l40 lab=vq}
-C {devices/lab_pin.sym} 2680 350 0 0 {name=l41 lab=vss}
-C {devices/lab_pin.sym} 2720 380 0 1 {name=l42 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 200 600 0 0 {name=Q7 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l43 lab=vq}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l44 lab=vss}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l45 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 700 600 0 0 {name=Q8 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 570 0 1 {name=l46 lab=vq}
-C {devices/lab_pin.sym} 680 600 0 0 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 720 630 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1200 600 0 0 {name=Q9 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l49 lab=vq}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l50 lab=vss}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l51 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1700 600 0 0 {name=Q10 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 570 0 1 {name=l52 lab=vq}
-C {devices/lab_pin.sym} 1680 600 0 0 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 1720 630 0 1 {name=l54 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 2200 600 0 0 {name=Q11 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 570 0 1 {name=l55 lab=vq}
-C {devices/lab_pin.sym} 2180 600 0 0 {name=l56 lab=vss}
-C {devices/lab_pin.sym} 2220 630 0 1 {name=l57 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 2700 600 0 0 {name=Q12 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 570 0 1 {name=l58 lab=vq}
-C {devices/lab_pin.sym} 2680 600 0 0 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 2720 630 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 200 850 0 0 {name=Q13 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 220 820 0 1 {name=l61 lab=vq}
-C {devices/lab_pin.sym} 180 850 0 0 {name=l62 lab=vss}
-C {devices/lab_pin.sym} 220 880 0 1 {name=l63 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 700 850 0 0 {name=Q14 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 820 0 1 {name=l64 lab=vq}
-C {devices/lab_pin.sym} 680 850 0 0 {name=l65 lab=vss}
-C {devices/lab_pin.sym} 720 880 0 1 {name=l66 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1200 850 0 0 {name=Q15 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 820 0 1 {name=l67 lab=vq}
-C {devices/lab_pin.sym} 1180 850 0 0 {name=l68 lab=vss}
-C {devices/lab_pin.sym} 1220 880 0 1 {name=l69 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1700 850 0 0 {name=Q16 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 820 0 1 {name=l70 lab=vq}
-C {devices/lab_pin.sym} 1680 850 0 0 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 1720 880 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 2200 850 0 0 {name=Q17 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 820 0 1 {name=l73 lab=vq}
-C {devices/lab_pin.sym} 2180 850 0 0 {name=l74 lab=vss}
-C {devices/lab_pin.sym} 2220 880 0 1 {name=l75 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 2700 850 0 0 {name=Q18 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 820 0 1 {name=l76 lab=vq}
-C {devices/lab_pin.sym} 2680 850 0 0 {name=l77 lab=vss}
-C {devices/lab_pin.sym} 2720 880 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 200 1100 0 0 {name=Q19 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1070 0 1 {name=l79 lab=vq}
-C {devices/lab_pin.sym} 180 1100 0 0 {name=l80 lab=vss}
-C {devices/lab_pin.sym} 220 1130 0 1 {name=l81 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 700 1100 0 0 {name=Q20 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1070 0 1 {name=l82 lab=vq}
-C {devices/lab_pin.sym} 680 1100 0 0 {name=l83 lab=vss}
-C {devices/lab_pin.sym} 720 1130 0 1 {name=l84 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1200 1100 0 0 {name=Q21 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1070 0 1 {name=l85 lab=vq}
-C {devices/lab_pin.sym} 1180 1100 0 0 {name=l86 lab=vss}
-C {devices/lab_pin.sym} 1220 1130 0 1 {name=l87 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 1700 1100 0 0 {name=Q22 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1070 0 1 {name=l88 lab=vq}
-C {devices/lab_pin.sym} 1680 1100 0 0 {name=l89 lab=vss}
-C {devices/lab_pin.sym} 1720 1130 0 1 {name=l90 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 2200 1100 0 0 {name=Q23 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 1070 0 1 {name=l91 lab=vq}
-C {devices/lab_pin.sym} 2180 1100 0 0 {name=l92 lab=vss}
-C {devices/lab_pin.sym} 2220 1130 0 1 {name=l93 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 2700 1100 0 0 {name=Q24 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1070 0 1 {name=l94 lab=vq}
-C {devices/lab_pin.sym} 2680 1100 0 0 {name=l95 lab=vss}
-C {devices/lab_pin.sym} 2720 1130 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 200 1350 0 0 {name=Q25 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1320 0 1 {name=l97 lab=vq}
-C {devices/lab_pin.sym} 180 1350 0 0 {name=l98 lab=vss}
-C {devices/lab_pin.sym} 220 1380 0 1 {name=l99 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 700 1350 0 0 {name=RA1 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 1320 0 1 {name=l100 lab=va}
-C {devices/lab_pin.sym} 700 1380 0 1 {name=l101 lab=ra1}
-C {devices/lab_pin.sym} 680 1350 0 0 {name=l102 lab=vss}
-T {R2 of the unit branch} 760 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1200 1350 0 0 {name=RA2 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1320 0 1 {name=l103 lab=ra1}
-C {devices/lab_pin.sym} 1200 1380 0 1 {name=l104 lab=ra2}
-C {devices/lab_pin.sym} 1180 1350 0 0 {name=l105 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1700 1350 0 0 {name=RA3 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 1320 0 1 {name=l106 lab=ra2}
-C {devices/lab_pin.sym} 1700 1380 0 1 {name=l107 lab=ra3}
-C {devices/lab_pin.sym} 1680 1350 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2200 1350 0 0 {name=RA4 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 1320 0 1 {name=l109 lab=ra3}
-C {devices/lab_pin.sym} 2200 1380 0 1 {name=l110 lab=ra4}
-C {devices/lab_pin.sym} 2180 1350 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2700 1350 0 0 {name=RA5 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2700 1320 0 1 {name=l112 lab=ra4}
-C {devices/lab_pin.sym} 2700 1380 0 1 {name=l113 lab=ra5}
-C {devices/lab_pin.sym} 2680 1350 0 0 {name=l114 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 200 1600 0 0 {name=RA6 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 1570 0 1 {name=l115 lab=ra5}
-C {devices/lab_pin.sym} 200 1630 0 1 {name=l116 lab=ra6}
-C {devices/lab_pin.sym} 180 1600 0 0 {name=l117 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 700 1600 0 0 {name=RA7 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 1570 0 1 {name=l118 lab=ra6}
-C {devices/lab_pin.sym} 700 1630 0 1 {name=l119 lab=ra7}
-C {devices/lab_pin.sym} 680 1600 0 0 {name=l120 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1200 1600 0 0 {name=RA8 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1570 0 1 {name=l121 lab=ra7}
-C {devices/lab_pin.sym} 1200 1630 0 1 {name=l122 lab=ra8}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l123 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1700 1600 0 0 {name=RA9 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 1570 0 1 {name=l124 lab=ra8}
-C {devices/lab_pin.sym} 1700 1630 0 1 {name=l125 lab=ra9}
-C {devices/lab_pin.sym} 1680 1600 0 0 {name=l126 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2200 1600 0 0 {name=RA10 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 1570 0 1 {name=l127 lab=ra9}
-C {devices/lab_pin.sym} 2200 1630 0 1 {name=l128 lab=ra10}
-C {devices/lab_pin.sym} 2180 1600 0 0 {name=l129 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2700 1600 0 0 {name=RA11 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2700 1570 0 1 {name=l130 lab=ra10}
-C {devices/lab_pin.sym} 2700 1630 0 1 {name=l131 lab=ra11}
-C {devices/lab_pin.sym} 2680 1600 0 0 {name=l132 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 200 1850 0 0 {name=RA12 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 1820 0 1 {name=l133 lab=ra11}
-C {devices/lab_pin.sym} 200 1880 0 1 {name=l134 lab=ra12}
-C {devices/lab_pin.sym} 180 1850 0 0 {name=l135 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 700 1850 0 0 {name=RA13 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 1820 0 1 {name=l136 lab=ra12}
-C {devices/lab_pin.sym} 700 1880 0 1 {name=l137 lab=ra13}
-C {devices/lab_pin.sym} 680 1850 0 0 {name=l138 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1200 1850 0 0 {name=RA14 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1820 0 1 {name=l139 lab=ra13}
-C {devices/lab_pin.sym} 1200 1880 0 1 {name=l140 lab=vss}
-C {devices/lab_pin.sym} 1180 1850 0 0 {name=l141 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1700 1850 0 0 {name=RB1 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 1820 0 1 {name=l142 lab=vb}
-C {devices/lab_pin.sym} 1700 1880 0 1 {name=l143 lab=rb1}
-C {devices/lab_pin.sym} 1680 1850 0 0 {name=l144 lab=vss}
-T {R2 of the array branch} 1760 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2200 1850 0 0 {name=RB2 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 1820 0 1 {name=l145 lab=rb1}
-C {devices/lab_pin.sym} 2200 1880 0 1 {name=l146 lab=rb2}
-C {devices/lab_pin.sym} 2180 1850 0 0 {name=l147 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2700 1850 0 0 {name=RB3 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2700 1820 0 1 {name=l148 lab=rb2}
-C {devices/lab_pin.sym} 2700 1880 0 1 {name=l149 lab=rb3}
-C {devices/lab_pin.sym} 2680 1850 0 0 {name=l150 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 200 2100 0 0 {name=RB4 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 2070 0 1 {name=l151 lab=rb3}
-C {devices/lab_pin.sym} 200 2130 0 1 {name=l152 lab=rb4}
-C {devices/lab_pin.sym} 180 2100 0 0 {name=l153 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 700 2100 0 0 {name=RB5 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 2070 0 1 {name=l154 lab=rb4}
-C {devices/lab_pin.sym} 700 2130 0 1 {name=l155 lab=rb5}
-C {devices/lab_pin.sym} 680 2100 0 0 {name=l156 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1200 2100 0 0 {name=RB6 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 2070 0 1 {name=l157 lab=rb5}
-C {devices/lab_pin.sym} 1200 2130 0 1 {name=l158 lab=rb6}
-C {devices/lab_pin.sym} 1180 2100 0 0 {name=l159 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1700 2100 0 0 {name=RB7 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 2070 0 1 {name=l160 lab=rb6}
-C {devices/lab_pin.sym} 1700 2130 0 1 {name=l161 lab=rb7}
-C {devices/lab_pin.sym} 1680 2100 0 0 {name=l162 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2200 2100 0 0 {name=RB8 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 2070 0 1 {name=l163 lab=rb7}
-C {devices/lab_pin.sym} 2200 2130 0 1 {name=l164 lab=rb8}
-C {devices/lab_pin.sym} 2180 2100 0 0 {name=l165 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2700 2100 0 0 {name=RB9 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2700 2070 0 1 {name=l166 lab=rb8}
-C {devices/lab_pin.sym} 2700 2130 0 1 {name=l167 lab=rb9}
-C {devices/lab_pin.sym} 2680 2100 0 0 {name=l168 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 200 2350 0 0 {name=RB10 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 2320 0 1 {name=l169 lab=rb9}
-C {devices/lab_pin.sym} 200 2380 0 1 {name=l170 lab=rb10}
-C {devices/lab_pin.sym} 180 2350 0 0 {name=l171 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 700 2350 0 0 {name=RB11 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 2320 0 1 {name=l172 lab=rb10}
-C {devices/lab_pin.sym} 700 2380 0 1 {name=l173 lab=rb11}
-C {devices/lab_pin.sym} 680 2350 0 0 {name=l174 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1200 2350 0 0 {name=RB12 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 2320 0 1 {name=l175 lab=rb11}
-C {devices/lab_pin.sym} 1200 2380 0 1 {name=l176 lab=rb12}
-C {devices/lab_pin.sym} 1180 2350 0 0 {name=l177 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1700 2350 0 0 {name=RB13 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 2320 0 1 {name=l178 lab=rb12}
-C {devices/lab_pin.sym} 1700 2380 0 1 {name=l179 lab=rb13}
-C {devices/lab_pin.sym} 1680 2350 0 0 {name=l180 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2200 2350 0 0 {name=RB14 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 2320 0 1 {name=l181 lab=rb13}
-C {devices/lab_pin.sym} 2200 2380 0 1 {name=l182 lab=vss}
-C {devices/lab_pin.sym} 2180 2350 0 0 {name=l183 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2700 2350 0 0 {name=RD1 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2700 2320 0 1 {name=l184 lab=vb}
-C {devices/lab_pin.sym} 2700 2380 0 1 {name=l185 lab=rd1}
-C {devices/lab_pin.sym} 2680 2350 0 0 {name=l186 lab=vss}
-T {R1: sets the PTAT current} 2760 2290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 200 2600 0 0 {name=RD2 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 2570 0 1 {name=l187 lab=rd1}
-C {devices/lab_pin.sym} 200 2630 0 1 {name=l188 lab=vq}
-C {devices/lab_pin.sym} 180 2600 0 0 {name=l189 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 700 2600 0 0 {name=RO1 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 2570 0 1 {name=l190 lab=vref}
-C {devices/lab_pin.sym} 700 2630 0 1 {name=l191 lab=ro1}
-C {devices/lab_pin.sym} 680 2600 0 0 {name=l192 lab=vss}
-T {R3: output resistor} 760 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1200 2600 0 0 {name=RO2 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 2570 0 1 {name=l193 lab=ro1}
-C {devices/lab_pin.sym} 1200 2630 0 1 {name=l194 lab=ro2}
-C {devices/lab_pin.sym} 1180 2600 0 0 {name=l195 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1700 2600 0 0 {name=RO3 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 2570 0 1 {name=l196 lab=ro2}
-C {devices/lab_pin.sym} 1700 2630 0 1 {name=l197 lab=ro3}
-C {devices/lab_pin.sym} 1680 2600 0 0 {name=l198 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2200 2600 0 0 {name=RO4 L=547 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 2570 0 1 {name=l199 lab=ro3}
-C {devices/lab_pin.sym} 2200 2630 0 1 {name=l200 lab=vss}
-C {devices/lab_pin.sym} 2180 2600 0 0 {name=l201 lab=vss}
+N 40 0 580 0 {}
+N 580 0 1290 0 {}
+N 1290 0 2000 0 {}
+N 2000 0 2220 0 {}
+N 2220 0 2420 0 {}
+N 2420 0 2620 0 {}
+N 2620 0 2820 0 {}
+N 2820 0 2960 0 {}
+N 40 1340 180 1340 {}
+N 180 1340 580 1340 {}
+N 580 1340 1500 1340 {}
+N 1500 1340 1600 1340 {}
+N 1600 1340 2000 1340 {}
+N 2000 1340 2960 1340 {}
+N 580 0 580 130 {}
+N 580 190 580 250 {}
+N 520 160 560 160 {}
+N 580 280 680 280 {}
+N 1290 0 1290 130 {}
+N 1290 190 1290 250 {}
+N 1230 160 1270 160 {}
+N 1290 280 1390 280 {}
+N 2000 0 2000 130 {}
+N 2000 190 2000 250 {}
+N 1940 160 1980 160 {}
+N 2000 280 2100 280 {}
+N 40 280 540 280 {}
+N 580 310 580 360 {}
+N 180 360 300 360 {}
+N 300 360 400 360 {}
+N 400 360 580 360 {}
+N 180 360 180 430 {}
+N 400 360 400 430 {}
+N 180 490 180 520 {}
+N 180 520 180 550 {}
+N 400 490 400 520 {}
+N 180 520 400 520 {}
+N 400 520 440 520 {}
+N 180 610 180 1340 {}
+N 120 460 160 460 {}
+N 120 580 160 580 {}
+N 580 360 580 570 {}
+N 580 630 580 660 {}
+N 580 660 580 1340 {}
+N 540 600 540 660 {}
+N 540 660 580 660 {}
+N 1290 310 1290 360 {}
+N 780 360 1120 360 {}
+N 1120 360 1290 360 {}
+N 1290 360 1600 360 {}
+N 1600 360 1820 360 {}
+N 780 360 780 420 {}
+N 720 450 760 450 {}
+N 780 480 780 520 {}
+N 780 520 780 550 {}
+N 780 550 780 670 {}
+N 780 670 780 790 {}
+N 780 790 780 910 {}
+N 780 910 780 1030 {}
+N 780 1030 780 1150 {}
+N 780 550 860 550 {}
+N 860 550 1030 550 {}
+N 1030 550 1200 550 {}
+N 1200 550 1370 550 {}
+N 820 645 860 645 {}
+N 860 645 990 645 {}
+N 990 645 1030 645 {}
+N 1030 645 1160 645 {}
+N 1160 645 1200 645 {}
+N 1200 645 1330 645 {}
+N 1330 645 1370 645 {}
+N 1370 645 1500 645 {}
+N 860 550 860 570 {}
+N 820 600 820 645 {}
+N 860 630 860 645 {}
+N 1030 550 1030 570 {}
+N 990 600 990 645 {}
+N 1030 630 1030 645 {}
+N 1200 550 1200 570 {}
+N 1160 600 1160 645 {}
+N 1200 630 1200 645 {}
+N 1370 550 1370 570 {}
+N 1330 600 1330 645 {}
+N 1370 630 1370 645 {}
+N 780 670 860 670 {}
+N 860 670 1030 670 {}
+N 1030 670 1200 670 {}
+N 1200 670 1370 670 {}
+N 820 765 860 765 {}
+N 860 765 990 765 {}
+N 990 765 1030 765 {}
+N 1030 765 1160 765 {}
+N 1160 765 1200 765 {}
+N 1200 765 1330 765 {}
+N 1330 765 1370 765 {}
+N 1370 765 1500 765 {}
+N 860 670 860 690 {}
+N 820 720 820 765 {}
+N 860 750 860 765 {}
+N 1030 670 1030 690 {}
+N 990 720 990 765 {}
+N 1030 750 1030 765 {}
+N 1200 670 1200 690 {}
+N 1160 720 1160 765 {}
+N 1200 750 1200 765 {}
+N 1370 670 1370 690 {}
+N 1330 720 1330 765 {}
+N 1370 750 1370 765 {}
+N 780 790 860 790 {}
+N 860 790 1030 790 {}
+N 1030 790 1200 790 {}
+N 1200 790 1370 790 {}
+N 820 885 860 885 {}
+N 860 885 990 885 {}
+N 990 885 1030 885 {}
+N 1030 885 1160 885 {}
+N 1160 885 1200 885 {}
+N 1200 885 1330 885 {}
+N 1330 885 1370 885 {}
+N 1370 885 1500 885 {}
+N 860 790 860 810 {}
+N 820 840 820 885 {}
+N 860 870 860 885 {}
+N 1030 790 1030 810 {}
+N 990 840 990 885 {}
+N 1030 870 1030 885 {}
+N 1200 790 1200 810 {}
+N 1160 840 1160 885 {}
+N 1200 870 1200 885 {}
+N 1370 790 1370 810 {}
+N 1330 840 1330 885 {}
+N 1370 870 1370 885 {}
+N 780 910 860 910 {}
+N 860 910 1030 910 {}
+N 1030 910 1200 910 {}
+N 1200 910 1370 910 {}
+N 820 1005 860 1005 {}
+N 860 1005 990 1005 {}
+N 990 1005 1030 1005 {}
+N 1030 1005 1160 1005 {}
+N 1160 1005 1200 1005 {}
+N 1200 1005 1330 1005 {}
+N 1330 1005 1370 1005 {}
+N 1370 1005 1500 1005 {}
+N 860 910 860 930 {}
+N 820 960 820 1005 {}
+N 860 990 860 1005 {}
+N 1030 910 1030 930 {}
+N 990 960 990 1005 {}
+N 1030 990 1030 1005 {}
+N 1200 910 1200 930 {}
+N 1160 960 1160 1005 {}
+N 1200 990 1200 1005 {}
+N 1370 910 1370 930 {}
+N 1330 960 1330 1005 {}
+N 1370 990 1370 1005 {}
+N 780 1030 860 1030 {}
+N 860 1030 1030 1030 {}
+N 1030 1030 1200 1030 {}
+N 1200 1030 1370 1030 {}
+N 820 1125 860 1125 {}
+N 860 1125 990 1125 {}
+N 990 1125 1030 1125 {}
+N 1030 1125 1160 1125 {}
+N 1160 1125 1200 1125 {}
+N 1200 1125 1330 1125 {}
+N 1330 1125 1370 1125 {}
+N 1370 1125 1500 1125 {}
+N 860 1030 860 1050 {}
+N 820 1080 820 1125 {}
+N 860 1110 860 1125 {}
+N 1030 1030 1030 1050 {}
+N 990 1080 990 1125 {}
+N 1030 1110 1030 1125 {}
+N 1200 1030 1200 1050 {}
+N 1160 1080 1160 1125 {}
+N 1200 1110 1200 1125 {}
+N 1370 1030 1370 1050 {}
+N 1330 1080 1330 1125 {}
+N 1370 1110 1370 1125 {}
+N 780 1150 860 1150 {}
+N 860 1150 1030 1150 {}
+N 1030 1150 1200 1150 {}
+N 1200 1150 1370 1150 {}
+N 820 1245 860 1245 {}
+N 860 1245 990 1245 {}
+N 990 1245 1030 1245 {}
+N 1030 1245 1160 1245 {}
+N 1160 1245 1200 1245 {}
+N 1200 1245 1330 1245 {}
+N 1330 1245 1370 1245 {}
+N 1370 1245 1500 1245 {}
+N 860 1150 860 1170 {}
+N 820 1200 820 1245 {}
+N 860 1230 860 1245 {}
+N 1030 1150 1030 1170 {}
+N 990 1200 990 1245 {}
+N 1030 1230 1030 1245 {}
+N 1200 1150 1200 1170 {}
+N 1160 1200 1160 1245 {}
+N 1200 1230 1200 1245 {}
+N 1370 1150 1370 1170 {}
+N 1330 1200 1330 1245 {}
+N 1370 1230 1370 1245 {}
+N 1500 645 1500 765 {}
+N 1500 765 1500 885 {}
+N 1500 885 1500 1005 {}
+N 1500 1005 1500 1125 {}
+N 1500 1125 1500 1245 {}
+N 1500 1245 1500 1340 {}
+N 1600 360 1600 430 {}
+N 1820 360 1820 430 {}
+N 1600 490 1600 520 {}
+N 1600 520 1600 550 {}
+N 1820 490 1820 520 {}
+N 1600 520 1820 520 {}
+N 1820 520 1860 520 {}
+N 1600 610 1600 1340 {}
+N 1540 460 1580 460 {}
+N 1540 580 1580 580 {}
+N 2000 310 2000 560 {}
+N 2000 560 2000 650 {}
+N 2000 710 2000 1340 {}
+N 1940 680 1980 680 {}
+N 2000 560 3040 560 {}
+N 2220 0 2220 130 {}
+N 2220 190 2220 250 {}
+N 2160 160 2200 160 {}
+N 2220 280 2300 280 {}
+N 2220 310 2220 520 {}
+N 2220 520 3040 520 {}
+N 2420 0 2420 130 {}
+N 2420 190 2420 250 {}
+N 2360 160 2400 160 {}
+N 2420 280 2500 280 {}
+N 2420 310 2420 480 {}
+N 2420 480 3040 480 {}
+N 2620 0 2620 130 {}
+N 2620 190 2620 250 {}
+N 2560 160 2600 160 {}
+N 2620 280 2700 280 {}
+N 2620 310 2620 440 {}
+N 2620 440 3040 440 {}
+N 2820 0 2820 130 {}
+N 2820 190 2820 250 {}
+N 2760 160 2800 160 {}
+N 2820 280 2900 280 {}
+N 2820 310 2820 400 {}
+N 2820 400 3040 400 {}
+T {Bandgap core} 40 -160 0 0 0.6 0.6 {}
+T {M1-M3: 32/20 in 4 fingers
+640 um2 each, mirror match
+0.3% with the degeneration} 780 200 0 0 0.25 0.25 {}
+T {RS1-RS3: 766 um, two 383 um units
+0.18 V drop cuts the mirror
+mismatch about three times} 780 60 0 0 0.25 0.25 {}
+T {RAT, RAB: R2 of the unit branch
+6 + 8 units of 383 um, tap at
+0.57 VBE for the PMOS pair
+of the amplifier} 200 680 0 0 0.25 0.25 {}
+T {CA, CB: 50x50 um MIM across
+the top of each R2, keeps the
+tap divider flat past 100 kHz} 200 820 0 0 0.25 0.25 {}
+T {Q1: unit pnp
+centre of the
+5x5 array} 600 700 0 0 0.25 0.25 {}
+T {RD: R1, 2 units, carries
+the PTAT current of the array} 900 400 0 0 0.25 0.25 {}
+T {Q2-Q25: 24 units around Q1, separate
+instances so each draws its own mismatch} 820 1270 0 0 0.25 0.25 {}
+T {RBT, RBB: R2 of the
+array branch, same split} 1620 680 0 0 0.25 0.25 {}
+T {RO: R3, 4 units
+sets vref near
+0.355 V} 2020 760 0 0 0.25 0.25 {}
+T {M4, RLIBC
+comparator bias 0.2 uA
+density and drop of M1} 2230 30 0 0 0.22 0.22 {}
+T {M5, RLIBS
+settle timer bias 0.17 uA
+density and drop of M1} 2430 30 0 0 0.22 0.22 {}
+T {M6, RLIBR
+release timer bias 0.067 uA
+density and drop of M1} 2630 30 0 0 0.22 0.22 {}
+T {M7, RLIBN
+amplifier bias 0.1 uA
+density and drop of M1} 2830 30 0 0 0.22 0.22 {}
+C {devices/iopin.sym} 40 0 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 40 1340 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 40 280 0 0 {name=p3 lab=vg}
+C {devices/opin.sym} 3040 700 0 0 {name=p4 lab=va}
+C {devices/opin.sym} 3040 740 0 0 {name=p5 lab=vb}
+C {devices/opin.sym} 3040 780 0 0 {name=p6 lab=vq}
+C {devices/opin.sym} 3040 820 0 0 {name=p7 lab=ta}
+C {devices/opin.sym} 3040 860 0 0 {name=p8 lab=tb}
+C {devices/opin.sym} 3040 560 0 0 {name=p9 lab=vref}
+C {devices/opin.sym} 3040 520 0 0 {name=p10 lab=ibc}
+C {devices/opin.sym} 3040 480 0 0 {name=p11 lab=ibs}
+C {devices/opin.sym} 3040 440 0 0 {name=p12 lab=ibr}
+C {devices/opin.sym} 3040 400 0 0 {name=p13 lab=ibn}
+C {sky130_fd_pr/res_high_po_1p41.sym} 580 160 0 0 {name=RS1 L=766 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 280 0 0 {name=M1 W=32 L=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1290 160 0 0 {name=RS2 L=766 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1270 280 0 0 {name=M2 W=32 L=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 160 0 0 {name=RS3 L=766 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 280 0 0 {name=M3 W=32 L=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2220 160 0 0 {name=RLIBC L=880 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 280 0 0 {name=M4 W=6.4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2420 160 0 0 {name=RLIBS L=1056 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 280 0 0 {name=M5 W=5.4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2620 160 0 0 {name=RLIBR L=2640 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 280 0 0 {name=M6 W=2.1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2820 160 0 0 {name=RLIBN L=1760 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 280 0 0 {name=M7 W=3.2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 560 600 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 840 600 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1010 600 0 0 {name=Q3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1180 600 0 0 {name=Q4 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1350 600 0 0 {name=Q5 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 840 720 0 0 {name=Q6 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1010 720 0 0 {name=Q7 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1180 720 0 0 {name=Q8 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1350 720 0 0 {name=Q9 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 840 840 0 0 {name=Q10 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1010 840 0 0 {name=Q11 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1180 840 0 0 {name=Q12 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1350 840 0 0 {name=Q13 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 840 960 0 0 {name=Q14 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1010 960 0 0 {name=Q15 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1180 960 0 0 {name=Q16 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1350 960 0 0 {name=Q17 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 840 1080 0 0 {name=Q18 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1010 1080 0 0 {name=Q19 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1180 1080 0 0 {name=Q20 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1350 1080 0 0 {name=Q21 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 840 1200 0 0 {name=Q22 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1010 1200 0 0 {name=Q23 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1180 1200 0 0 {name=Q24 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1350 1200 0 0 {name=Q25 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 180 460 0 0 {name=RAT L=2298 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 180 580 0 0 {name=RAB L=3064 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1600 460 0 0 {name=RBT L=2298 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1600 580 0 0 {name=RBB L=3064 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 780 450 0 0 {name=RD L=766 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 680 0 0 {name=RO L=1532 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 460 0 0 {name=CA model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 460 0 0 {name=CB model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 160 0 0 {name=lb15 lab=vss}
+C {devices/lab_pin.sym} 680 280 0 1 {name=lb16 lab=vdd}
+C {devices/lab_pin.sym} 1230 160 0 0 {name=lb19 lab=vss}
+C {devices/lab_pin.sym} 1390 280 0 1 {name=lb20 lab=vdd}
+C {devices/lab_pin.sym} 1250 280 0 0 {name=lgM2 lab=vg}
+C {devices/lab_pin.sym} 1940 160 0 0 {name=lb24 lab=vss}
+C {devices/lab_pin.sym} 2100 280 0 1 {name=lb25 lab=vdd}
+C {devices/lab_pin.sym} 1960 280 0 0 {name=lgM3 lab=vg}
+C {devices/lab_pin.sym} 300 360 0 1 {name=lva lab=va}
+C {devices/lab_pin.sym} 440 520 0 1 {name=lta lab=ta}
+C {devices/lab_pin.sym} 120 460 0 0 {name=lb33 lab=vss}
+C {devices/lab_pin.sym} 120 580 0 0 {name=lb34 lab=vss}
+C {devices/lab_pin.sym} 1120 360 0 1 {name=lvb lab=vb}
+C {devices/lab_pin.sym} 720 450 0 0 {name=lb37 lab=vss}
+C {devices/lab_pin.sym} 780 520 0 0 {name=lvq lab=vq}
+C {devices/lab_pin.sym} 1860 520 0 1 {name=ltb lab=tb}
+C {devices/lab_pin.sym} 1540 460 0 0 {name=lb67 lab=vss}
+C {devices/lab_pin.sym} 1540 580 0 0 {name=lb68 lab=vss}
+C {devices/lab_pin.sym} 1940 680 0 0 {name=lb70 lab=vss}
+C {devices/lab_pin.sym} 2160 160 0 0 {name=lb73 lab=vss}
+C {devices/lab_pin.sym} 2300 280 0 1 {name=lb74 lab=vdd}
+C {devices/lab_pin.sym} 2180 280 0 0 {name=lgM4 lab=vg}
+C {devices/lab_pin.sym} 2360 160 0 0 {name=lb78 lab=vss}
+C {devices/lab_pin.sym} 2500 280 0 1 {name=lb79 lab=vdd}
+C {devices/lab_pin.sym} 2380 280 0 0 {name=lgM5 lab=vg}
+C {devices/lab_pin.sym} 2560 160 0 0 {name=lb83 lab=vss}
+C {devices/lab_pin.sym} 2700 280 0 1 {name=lb84 lab=vdd}
+C {devices/lab_pin.sym} 2580 280 0 0 {name=lgM6 lab=vg}
+C {devices/lab_pin.sym} 2760 160 0 0 {name=lb88 lab=vss}
+C {devices/lab_pin.sym} 2900 280 0 1 {name=lb89 lab=vdd}
+C {devices/lab_pin.sym} 2780 280 0 0 {name=lgM7 lab=vg}
