@@ -257,7 +257,8 @@ T {Bandgap core} 40 -160 0 0 0.6 0.6 {}
 T {M1-M3: 32/20 in 4 fingers
 640 um2 each, mirror match
 0.3% with the degeneration} 780 200 0 0 0.25 0.25 {}
-T {RS1-RS3: 766 um, two 383 um units
+T {RS2, RS3: 766 um, two 383 um units; RS1 2% shorter
+so the taps cannot balance with the pnps off
 0.18 V drop cuts the mirror
 mismatch about three times} 780 60 0 0 0.25 0.25 {}
 T {RAT, RAB: R2 of the unit branch
@@ -304,7 +305,7 @@ C {devices/opin.sym} 3040 520 0 0 {name=p10 lab=ibc}
 C {devices/opin.sym} 3040 480 0 0 {name=p11 lab=ibs}
 C {devices/opin.sym} 3040 440 0 0 {name=p12 lab=ibr}
 C {devices/opin.sym} 3040 400 0 0 {name=p13 lab=ibn}
-C {sky130_fd_pr/res_high_po_1p41.sym} 580 160 0 0 {name=RS1 L=766 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 580 160 0 0 {name=RS1 L=750.7 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 280 0 0 {name=M1 W=32 L=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1290 160 0 0 {name=RS2 L=766 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1270 280 0 0 {name=M2 W=32 L=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

@@ -43,27 +43,9 @@ N 540 340 640 340 {}
 N 540 370 540 390 {}
 N 470 420 500 420 {}
 N 540 420 640 420 {}
-N 540 450 540 470 {}
-N 470 500 500 500 {}
-N 540 500 640 500 {}
-N 540 530 540 550 {}
-N 470 580 500 580 {}
-N 540 580 640 580 {}
-N 540 610 540 630 {}
-N 470 660 500 660 {}
-N 540 660 640 660 {}
-N 540 690 540 710 {}
-N 470 740 500 740 {}
-N 540 740 640 740 {}
 N 470 180 470 260 {}
 N 470 260 470 340 {}
 N 470 340 470 420 {}
-N 470 420 470 500 {}
-N 470 500 470 580 {}
-N 470 580 470 660 {}
-N 470 660 470 740 {}
-N 470 740 470 1080 {}
-N 540 770 540 820 {}
 N 540 820 620 820 {}
 N 620 820 720 820 {}
 N 720 820 1040 820 {}
@@ -81,20 +63,25 @@ N 1320 100 1420 100 {}
 N 1320 130 1320 450 {}
 N 1320 450 1320 850 {}
 N 1320 450 1760 450 {}
-N 1320 910 1320 950 {}
-N 1320 1010 1320 1080 {}
 N 1320 880 1420 880 {}
-N 1320 980 1420 980 {}
 N 1260 880 1280 880 {}
-N 1260 960 1260 980 {}
-N 1260 980 1280 980 {}
+N 540 450 540 820 {}
+N 470 420 470 1080 {}
+N 1320 910 1320 930 {}
+N 1320 990 1320 1010 {}
+N 1320 1070 1320 1080 {}
+N 1260 960 1280 960 {}
+N 1260 960 1260 1040 {}
+N 1260 1040 1280 1040 {}
+N 1320 960 1420 960 {}
+N 1320 1040 1420 1040 {}
 T {Bandgap start-up} 40 -160 0 0 0.6 0.6 {}
 T {MEN, MEP
 enable inverter} 240 300 0 0 0.25 0.25 {}
 T {MPE: turns the pull-up
 off while en is low} 700 70 0 0 0.25 0.25 {}
-T {MPU1-MPU8: weak pull-up
-8 x 0.42/8 in series, about 0.15 uA
+T {MPU1-MPU4: weak pull-up
+4 x 0.42/8 in series, 0.2 to 0.5 uA
 (L of 20 um fails the kit ss model)} 700 420 0 0 0.25 0.25 {}
 T {MV: 40/1 LVT, 4 fingers
 pulls det low once va
@@ -103,8 +90,8 @@ T {MDOFF: holds det
 low while en is low} 1060 950 0 0 0.25 0.25 {}
 T {MOFF: holds vg at
 vdd while en is low} 1460 70 0 0 0.25 0.25 {}
-T {MK1, MK2: kick
-2 x 0.42/8 in series
+T {MK1-MK3: kick
+3 x 0.42/8 in series
 pulls vg down
 while det is high} 1480 880 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 40 0 0 1 {name=p1 lab=vdd}
@@ -120,14 +107,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 520 180 0 0 {name=MPU1 W=0.42 L=8 nf=1 mult=1 ad=
 C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=MPU2 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 520 340 0 0 {name=MPU3 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 520 420 0 0 {name=MPU4 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 520 500 0 0 {name=MPU5 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 520 580 0 0 {name=MPU6 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 520 660 0 0 {name=MPU7 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 520 740 0 0 {name=MPU8 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 900 0 0 {name=MV W=40 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 900 0 0 {name=MDOFF W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 880 0 0 {name=MK1 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 980 0 0 {name=MK2 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 960 0 0 {name=MK2 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1040 0 0 {name=MK3 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 100 0 1 {name=lb7 lab=vdd}
 C {devices/lab_pin.sym} 320 240 0 1 {name=lb8 lab=vss}
 C {devices/lab_pin.sym} 340 170 0 1 {name=l1 lab=enb}
@@ -136,10 +120,6 @@ C {devices/lab_pin.sym} 640 180 0 1 {name=lb13 lab=vdd}
 C {devices/lab_pin.sym} 640 260 0 1 {name=lb15 lab=vdd}
 C {devices/lab_pin.sym} 640 340 0 1 {name=lb17 lab=vdd}
 C {devices/lab_pin.sym} 640 420 0 1 {name=lb19 lab=vdd}
-C {devices/lab_pin.sym} 640 500 0 1 {name=lb21 lab=vdd}
-C {devices/lab_pin.sym} 640 580 0 1 {name=lb23 lab=vdd}
-C {devices/lab_pin.sym} 640 660 0 1 {name=lb25 lab=vdd}
-C {devices/lab_pin.sym} 640 740 0 1 {name=lb27 lab=vdd}
 C {devices/lab_pin.sym} 620 820 0 1 {name=l2 lab=det}
 C {devices/lab_pin.sym} 820 900 0 1 {name=lb30 lab=vss}
 C {devices/lab_pin.sym} 680 900 0 0 {name=l3 lab=va}
@@ -148,4 +128,5 @@ C {devices/lab_pin.sym} 1000 900 0 0 {name=l4 lab=enb}
 C {devices/lab_pin.sym} 1420 100 0 1 {name=lb38 lab=vdd}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l5 lab=en}
 C {devices/lab_pin.sym} 1420 880 0 1 {name=lb40 lab=vss}
-C {devices/lab_pin.sym} 1420 980 0 1 {name=lb41 lab=vss}
+C {devices/lab_pin.sym} 1420 960 0 1 {name=lb41 lab=vss}
+C {devices/lab_pin.sym} 1420 1040 0 1 {name=lb42 lab=vss}
