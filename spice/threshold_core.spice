@@ -9,9 +9,9 @@
 .subckt threshold_core vdd vss en fall vref above ibs ibr
 
 * Banba reference with its amplifier and start-up
-xcore vdd vss vg va vb vq vref ibc ibs ibr bandgap
-xamp vdd vss en vb va vg x vbn bandgap_amp
-xstart vdd vss en vbn vb vq x vg bandgap_startup
+xcore vdd vss vg va vb vq ta tb vref ibc ibs ibr ibn bandgap
+xamp vdd vss ta tb vg ibn bandgap_amp
+xstart vdd vss en va vg bandgap_startup
 
 * Supply divider and comparator
 xdivider vdd vss en fall tap divider

@@ -6,9 +6,9 @@ ven enin 0 pwl(0 0 1u 0 1.1u {vdd})
 ren enin en 10k
 
 * reference
-xcore vdd 0 vg va vb vq vref ibc ibs ibr bandgap
-xamp vdd 0 en vb va vg x vbn bandgap_amp
-xstart vdd 0 en vbn vb vq x vg bandgap_startup
+xcore vdd 0 vg va vb vq ta tb vref ibc ibs ibr ibn bandgap
+xamp vdd 0 ta tb vg ibn bandgap_amp
+xstart vdd 0 en va vg bandgap_startup
 
 * loads: comparator tail diode, timer stand-ins, vref pad and gate
 vmc ibc lc 0
@@ -20,7 +20,7 @@ xlr lr lr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=
 cref vref 0 1.2p
 
 .control
-save vref vg va vb vq vbn x xamp.tail xamp.x xamp.ss xamp.st xstart.det ibc ibs ibr vsup#branch vmc#branch vms#branch vmr#branch
+save vref vg va vb vq ta tb ibn xamp.tail xamp.nt xamp.nu xamp.pc xstart.det ibc ibs ibr vsup#branch vmc#branch vms#branch vmr#branch
 save @m.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xm2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 50n 80u
 
@@ -49,18 +49,19 @@ let va_v = va[n]
 let vb_v = vb[n]
 let vq_v = vq[n]
 let vg_v = vg[n]
-let vbn_v = vbn[n]
-let x_v = xamp.x[n]
-let d1_v = x[n]
-let ss_v = xamp.ss[n]
-let st_v = xamp.st[n]
+let ta_v = ta[n]
+let tb_v = tb[n]
+let ibn_v = ibn[n]
 let tail_v = xamp.tail[n]
+let nt_v = xamp.nt[n]
+let nu_v = xamp.nu[n]
+let pc_v = xamp.pc[n]
 let det_v = xstart.det[n]
-let vds_in_mv = 1e3 * (xamp.x[n] - xamp.tail[n])
-let vds_in_a_mv = 1e3 * (x[n] - xamp.tail[n])
+let vsd_pair_mv = 1e3 * (xamp.tail[n] - xamp.nt[n])
+let vsd_pair_u_mv = 1e3 * (xamp.tail[n] - xamp.nu[n])
 let ibc_node_v = ibc[n]
 let ibs_node_v = ibs[n]
 let ibr_node_v = ibr[n]
-print va_v vb_v vq_v vg_v vbn_v x_v d1_v ss_v st_v tail_v det_v vds_in_mv vds_in_a_mv ibc_node_v ibs_node_v ibr_node_v
+print va_v vb_v vq_v vg_v ta_v tb_v ibn_v tail_v nt_v nu_v pc_v det_v vsd_pair_mv vsd_pair_u_mv ibc_node_v ibs_node_v ibr_node_v
 .endc
 .end

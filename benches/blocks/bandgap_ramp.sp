@@ -8,9 +8,9 @@ rsup vsrc vdd 10
 ren vdd en 10k
 
 * reference
-xcore vdd 0 vg va vb vq vref ibc ibs ibr bandgap
-xamp vdd 0 en vb va vg x vbn bandgap_amp
-xstart vdd 0 en vbn vb vq x vg bandgap_startup
+xcore vdd 0 vg va vb vq ta tb vref ibc ibs ibr ibn bandgap
+xamp vdd 0 ta tb vg ibn bandgap_amp
+xstart vdd 0 en va vg bandgap_startup
 
 * loads: comparator tail diode, timer stand-ins, vref pad and gate
 xlc ibc ibc 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
