@@ -61,7 +61,8 @@ def sweep(fall_v, rise_v):
     vdd = pwl(time, [(0, 1.6), (1e-3, 1.3), (2e-3, 1.6)])
     down = 1e-3 * (1.6 - fall_v) / 0.3
     up = 1e-3 + 1e-3 * (rise_v - 1.3) / 0.3
-    wave = {"time": time, "vdd": vdd, "above": logic(time, vdd, [down, up], start_high=True)}
+    wave = {"time": time, "vdd": vdd, "above": logic(time, vdd, [down, up], start_high=True),
+            "vref": np.full(time.shape, 0.355)}
     return wave, [["sweep_start", "0"], ["sweep_turn", "1e-3"]]
 
 
@@ -69,6 +70,42 @@ def test_threshold_known_answer():
     figures = measure.threshold(*sweep(1.46, 1.50))
     assert figures["fall_v"] == pytest.approx(1.46, abs=1e-3)
     assert figures["hysteresis_mv"] == pytest.approx(40.0, abs=1.0)
+
+
+def test_threshold_needs_the_reference():
+    wave, checks = sweep(1.46, 1.50)
+    del wave["vref"]
+    with pytest.raises(measure.MeasureError):
+        measure.threshold(wave, checks)
+
+
+def test_reference_swing_known_answer():
+    wave, checks = sweep(1.46, 1.50)
+    time = wave["time"]
+    wave["vref"] = 0.355 + 0.002 * np.sin(2 * math.pi * time / 100e-6)
+    assert measure.threshold(wave, checks)["vref_swing_mv"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_reference_swing_leaves_out_the_decisions_only():
+    wave, checks = sweep(1.46, 1.50)
+    time = wave["time"]
+    down = 1e-3 * (1.6 - 1.46) / 0.3
+    kicked = 0.355 + 0.050 * ((time > down + 2e-6) & (time < down + 5e-6))
+    wave["vref"] = kicked
+    assert measure.threshold(wave, checks)["vref_swing_mv"] == pytest.approx(0.0, abs=1e-9)
+    wave["vref"] = 0.355 + 0.050 * ((time > down + 12e-6) & (time < down + 15e-6))
+    assert measure.threshold(wave, checks)["vref_swing_mv"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_reference_swing_in_both_orders():
+    wave, checks = sweep(1.46, 1.50)
+    time = wave["time"]
+    wave["vref"] = pwl(time, [(0, 0.352), (2e-3, 0.358)])
+    rising = measure.threshold(wave, checks)["vref_swing_mv"]
+    wave["vref"] = pwl(time, [(0, 0.358), (2e-3, 0.352)])
+    falling = measure.threshold(wave, checks)["vref_swing_mv"]
+    assert rising == pytest.approx(6.0, abs=0.01)
+    assert falling == pytest.approx(6.0, abs=0.01)
 
 
 def test_threshold_reads_the_reference_at_each_decision():

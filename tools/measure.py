@@ -150,21 +150,30 @@ def check_supply(wave, low=-1e-6, high=200e-6, span=5e-6):
 
 # Figures
 
+def swing(time, values, start, quiet_after, settle):
+    """Peak to peak of values from start to the end, leaving out settle seconds after each moment in quiet_after."""
+    keep = time >= start
+    for moment in quiet_after:
+        keep &= ~((time >= moment) & (time <= moment + settle))
+    if not keep.any():
+        raise MeasureError("nothing is left of the sweep once the decisions are left out")
+    return float(np.max(values[keep]) - np.min(values[keep]))
+
+
 def threshold(wave, checks):
-    """Falling threshold and hysteresis from a sweep down and back up, with the select on the comparator."""
-    time, vdd, above = wave["time"], signal(wave, "vdd"), signal(wave, "above")
+    """Falling threshold, hysteresis and the reference's swing from a sweep down and back up, with the select on the comparator."""
+    time, vdd, above, vref = wave["time"], signal(wave, "vdd"), signal(wave, "above"), signal(wave, "vref")
     start, turn = setting(checks, "sweep_start"), setting(checks, "sweep_turn")
     falls = crossings(time, above, 0.5 * vdd, "fall", start, turn)
     rises = crossings(time, above, 0.5 * vdd, "rise", turn)
     fall_at = first(falls, "falling decision on the way down")
     rise_at = first(rises, "rising decision on the way up")
     fall_v, rise_v = value_at(time, vdd, fall_at), value_at(time, vdd, rise_at)
-    figures = {"fall_v": fall_v, "rise_v": rise_v, "hysteresis_mv": 1000 * (rise_v - fall_v),
-               "decisions": len(falls) + len(rises)}
-    if "vref" in wave:
-        figures["vref_fall_v"] = value_at(time, wave["vref"], fall_at)
-        figures["vref_rise_v"] = value_at(time, wave["vref"], rise_at)
-    return figures
+    decisions = crossings(time, above, 0.5 * vdd, "fall", start) + crossings(time, above, 0.5 * vdd, "rise", start)
+    return {"fall_v": fall_v, "rise_v": rise_v, "hysteresis_mv": 1000 * (rise_v - fall_v),
+            "decisions": len(falls) + len(rises),
+            "vref_fall_v": value_at(time, vref, fall_at), "vref_rise_v": value_at(time, vref, rise_at),
+            "vref_swing_mv": 1000 * swing(time, vref, start, decisions, 10e-6)}
 
 
 def ramp(wave, checks):
