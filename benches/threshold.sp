@@ -2,8 +2,8 @@ Leoset threshold core sweep
 
 .include $ROOT/spice/threshold_core.spice
 
-* Settle at the corner's supply, then 1.60 V to 1.30 V and back at 0.3 V/ms
-vsup sup 0 PWL(0 0 10u {vdd} 60u {vdd} 70u 1.60 1070u 1.30 2070u 1.60)
+* Settle at the corner's supply, hold 1.60 V for 30 us, then 1.60 V to 1.30 V and back at 0.3 V/ms
+vsup sup 0 PWL(0 0 10u {vdd} 60u {vdd} 70u 1.60 100u 1.60 1100u 1.30 2100u 1.60)
 rsup sup vdd 10
 ren vdd en 10k
 
@@ -18,11 +18,11 @@ xrelease vdd 0 ibr vdd rdone delay_timer
 
 .control
 save vdd above vref
-tran 100n 2070u 0 2u
+tran 100n 2100u 0 2u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt vdd above vref
-echo sweep_start 70e-6 > checks.txt
-echo sweep_turn 1070e-6 >> checks.txt
+echo sweep_start 100e-6 > checks.txt
+echo sweep_turn 1100e-6 >> checks.txt
 .endc
 .end
