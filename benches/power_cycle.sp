@@ -36,8 +36,8 @@ echo held 12e-6 16e-6 >> checks.txt
 echo release 20e-6 120e-6 >> checks.txt
 echo frame 125e-6 A0000000 >> checks.txt
 echo frame 170e-6 A360034B >> checks.txt
-echo assert 180e-6 200e-6 >> checks.txt
-echo held 200e-6 260e-6 >> checks.txt
+echo assert 180e-6 184e-6 >> checks.txt
+echo held 184e-6 260e-6 >> checks.txt
 echo frame 200e-6 A0000000 >> checks.txt
 echo frame 255e-6 A0000000 >> checks.txt
 echo release 270e-6 340e-6 >> checks.txt
