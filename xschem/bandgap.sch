@@ -383,3 +383,10 @@ C {devices/lab_pin.sym} 2580 280 0 0 {name=lgM6 lab=vg}
 C {devices/lab_pin.sym} 2760 160 0 0 {name=lb88 lab=vss}
 C {devices/lab_pin.sym} 2900 280 0 1 {name=lb89 lab=vdd}
 C {devices/lab_pin.sym} 2780 280 0 0 {name=lgM7 lab=vg}
+C {devices/lab_wire.sym} 580 250 0 0 {name=lwn0 lab=s1}
+C {devices/lab_wire.sym} 1290 250 0 0 {name=lwn1 lab=s2}
+C {devices/lab_wire.sym} 2000 250 0 0 {name=lwn2 lab=s3}
+C {devices/lab_wire.sym} 2220 250 0 0 {name=lwn3 lab=sc}
+C {devices/lab_wire.sym} 2420 250 0 0 {name=lwn4 lab=ss}
+C {devices/lab_wire.sym} 2620 250 0 0 {name=lwn5 lab=sr}
+C {devices/lab_wire.sym} 2820 250 0 0 {name=lwn6 lab=sn}
