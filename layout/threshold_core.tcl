@@ -2,11 +2,11 @@
 
 cellname rename (UNNAMED) threshold_core
 
-# Floorplan: the bandgap resistors on the left, a lane of metal4 trunks, then
-# the other blocks stacked in rows from the pnp array upwards
-set base_y 16.0
-set lane_x 71.0
-set stack_x 92.0
+# Floorplan: the long resistors in one row on the left, a lane of metal4
+# trunks, then the other blocks stacked in rows from the pnp array upwards
+set base_y 40.0
+set lane_x 181.0
+set stack_x 209.0
 set pitch 0.8
 
 # ---------------------------------------------------------------------------
@@ -82,6 +82,18 @@ proc row {name x y} {
     set row_top($name) $y
 }
 
+# Go on placing at the end of an earlier row
+proc resume {name} {
+    global cursor row_name row_end
+    set row_name $name
+    set cursor $row_end($name)
+}
+
+proc leave_row {} {
+    global cursor row_name row_end
+    set row_end($row_name) $cursor
+}
+
 proc grow_row {top} {
     global row_name row_top
     if {$top > $row_top($row_name)} { set row_top($row_name) $top }
@@ -96,9 +108,9 @@ proc next_row {name x tracks} {
 
 # Close a row with room for its upper tracks
 proc close_row {name tracks} {
-    global ceiling row_top row_end cursor size pitch
+    global ceiling row_top size pitch
     set size($name.g) $tracks
-    set row_end($name) $cursor
+    leave_row
     set ceiling [expr {$row_top($name) + 1.4 + ($tracks - 1) * $pitch}]
 }
 
@@ -116,11 +128,13 @@ proc pin {channel net x y} {
     lappend pins($channel,$net) [list $x $y]
 }
 
-# MOS device at the row's cursor, with one net for each diffusion strip and
-# one for each gate. Gates are contacted on top only, so that the strips take
-# their vias at the bottom. The generator centres the device's bounds, which
-# puts the diffusion below the centre by half the top contact's reach.
-proc mos {name type w l strips gates ring} {
+# MOS device at the row's cursor, with one net for each diffusion strip (or
+# "-" for an inner node of a series stack) and one for each gate. Gates are
+# contacted on top only, so that the strips take their vias at the bottom.
+# The generator centres the device's bounds, which puts the diffusion below
+# the centre by half the top contact's reach. A gap of 0 shares the guard
+# ring with the next device.
+proc mos {name type w l strips gates ring {gap {}}} {
     global cursor row_name row_y
     set nf [llength $gates]
     lassign [device $name $type $cursor $row_y($row_name) w $w l $l nf $nf botc 0] x0 y0 x1 y1
@@ -131,7 +145,9 @@ proc mos {name type w l strips gates ring} {
 
     set j 0
     foreach net $strips {
-        pin $row_name.s $net [expr {$cx + ($j - $nf / 2.0) * $step}] [expr {$dy - $w / 2.0 + 0.18}]
+        if {$net ne "-"} {
+            pin $row_name.s $net [expr {$cx + ($j - $nf / 2.0) * $step}] [expr {$dy - $w / 2.0 + 0.18}]
+        }
         incr j
     }
     set k 0
@@ -145,13 +161,38 @@ proc mos {name type w l strips gates ring} {
     grow_row [expr {$y1 - 0.265}]
 
     # Keep wells of neighbours 1.27 um apart
-    set cursor [expr {$x1 - 0.265 + ([string match *pfet* $type] ? 2.0 : 1.5)}]
+    if {$gap eq {}} { set gap [expr {[string match *pfet* $type] ? 2.0 : 1.5}] }
+    set cursor [expr {$x1 - 0.265 + $gap}]
+}
+
+# Square MIM capacitor at the row's cursor. It keeps 1.34 um from the metal3
+# tracks above and below, as the bottom plate must from unrelated metal3.
+proc capacitor {name side} {
+    global cursor row_name row_y
+    set bounds [device $name sky130_fd_pr__cap_mim_m3_1 $cursor [expr {$row_y($row_name) + 1.0}] \
+        w $side l $side wmax $side lmax $side]
+    grow_row [expr {[lindex $bounds 3] + 1.0}]
+    set cursor [expr {[lindex $bounds 2] + 1.5}]
+    return $bounds
+}
+
+# Single-finger units in a row of shared guard rings, one letter of the
+# pattern for each unit. Each letter maps to the unit's strips and gate.
+proc units {prefix type w l ring pattern nets} {
+    set index 0
+    foreach letter $pattern {
+        lassign [dict get $nets $letter] strips gate
+        mos ${prefix}_$index $type $w $l $strips [list $gate] $ring 0
+        incr index
+    }
+    global cursor
+    set cursor [expr {$cursor + ([string match *pfet* $type] ? 2.0 : 1.5)}]
 }
 
 # Poly resistor stripes at the row's cursor, given the top and bottom net of
 # each stripe. Its ring is tied to ground at the bottom, and also at the top
-# where dummies end there.
-proc resistor {name type w l ends {top_tap 0}} {
+# where dummies end there. A gap of 0 shares the ring with the next one.
+proc resistor {name type w l ends {top_tap 0} {gap 1.5}} {
     global cursor row_name row_y
     set nx [llength $ends]
     lassign [device $name $type $cursor $row_y($row_name) l $l nx $nx] x0 y0 x1 y1
@@ -175,7 +216,7 @@ proc resistor {name type w l ends {top_tap 0}} {
         pin $row_name.g vss [expr {$x0 + 0.265}] [expr {$y1 - 0.265}]
     }
     grow_row [expr {$y1 - 0.265}]
-    set cursor [expr {$x1 - 0.265 + 1.5}]
+    set cursor [expr {$x1 - 0.265 + $gap}]
 }
 
 # Split a series string into its segments, each as {top bottom}. Links between
@@ -194,8 +235,10 @@ proc chain {first prefix count last} {
     return $ends
 }
 
-# Deal the segments of each string onto the positions that carry its letter
-proc deal {pattern strings} {
+# Deal the next segments of each string onto the positions that carry its
+# letter, taking them from the dictionary held in the named variable
+proc deal {pattern variable} {
+    upvar $variable strings
     set ends {}
     foreach letter $pattern {
         set segments [dict get $strings $letter]
@@ -205,9 +248,17 @@ proc deal {pattern strings} {
     return $ends
 }
 
+# Pattern mirrored about its centre, with a dummy at each end
+proc mirrored {half} {
+    return [concat Z $half [lreverse $half] Z]
+}
+
 # ---------------------------------------------------------------------------
 # Wiring helpers
 # ---------------------------------------------------------------------------
+
+# Metal2 stubs run from every pin to its net's metal3 track in the channel
+# beside its row, and metal4 trunks join the tracks of a net across channels.
 
 proc track {channel net index} {
     global tracks size
@@ -217,20 +268,22 @@ proc track {channel net index} {
     set tracks($channel,$net) $index
 }
 
-# Give nets their tracks in a channel, in order from the row outwards
+# Give nets the next tracks of a channel, in order from the row outwards
 proc tracks {channel nets} {
-    set index 0
+    global used
+    if {![info exists used($channel)]} { set used($channel) 0 }
     foreach net $nets {
-        track $channel $net $index
-        incr index
+        track $channel $net $used($channel)
+        incr used($channel)
     }
-    return $index
 }
 
-# Put the links of a resistor row on tracks from first on, sharing a track
-# where they do not overlap
-proc link_tracks {channel first} {
-    global pins tracks
+# Put the links of a resistor row on the free tracks, sharing a track where
+# they do not overlap
+proc link_tracks {channel} {
+    global pins tracks used
+    if {![info exists used($channel)]} { set used($channel) 0 }
+    set first $used($channel)
     set spans {}
     foreach key [array names pins $channel,*] {
         if {[info exists tracks($key)]} continue
@@ -263,6 +316,16 @@ proc trunk {net x channels {reach {}}} {
         [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
 }
 
+# Join a net to its trunk in the lane through the given channels
+proc lane {net channels} {
+    global lane_nets lane_channels
+    if {![info exists lane_channels($net)]} {
+        lappend lane_nets $net
+        set lane_channels($net) {}
+    }
+    lappend lane_channels($net) {*}$channels
+}
+
 # Trunks of nets that stay inside a block, right of its rows
 proc local_trunks {rows nets} {
     global row_end
@@ -271,6 +334,14 @@ proc local_trunks {rows nets} {
         trunk $net $x $channels
         set x [expr {$x + 1.0}]
     }
+}
+
+# Reach a capacitor's top plate and the metal4 strip on its bottom plate from
+# the tracks below its row
+proc capacitor_trunks {bounds side channel top bottom} {
+    lassign $bounds x y
+    trunk $top [expr {$x + 10.0}] [list $channel] [expr {$y + 2.0}]
+    trunk $bottom [expr {$x + $side + 1.6}] [list $channel] [expr {$y + 2.0}]
 }
 
 # Draw each track in metal3 with a metal2 stub up or down to every pin
@@ -319,28 +390,46 @@ proc label_port {net index channel} {
 }
 
 # ---------------------------------------------------------------------------
-# Placement
+# Device types
 # ---------------------------------------------------------------------------
 
 set pfet sky130_fd_pr__pfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8_lvt
 set pfet_svt sky130_fd_pr__pfet_01v8
 set nfet_svt sky130_fd_pr__nfet_01v8
+set high sky130_fd_pr__res_high_po_1p41
+set high_narrow sky130_fd_pr__res_high_po_0p35
 set xhigh sky130_fd_pr__res_xhigh_po_0p35
+set pnp sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-# Bandgap resistors
+# ---------------------------------------------------------------------------
+# Bandgap core
+# ---------------------------------------------------------------------------
 
-# res_high_po_1p41 units of 547 um: RA and RB (14 each) from va and vb to
-# ground, RD (2) from vb to vq, RO (4) from vref to ground. The pattern is
-# mirrored about its centre, and a dummy (Z) closes each end.
-set half {A B A B O A B A D B A B O A B A B}
+# R2 of both branches, R1 and R3 as 383 um units: RAT (a) 6 and RAB (A) 8
+# from va through ta to ground, RBT (b) 6 and RBB (B) 8 from vb through tb,
+# RD (D) 2 from vb to vq, RO (O) 4 from vref to ground
 set strings [dict create \
-    A [chain va ra 14 vss] B [chain vb rb 14 vss] \
-    D [chain vb rd 2 vq] O [chain vref ro 4 vss] \
-    Z {{vss vss} {vss vss}}]
-row core 0 $base_y
-resistor core_R sky130_fd_pr__res_high_po_1p41 1.41 547 \
-    [deal [concat Z $half [lreverse $half] Z] $strings] 1
+    a [chain va rat 6 ta] A [chain ta rab 8 vss] \
+    b [chain vb rbt 6 tb] B [chain tb rbb 8 vss] \
+    D [chain vb rd 2 vq] O [chain vref ro 4 vss] Z {{vss vss} {vss vss}}]
+row ref 0 $base_y
+resistor core_R2 $high 1.41 383 [deal [mirrored {A a B b O A B a b D A B O a b A B}] strings] 1
+
+# Mirror degeneration in two 383 um units each, RS1 2% shorter in a ring of
+# its own between the units of RS2 (2) and RS3 (3)
+set strings [dict create \
+    1 [chain vdd rsa 2 s1] 2 [chain vdd rsb 2 s2] 3 [chain vdd rsc 2 s3] Z {{vss vss} {vss vss}}]
+resistor core_RS_left $high 1.41 383 [deal {Z 2 3} strings] 1
+resistor core_RS1 $high 1.41 375.35 [deal {1 1} strings]
+resistor core_RS_right $high 1.41 383 [deal {3 2 Z} strings] 1
+
+# Bias leg degeneration
+resistor core_RLIBC $high_narrow 0.35 220 [chain vdd rlc 4 sc]
+resistor core_RLIBS $high_narrow 0.35 264 [chain vdd rls 4 ss]
+resistor core_RLIBR $high_narrow 0.35 330 [chain vdd rlr 8 sr]
+resistor core_RLIBN $high_narrow 0.35 220 [chain vdd rln 8 sn]
+leave_row
 
 # PNP array
 
@@ -355,9 +444,9 @@ for {set i 0} {$i < 5} {incr i} {
         set x [expr {$stack_x + $i * $pnp_step}]
         set y [expr {$base_y + $j * $pnp_step}]
         if {$i == 2 && $j == 2} {
-            device core_Q1 sky130_fd_pr__pnp_05v5_W3p40L3p40 $x $y
+            device core_Q1 $pnp $x $y
         } else {
-            device core_Q$count sky130_fd_pr__pnp_05v5_W3p40L3p40 $x $y
+            device core_Q$count $pnp $x $y
             incr count
         }
         rect li [expr {$x + 0.3}] [expr {$y + 0.3}] [expr {$x + 1.2}] [expr {$y + 1.2}]
@@ -382,79 +471,177 @@ foreach x [list $left $right] {
 }
 
 set centre [expr {2 * $pnp_step + 3.35}]
-pin core.s vq $left [expr {$base_y + 3.35}]
-pin core.s va [expr {$stack_x + $centre}] [expr {$base_y + $centre}]
+pin ref.s vq $left [expr {$base_y + 3.35}]
+pin ref.s va [expr {$stack_x + $centre}] [expr {$base_y + $centre}]
 tap [expr {$stack_x + 0.38}] [expr {$base_y + 0.38}]
-pin core.s vss [expr {$stack_x + 0.38}] [expr {$base_y + 0.38}]
+pin ref.s vss [expr {$stack_x + 0.38}] [expr {$base_y + 0.38}]
 set ceiling [expr {$base_y + 4 * $pnp_step + 7.2}]
 
 # Mirrors
 
-# M1 (va), M2 (vb) and M3 (vref) in two rows of two fingers each, the second
-# row in the opposite order, with a dummy at both ends of each row
-next_row mirror_a $stack_x 4
-mos core_MA $pfet 2 16 {vdd vdd va vdd vb vdd vref vdd vdd} {vdd vg vg vg vg vg vg vdd} vdd
+# M1 (A), M2 (B) and M3 (C) as single 8/20 fingers in shared rings, because
+# each has a degenerated source of its own and no two of them can share a
+# strip. Two rows in common centroid, with a dummy at both ends of each.
+set mirror_units {
+    A {{va s1} vg} B {{vb s2} vg} C {{vref s3} vg} Z {{vdd vdd} vdd}
+}
+next_row mirror_a $stack_x 7
+units core_MA $pfet 8 20 vdd {Z A B C C B A Z} $mirror_units
 close_row mirror_a 2
 
-next_row mirror_b $stack_x 4
-mos core_MB $pfet 2 16 {vdd vdd vref vdd vb vdd va vdd vdd} {vdd vg vg vg vg vg vg vdd} vdd
+next_row mirror_b $stack_x 7
+units core_MB $pfet 8 20 vdd {Z C A B B A C Z} $mirror_units
 close_row mirror_b 2
 
-next_row mirror_c $stack_x 4
-mos core_M4 $pfet 2.04 16 {ibc vdd} {vg} vdd
-mos core_M5 $pfet 1.5 16 {ibs vdd} {vg} vdd
-mos core_M6 $pfet 0.57 16 {ibr vdd} {vg} vdd
+next_row mirror_c $stack_x 9
+mos core_M4 $pfet 6.4 20 {ibc sc} {vg} vdd
+mos core_M5 $pfet 5.4 20 {ibs ss} {vg} vdd
+mos core_M6 $pfet 2.1 20 {ibr sr} {vg} vdd
+mos core_M7 $pfet 3.2 20 {ibn sn} {vg} vdd
 close_row mirror_c 1
 
+# Tap capacitors, side by side
+next_row caps $stack_x 4
+set cap_a [capacitor core_CA 50]
+set cap_b [capacitor core_CB 50]
+close_row caps 1
+
+# Bandgap wiring
+tracks ref.s {vss vq va vb ta tb vref s1 s2 s3 sc ss sr sn vdd}
+foreach name {mirror_a mirror_b} {
+    tracks $name.s {vdd va s1 vb s2 vref s3}
+    tracks $name.g {vg vdd}
+}
+tracks mirror_c.s {vdd ibc sc ibs ss ibr sr ibn sn}
+tracks mirror_c.g {vg}
+tracks caps.s {va ta vb tb}
+capacitor_trunks $cap_a 50 caps.s va ta
+capacitor_trunks $cap_b 50 caps.s vb tb
+
+lane vdd {ref.s mirror_a.s mirror_a.g mirror_b.s mirror_b.g mirror_c.s}
+lane vss {ref.s}
+lane va {ref.s mirror_a.s mirror_b.s caps.s}
+lane vb {ref.s mirror_a.s mirror_b.s caps.s}
+lane ta {ref.s caps.s}
+lane tb {ref.s caps.s}
+lane vref {ref.s mirror_a.s mirror_b.s}
+foreach net {s1 s2 s3} { lane $net {ref.s mirror_a.s mirror_b.s} }
+lane vg {mirror_a.g mirror_b.g mirror_c.g}
+foreach net {sc ss sr sn} { lane $net {ref.s mirror_c.s} }
+lane ibc {mirror_c.s}
+lane ibn {mirror_c.s}
+
+# ---------------------------------------------------------------------------
 # Amplifier
+# ---------------------------------------------------------------------------
 
-# Input pair M4 (va) and M5 (vb) in common centroid, four fingers each
-next_row amp_n $stack_x 9
-mos amp_pair $nfet 10 5 {atail atail x atail ax atail ax atail x atail atail} \
-    {atail va va vb vb vb vb va va atail} vss
-mos amp_M1 $nfet 1 0.5 {nr vbn} {en} vss
-mos amp_M2 $nfet 1 4 {vbn vss} {vbn} vss
-mos amp_M3 $nfet 2 4 {atail st} {va} vss
-mos amp_M9 $nfet 6 4 {vg ss} {va} vss
-close_row amp_n 5
+# Degeneration of the NMOS diodes and copies, four 216.75 um units each:
+# RNT (T), RNU (U), RNT2 (V) and RNU2 (W), interleaved
+set strings [dict create \
+    T [chain snt rnt 4 vss] U [chain snu rnu 4 vss] \
+    V [chain snt2 rnv 4 vss] W [chain snu2 rnw 4 vss] Z {{vss vss} {vss vss}}]
+resume ref
+resistor amp_RN $high 1.41 216.75 [deal [mirrored {T U V W W V U T}] strings] 1
 
-next_row amp_p $stack_x 5
-mos amp_M6 $pfet 2 6 {x vdd} {x} vdd
-mos amp_M7 $pfet 2 6 {ax vdd} {x} vdd
-mos amp_M8 $pfet 6 6 {vg vdd} {ax} vdd
-mos amp_M10 $pfet 0.42 0.5 {vg vdd} {en} vdd
-set mim [device amp_C1 sky130_fd_pr__cap_mim_m3_1 $cursor $row_y(amp_p) w 30 l 30]
-grow_row [lindex $mim 3]
-set cursor [expr {[lindex $mim 2] + 1.5}]
-close_row amp_p 3
+# Fold mirror degeneration, four 265 um units each, RFC (C) and RFD (D)
+set strings [dict create C [chain vdd rfc 4 sfc] D [chain vdd rfd 4 sfd] Z {{vss vss} {vss vss}}]
+resistor amp_RF sky130_fd_pr__res_high_po_0p69 0.69 265 [deal [mirrored {C D D C}] strings] 1
+leave_row
 
+# Input pair MPT (ta) and MPU (tb) in common centroid, four 25/20 fingers
+# each in pairs about their drains (ABBA), in a well of its own on vdd. The
+# dummies at both ends are tied to the tail, which keeps them off and lets
+# LVS drop them.
+next_row amp_pair $stack_x 4
+mos amp_pair $pfet 25 20 {tail tail nt tail nu tail nu tail nt tail tail} \
+    {tail ta ta tb tb tb tb ta ta tail} vdd
+close_row amp_pair 3
+
+# Diodes MNT (T), MNU (U) and copies MNT2 (V), MNU2 (W) as two 10/10 units
+# each, interdigitated in shared rings with a dummy at both ends
+next_row amp_n $stack_x 11
+units amp_MN $nfet 10 10 vss {Z T U V W W V U T Z} {
+    T {{nt snt} nt} U {{nu snu} nu} V {{pc snt2} nt} W {{vg snu2} nu} Z {{vss vss} vss}
+}
+mos amp_MNB $nfet 1 5 {ibn vss} {ibn} vss
+mos amp_MNB2 $nfet 1 5 {pt vss} {ibn} vss
+close_row amp_n 4
+
+# Fold mirror MFC and MFD side by side, tail and its bias, and the
+# compensation capacitor from vdd to vg
+next_row amp_p $stack_x 7
+mos amp_MFC $pfet 10 10 {pc sfc} {pc} vdd 0
+mos amp_MFD $pfet 10 10 {vg sfd} {pc} vdd
+mos amp_MPB $pfet 1 4 {pt vdd} {pt} vdd
+mos amp_MTL $pfet 10 4 {tail vdd} {pt} vdd
+set cap_g [capacitor amp_CG 30]
+close_row amp_p 2
+
+# Amplifier wiring
+tracks ref.s {snt snu snt2 snu2 sfc sfd}
+tracks amp_pair.s {vdd nt tail nu}
+tracks amp_pair.g {ta tb tail}
+tracks amp_n.s {vss nt snt nu snu pc snt2 vg snu2 ibn pt}
+tracks amp_n.g {nt nu ibn vss}
+tracks amp_p.s {vdd pc sfc vg sfd pt tail}
+tracks amp_p.g {pc pt}
+capacitor_trunks $cap_g 30 amp_p.s vdd vg
+local_trunks {amp_pair amp_n amp_p} {
+    nt {amp_pair.s amp_n.s amp_n.g}
+    nu {amp_pair.s amp_n.s amp_n.g}
+    tail {amp_pair.s amp_pair.g amp_p.s}
+    pc {amp_n.s amp_p.s amp_p.g}
+    pt {amp_n.s amp_p.s amp_p.g}
+}
+
+lane vdd {amp_pair.s amp_p.s}
+lane vss {amp_n.s amp_n.g}
+lane ta {amp_pair.g}
+lane tb {amp_pair.g}
+lane vg {amp_n.s amp_p.s}
+lane ibn {amp_n.s amp_n.g}
+foreach net {snt snu snt2 snu2} { lane $net {ref.s amp_n.s} }
+foreach net {sfc sfd} { lane $net {ref.s amp_p.s} }
+
+# ---------------------------------------------------------------------------
 # Start-up
-next_row start_n $stack_x 11
-mos start_M17 $nfet 10 4 {vg ks vg ks} {vbn vbn vbn} vss
-mos start_M20 $nfet 6 4 {x ks} {vbn} vss
-mos start_M1 $nfet 0.42 6 {ts vss} {vbn} vss
-mos start_M2 $nfet 2 2 {det ts} {vb} vss
-mos start_M3 $nfet 4 2 {dy ts} {vq} vss
-mos start_M6 $nfet 0.42 8 {pb vss} {vbn} vss
-mos start_M11 $nfet 0.42 4 {nc vss} {nc} vss
-mos start_M12 $nfet 0.42 4 {det vss} {nc} vss
-mos start_M14 $nfet_svt 1 0.5 {detb vss} {det} vss
-mos start_M16 $nfet_svt 0.42 1 {kick vss} {detb} vss
-mos start_M18 $nfet_svt 0.42 1 {ks vss} {kick} vss
-close_row start_n 7
+# ---------------------------------------------------------------------------
 
-next_row start_p $stack_x 7
-mos start_M4 $pfet 0.42 4 {dy vdd} {dy} vdd
-mos start_M5 $pfet 0.42 4 {det vdd} {dy} vdd
-mos start_M7 $pfet 0.42 4 {pb vdd} {pb} vdd
-mos start_M8 $pfet 1.26 4 {det vdd} {pb} vdd
-mos start_M9 $pfet_svt 0.42 1 {det vdd} {en} vdd
-mos start_M10 $pfet 0.42 16 {nc vdd} {vg} vdd
-mos start_M13 $pfet_svt 0.42 2 {detb vdd} {det} vdd
-mos start_M15 $pfet_svt 0.42 1 {kick vdd} {detb} vdd
-close_row start_p 6
+# The pull-up (MPU1 to MPU4) and the kick (MK1 to MK3) are series stacks in
+# one diffusion each
+next_row start_n $stack_x 4
+mos start_MEN $nfet_svt 0.42 0.5 {enb vss} {en} vss
+mos start_MV $nfet 10 1 {vss det vss det vss} {va va va va} vss
+mos start_MDOFF $nfet_svt 0.42 0.5 {det vss} {enb} vss
+mos start_MK $nfet_svt 0.42 8 {vg - - vss} {det det det} vss
+close_row start_n 4
 
+next_row start_p $stack_x 5
+mos start_MEP $pfet_svt 0.42 0.5 {enb vdd} {en} vdd
+mos start_MOFF $pfet_svt 0.42 0.5 {vg vdd} {en} vdd
+mos start_MPE $pfet_svt 0.42 0.5 {vdd up} {enb} vdd
+mos start_MPU $pfet_svt 0.42 8 {up - - - det} {vss vss vss vss} vdd
+close_row start_p 3
+
+# Start-up wiring
+tracks start_n.s {vss enb det vg}
+tracks start_n.g {en va enb det}
+tracks start_p.s {vdd enb vg up det}
+tracks start_p.g {en enb vss}
+local_trunks {start_n start_p} {
+    enb {start_n.s start_n.g start_p.s start_p.g}
+    det {start_n.s start_n.g start_p.s}
+}
+
+lane vdd {start_p.s}
+lane vss {start_n.s start_p.g}
+lane va {start_n.g}
+lane vg {start_n.s start_p.s}
+lane en {start_n.g start_p.g}
+
+# ---------------------------------------------------------------------------
 # Divider
+# ---------------------------------------------------------------------------
 
 # res_xhigh_po_0p69 units of 46 um: 22 (T) from vdd down to the falling tap,
 # 7 (B) from the rising tap down to the enable switch, the B units spread
@@ -465,7 +652,7 @@ for {set k 0} {$k < 29} {incr k} { lappend units [expr {$k % 4 == 2 ? "B" : "T"}
 set strings [dict create \
     T [chain vdd dt 22 dt22] B [chain tap_rise db 7 foot] Z {{vss vss} {vss vss}}]
 next_row divider $stack_x 14
-resistor divider_R sky130_fd_pr__res_xhigh_po_0p69 0.69 46 [deal [concat Z $units Z] $strings] 1
+resistor divider_R sky130_fd_pr__res_xhigh_po_0p69 0.69 46 [deal [concat Z $units Z] strings] 1
 resistor divider_RTP sky130_fd_pr__res_xhigh_po_0p69 0.69 38.25 {{tap_fall dt22}}
 resistor divider_RM sky130_fd_pr__res_xhigh_po_0p69 0.69 9.45 {{tap_fall tap_rise}}
 mos divider_MEN $nfet 8 0.5 {foot vss} {en} vss
@@ -475,7 +662,26 @@ mos divider_MNI $nfet_svt 0.42 0.15 {fall_n vss} {fall} vss
 mos divider_MPI $pfet_svt 0.42 0.5 {fall_n vdd} {fall} vdd
 close_row divider 11
 
+# Divider wiring
+tracks divider.s {vss vdd tap tap_fall tap_rise foot fall_n}
+link_tracks divider.s
+tracks divider.g {vss tap_fall foot en fall fall_n}
+link_tracks divider.g
+local_trunks {divider} {
+    fall_n {divider.s divider.g}
+    foot {divider.s divider.g}
+    tap_fall {divider.s divider.g}
+}
+
+lane vdd {divider.s}
+lane vss {divider.s}
+lane en {divider.g}
+lane tap {divider.s}
+
+# ---------------------------------------------------------------------------
 # Comparator
+# ---------------------------------------------------------------------------
+
 next_row compare_n $stack_x 10
 mos compare_MN0 $nfet 2 4 {ibc vss} {ibc} vss
 mos compare_MN1 $nfet 1 4 {pbias vss} {ibc} vss
@@ -507,104 +713,20 @@ mos compare_pair $pfet 5 10 {ctail ctail o1 ctail cx ctail cx ctail o1 ctail cta
     {ctail tap tap vref vref vref vref tap tap ctail} ctail
 close_row compare_pair 3
 
-# Bias resistors
-
-# res_xhigh_po_0p35 strings cut into an even number of stripes, so that both
-# ends of each come out at the bottom
-next_row bias $stack_x 9
-resistor amp_R1 $xhigh 0.35 228.75 [chain vdd ar 16 nr]
+# Pull-down of the second stage, in eight stripes so that both ends come out
+# at the bottom of the resistor row
+resume ref
 resistor compare_RPD $xhigh 0.35 175 [chain o2 cr 8 vss]
-resistor amp_R6 $xhigh 0.35 200 [chain st as 2 vss]
-resistor amp_R7 $xhigh 0.35 75 [chain ss at 2 vss]
-resistor amp_R5 $xhigh 0.35 60 [chain ax az 2 nz]
-close_row bias 1
+leave_row
 
-# ---------------------------------------------------------------------------
-# Wiring
-# ---------------------------------------------------------------------------
-
-# Metal2 stubs run from every pin to its net's metal3 track in the channel
-# beside its row, and metal4 trunks join the tracks of a net across channels.
-
-# Bandgap core
-link_tracks core.s [tracks core.s {vss va vb vq vref}]
-link_tracks core.g [tracks core.g {vss}]
-foreach name {mirror_a mirror_b} {
-    tracks $name.s {vdd va vb vref}
-    tracks $name.g {vg vdd}
-}
-tracks mirror_c.s {vdd ibc ibs ibr}
-tracks mirror_c.g {vg}
-
-# Amplifier
-tracks amp_n.s {vss atail x ax vbn nr st ss vg}
-tracks amp_n.g {atail va vb vbn en}
-tracks amp_p.s {vdd x ax vg nz}
-tracks amp_p.g {x ax en}
-
-# Start-up
-tracks start_n.s {vss vg ks x ts det dy pb nc detb kick}
-tracks start_n.g {vbn vb vq nc det detb kick}
-tracks start_p.s {vdd dy det pb nc detb kick}
-tracks start_p.g {dy pb det detb vg en}
-
-# Divider
-link_tracks divider.s [tracks divider.s {vss vdd tap tap_fall tap_rise foot fall_n}]
-link_tracks divider.g [tracks divider.g {vss tap_fall foot en fall fall_n}]
-
-# Comparator
+# Comparator wiring
+tracks ref.s {o2}
 tracks compare_n.s {vss ibc pbias cx o1 o2 nb mid above en_n}
 tracks compare_n.g {ibc en_n cx o1 o2 nb en}
 tracks compare_p.s {vdd pbias ctail o2 nb above en_n}
 tracks compare_p.g {pbias en nb o2}
 tracks compare_pair.s {ctail o1 cx}
 tracks compare_pair.g {ctail tap vref}
-
-# Bias resistors
-link_tracks bias.s [tracks bias.s {vss vdd nr ax nz st ss o2}]
-link_tracks bias.g 0
-
-# Nets between blocks, on trunks in the lane
-set x $lane_x
-foreach {net channels} {
-    vdd {mirror_a.s mirror_a.g mirror_b.s mirror_b.g mirror_c.s amp_p.s start_p.s divider.s compare_p.s bias.s}
-    vss {core.s amp_n.s start_n.s divider.s compare_n.s bias.s}
-    va {core.s mirror_a.s mirror_b.s amp_n.g}
-    vb {core.s mirror_a.s mirror_b.s amp_n.g start_n.g}
-    vq {core.s start_n.g}
-    vref {core.s mirror_a.s mirror_b.s compare_pair.g}
-    vg {mirror_a.g mirror_b.g mirror_c.g amp_n.s amp_p.s start_n.s start_p.g}
-    ibc {mirror_c.s compare_n.s compare_n.g}
-    x {amp_n.s amp_p.s amp_p.g start_n.s}
-    ax {amp_n.s amp_p.s amp_p.g bias.s}
-    vbn {amp_n.s amp_n.g start_n.g}
-    nr {amp_n.s bias.s}
-    st {amp_n.s bias.s}
-    ss {amp_n.s bias.s}
-    nz {amp_p.s bias.s}
-    en {amp_n.g amp_p.g start_p.g divider.g compare_n.g compare_p.g}
-    tap {divider.s compare_pair.g}
-    o2 {compare_n.s compare_n.g compare_p.s compare_p.g bias.s}
-} {
-    trunk $net $x $channels
-    set x [expr {$x + 1.0}]
-}
-
-# Nets inside blocks
-local_trunks {amp_n} {atail {amp_n.s amp_n.g}}
-local_trunks {start_n start_p} {
-    det {start_n.s start_n.g start_p.s start_p.g}
-    detb {start_n.s start_n.g start_p.s start_p.g}
-    dy {start_n.s start_p.s start_p.g}
-    pb {start_n.s start_p.s start_p.g}
-    nc {start_n.s start_n.g start_p.s}
-    kick {start_n.s start_n.g start_p.s}
-}
-local_trunks {divider} {
-    fall_n {divider.s divider.g}
-    foot {divider.s divider.g}
-    tap_fall {divider.s divider.g}
-}
 local_trunks {compare_n compare_p compare_pair} {
     ctail {compare_pair.s compare_pair.g compare_p.s}
     o1 {compare_pair.s compare_n.s compare_n.g}
@@ -615,24 +737,47 @@ local_trunks {compare_n compare_p compare_pair} {
     above {compare_p.s compare_n.s}
 }
 
-# Reach the capacitor's top plate (vg) and the metal4 strip on its bottom
-# plate (nz) from below
-lassign $mim mim_x mim_y
-trunk vg [expr {$mim_x + 10.0}] {amp_p.s} [expr {$mim_y + 2.0}]
-trunk nz [expr {$mim_x + 31.6}] {amp_p.s} [expr {$mim_y + 2.0}]
+lane vdd {compare_p.s}
+lane vss {compare_n.s}
+lane vref {compare_pair.g}
+lane ibc {compare_n.s compare_n.g}
+lane en {compare_n.g compare_p.g}
+lane tap {compare_pair.g}
+lane o2 {ref.s compare_n.s compare_n.g compare_p.s compare_p.g}
+
+if {$row_end(ref) > $lane_x - 1.0} { error "the resistor row reaches into the lane" }
+
+# ---------------------------------------------------------------------------
+# Wiring
+# ---------------------------------------------------------------------------
+
+# Links of the resistor row
+link_tracks ref.s
+tracks ref.g {vss}
+link_tracks ref.g
+
+# Trunks in the lane
+set x $lane_x
+foreach net $lane_nets {
+    trunk $net $x $lane_channels($net)
+    set x [expr {$x + 1.0}]
+}
+if {$x > $stack_x - 1.5} { error "the lane needs [expr {$x - $lane_x}] um" }
 
 draw_tracks
 
 # Ports, in the order of the subcircuit
-label_port vdd 1 bias.s
-label_port vss 2 core.s
+label_port vdd 1 ref.s
+label_port vss 2 ref.s
 label_port en 3 divider.g
 label_port fall 4 divider.g
-label_port vref 5 core.s
+label_port vref 5 ref.s
 label_port above 6 compare_n.s
 label_port ibs 7 mirror_c.s
 label_port ibr 8 mirror_c.s
 
 select top cell
+lassign [lmap value [box values] {magic::i2u $value}] x0 y0 x1 y1
+puts [format "threshold_core: %.1f by %.1f um" [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 gds write threshold_core
 quit -noprompt
