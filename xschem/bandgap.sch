@@ -281,7 +281,7 @@ T {RO: R3, 4 units
 sets vref near
 0.355 V} 2020 760 0 0 0.25 0.25 {}
 T {M4, RLIBC
-comparator bias 0.2 uA
+comparator bias 0.4 uA
 density and drop of M1} 2230 30 0 0 0.22 0.22 {}
 T {M5, RLIBS
 settle timer bias 0.17 uA
@@ -311,8 +311,8 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1290 160 0 0 {name=RS2 L=766 model=res_hig
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1270 280 0 0 {name=M2 W=32 L=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2000 160 0 0 {name=RS3 L=766 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 280 0 0 {name=M3 W=32 L=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2220 160 0 0 {name=RLIBC L=880 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 280 0 0 {name=M4 W=6.4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2220 160 0 0 {name=RLIBC L=440 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 280 0 0 {name=M4 W=12.8 L=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2420 160 0 0 {name=RLIBS L=1056 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 280 0 0 {name=M5 W=5.4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2620 160 0 0 {name=RLIBR L=2640 model=res_high_po_0p35 spiceprefix=X mult=1}
