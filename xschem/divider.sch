@@ -168,3 +168,89 @@ C {devices/lab_pin.sym} 1120 580 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1080 550 0 0 {name=l112 lab=fall}
 C {devices/lab_pin.sym} 1120 550 0 1 {name=l113 lab=vss}
 T {min size: logic} 1160 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 200 800 0 0 {name=DT1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 200 770 0 1 {name=l200 lab=top1}
+C {devices/lab_pin.sym} 200 830 0 1 {name=l201 lab=vss}
+T {min n+ junction: bounds the node} 240 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 320 800 0 0 {name=DT2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 770 0 1 {name=l202 lab=top2}
+C {devices/lab_pin.sym} 320 830 0 1 {name=l203 lab=vss}
+C {sky130_fd_pr/diode.sym} 440 800 0 0 {name=DT3 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 770 0 1 {name=l204 lab=top3}
+C {devices/lab_pin.sym} 440 830 0 1 {name=l205 lab=vss}
+C {sky130_fd_pr/diode.sym} 560 800 0 0 {name=DT4 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 770 0 1 {name=l206 lab=top4}
+C {devices/lab_pin.sym} 560 830 0 1 {name=l207 lab=vss}
+C {sky130_fd_pr/diode.sym} 680 800 0 0 {name=DT5 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 770 0 1 {name=l208 lab=top5}
+C {devices/lab_pin.sym} 680 830 0 1 {name=l209 lab=vss}
+C {sky130_fd_pr/diode.sym} 800 800 0 0 {name=DT6 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 770 0 1 {name=l210 lab=top6}
+C {devices/lab_pin.sym} 800 830 0 1 {name=l211 lab=vss}
+C {sky130_fd_pr/diode.sym} 920 800 0 0 {name=DT7 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 770 0 1 {name=l212 lab=top7}
+C {devices/lab_pin.sym} 920 830 0 1 {name=l213 lab=vss}
+C {sky130_fd_pr/diode.sym} 1040 800 0 0 {name=DT8 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 770 0 1 {name=l214 lab=top8}
+C {devices/lab_pin.sym} 1040 830 0 1 {name=l215 lab=vss}
+C {sky130_fd_pr/diode.sym} 1160 800 0 0 {name=DT9 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 770 0 1 {name=l216 lab=top9}
+C {devices/lab_pin.sym} 1160 830 0 1 {name=l217 lab=vss}
+C {sky130_fd_pr/diode.sym} 1280 800 0 0 {name=DT10 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 770 0 1 {name=l218 lab=top10}
+C {devices/lab_pin.sym} 1280 830 0 1 {name=l219 lab=vss}
+C {sky130_fd_pr/diode.sym} 1400 800 0 0 {name=DT11 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 770 0 1 {name=l220 lab=top11}
+C {devices/lab_pin.sym} 1400 830 0 1 {name=l221 lab=vss}
+C {sky130_fd_pr/diode.sym} 1520 800 0 0 {name=DT12 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 770 0 1 {name=l222 lab=top12}
+C {devices/lab_pin.sym} 1520 830 0 1 {name=l223 lab=vss}
+C {sky130_fd_pr/diode.sym} 1640 800 0 0 {name=DT13 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 770 0 1 {name=l224 lab=top13}
+C {devices/lab_pin.sym} 1640 830 0 1 {name=l225 lab=vss}
+C {sky130_fd_pr/diode.sym} 1760 800 0 0 {name=DT14 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 770 0 1 {name=l226 lab=top14}
+C {devices/lab_pin.sym} 1760 830 0 1 {name=l227 lab=vss}
+C {sky130_fd_pr/diode.sym} 1880 800 0 0 {name=DT15 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 770 0 1 {name=l228 lab=top15}
+C {devices/lab_pin.sym} 1880 830 0 1 {name=l229 lab=vss}
+C {sky130_fd_pr/diode.sym} 2000 800 0 0 {name=DT16 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 770 0 1 {name=l230 lab=top16}
+C {devices/lab_pin.sym} 2000 830 0 1 {name=l231 lab=vss}
+C {sky130_fd_pr/diode.sym} 2120 800 0 0 {name=DT17 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 770 0 1 {name=l232 lab=top17}
+C {devices/lab_pin.sym} 2120 830 0 1 {name=l233 lab=vss}
+C {sky130_fd_pr/diode.sym} 2240 800 0 0 {name=DT18 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 770 0 1 {name=l234 lab=top18}
+C {devices/lab_pin.sym} 2240 830 0 1 {name=l235 lab=vss}
+C {sky130_fd_pr/diode.sym} 2360 800 0 0 {name=DT19 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 770 0 1 {name=l236 lab=top19}
+C {devices/lab_pin.sym} 2360 830 0 1 {name=l237 lab=vss}
+C {sky130_fd_pr/diode.sym} 2480 800 0 0 {name=DT20 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 770 0 1 {name=l238 lab=top20}
+C {devices/lab_pin.sym} 2480 830 0 1 {name=l239 lab=vss}
+C {sky130_fd_pr/diode.sym} 2600 800 0 0 {name=DT21 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 770 0 1 {name=l240 lab=top21}
+C {devices/lab_pin.sym} 2600 830 0 1 {name=l241 lab=vss}
+C {sky130_fd_pr/diode.sym} 2720 800 0 0 {name=DT22 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 770 0 1 {name=l242 lab=top22}
+C {devices/lab_pin.sym} 2720 830 0 1 {name=l243 lab=vss}
+C {sky130_fd_pr/diode.sym} 200 1000 0 0 {name=DB1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 200 970 0 1 {name=l244 lab=bot1}
+C {devices/lab_pin.sym} 200 1030 0 1 {name=l245 lab=vss}
+T {min n+ junction: bounds the node} 240 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 320 1000 0 0 {name=DB2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 970 0 1 {name=l246 lab=bot2}
+C {devices/lab_pin.sym} 320 1030 0 1 {name=l247 lab=vss}
+C {sky130_fd_pr/diode.sym} 440 1000 0 0 {name=DB3 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 970 0 1 {name=l248 lab=bot3}
+C {devices/lab_pin.sym} 440 1030 0 1 {name=l249 lab=vss}
+C {sky130_fd_pr/diode.sym} 560 1000 0 0 {name=DB4 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 560 970 0 1 {name=l250 lab=bot4}
+C {devices/lab_pin.sym} 560 1030 0 1 {name=l251 lab=vss}
+C {sky130_fd_pr/diode.sym} 680 1000 0 0 {name=DB5 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 970 0 1 {name=l252 lab=bot5}
+C {devices/lab_pin.sym} 680 1030 0 1 {name=l253 lab=vss}
+C {sky130_fd_pr/diode.sym} 800 1000 0 0 {name=DB6 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 970 0 1 {name=l254 lab=bot6}
+C {devices/lab_pin.sym} 800 1030 0 1 {name=l255 lab=vss}
