@@ -7,8 +7,11 @@ vsup sup 0 PWL(0 0 10u {vdd} 60u {vdd} 70u 1.60 1070u 1.30 2070u 1.60)
 rsup sup vdd 10
 ren vdd en 10k
 
+* Core behind an ammeter, so a false operating point shows in its supply current
+vmon vdd vdd_core 0
+
 * Tap select on the comparator, so the hysteresis is the taps' alone
-xcore vdd 0 en above vref above ibs ibr threshold_core
+xcore vdd_core 0 en above vref above ibs ibr threshold_core
 cvref vref 0 1p
 
 * Next stages: qualification logic, and both timers held clear
@@ -17,11 +20,12 @@ xsettle vdd 0 ibs vdd sdone delay_timer
 xrelease vdd 0 ibr vdd rdone delay_timer
 
 .control
-save vdd above vref
+save vdd above vref i(vmon)
 tran 100n 2070u 0 2u
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt vdd above vref
+let imon = i(vmon)
+wrdata wave.txt vdd above vref imon
 echo sweep_start 70e-6 > checks.txt
 echo sweep_turn 1070e-6 >> checks.txt
 .endc

@@ -61,7 +61,7 @@ def sweep(fall_v, rise_v):
     vdd = pwl(time, [(0, 1.6), (1e-3, 1.3), (2e-3, 1.6)])
     down = 1e-3 * (1.6 - fall_v) / 0.3
     up = 1e-3 + 1e-3 * (rise_v - 1.3) / 0.3
-    wave = {"time": time, "vdd": vdd, "above": logic(time, vdd, [down, up], start_high=True)}
+    wave = {"time": time, "vdd": vdd, "above": logic(time, vdd, [down, up], start_high=True), "imon": quiet(time)}
     return wave, [["sweep_start", "0"], ["sweep_turn", "1e-3"]]
 
 
@@ -82,6 +82,20 @@ def test_threshold_reads_the_reference_at_each_decision():
 def test_threshold_sign_of_hysteresis():
     figures = measure.threshold(*sweep(1.50, 1.46))
     assert figures["hysteresis_mv"] == pytest.approx(-40.0, abs=1.0)
+
+
+def test_threshold_refuses_a_false_operating_point():
+    wave, checks = sweep(1.46, 1.50)
+    wave["imon"] = np.where(wave["time"] > 1.5e-3, -1.9e-3, 4e-6)
+    with pytest.raises(measure.MeasureError, match="false operating point"):
+        measure.threshold(wave, checks)
+
+
+def test_threshold_needs_the_supply_current():
+    wave, checks = sweep(1.46, 1.50)
+    del wave["imon"]
+    with pytest.raises(measure.MeasureError):
+        measure.threshold(wave, checks)
 
 
 def test_threshold_without_decision_fails():

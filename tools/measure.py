@@ -152,6 +152,7 @@ def check_supply(wave, low=-1e-6, high=200e-6, span=5e-6):
 
 def threshold(wave, checks):
     """Falling threshold and hysteresis from a sweep down and back up, with the select on the comparator."""
+    check_supply(wave)
     time, vdd, above = wave["time"], signal(wave, "vdd"), signal(wave, "above")
     start, turn = setting(checks, "sweep_start"), setting(checks, "sweep_turn")
     falls = crossings(time, above, 0.5 * vdd, "fall", start, turn)
