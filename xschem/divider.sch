@@ -254,3 +254,13 @@ C {devices/lab_pin.sym} 680 1030 0 1 {name=l253 lab=vss}
 C {sky130_fd_pr/diode.sym} 800 1000 0 0 {name=DB6 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 970 0 1 {name=l254 lab=bot6}
 C {devices/lab_pin.sym} 800 1030 0 1 {name=l255 lab=vss}
+C {sky130_fd_pr/diode.sym} 1040 1000 0 0 {name=DTF model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 970 0 1 {name=l256 lab=tap_fall}
+C {devices/lab_pin.sym} 1040 1030 0 1 {name=l257 lab=vss}
+T {min n+ junction: MOS drains here have no breakdown} 1080 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1160 1000 0 0 {name=DTR model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 970 0 1 {name=l258 lab=tap_rise}
+C {devices/lab_pin.sym} 1160 1030 0 1 {name=l259 lab=vss}
+C {sky130_fd_pr/diode.sym} 1280 1000 0 0 {name=DF model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 970 0 1 {name=l260 lab=foot}
+C {devices/lab_pin.sym} 1280 1030 0 1 {name=l261 lab=vss}
