@@ -62,7 +62,7 @@ def sweep(fall_v, rise_v):
     down = 1e-3 * (1.6 - fall_v) / 0.3
     up = 1e-3 + 1e-3 * (rise_v - 1.3) / 0.3
     wave = {"time": time, "vdd": vdd, "above": logic(time, vdd, [down, up], start_high=True),
-            "vref": np.full(time.shape, 0.355)}
+            "vref": np.full(time.shape, 0.355), "imon": quiet(time)}
     return wave, [["sweep_start", "0"], ["sweep_turn", "1e-3"]]
 
 
@@ -119,6 +119,34 @@ def test_threshold_reads_the_reference_at_each_decision():
 def test_threshold_sign_of_hysteresis():
     figures = measure.threshold(*sweep(1.50, 1.46))
     assert figures["hysteresis_mv"] == pytest.approx(-40.0, abs=1.0)
+
+
+def test_threshold_refuses_a_false_operating_point():
+    wave, checks = sweep(1.46, 1.50)
+    wave["imon"] = np.where(wave["time"] > 1.5e-3, -1.9e-3, 4e-6)
+    with pytest.raises(measure.MeasureError, match="false operating point"):
+        measure.threshold(wave, checks)
+
+
+def test_threshold_accepts_the_charge_of_a_falling_step():
+    wave, checks = sweep(1.46, 1.50)
+    time = wave["time"]
+    wave["imon"] = np.where((time > 1.5e-3) & (time < 1.501e-3), -40e-6, 4e-6)
+    assert measure.threshold(wave, checks)["fall_v"] == pytest.approx(1.46, abs=1e-3)
+
+
+def test_threshold_refuses_a_steady_back_flow():
+    wave, checks = sweep(1.46, 1.50)
+    wave["imon"] = np.where(wave["time"] > 1.5e-3, -30e-6, 4e-6)
+    with pytest.raises(measure.MeasureError, match="false operating point"):
+        measure.threshold(wave, checks)
+
+
+def test_threshold_needs_the_supply_current():
+    wave, checks = sweep(1.46, 1.50)
+    del wave["imon"]
+    with pytest.raises(measure.MeasureError):
+        measure.threshold(wave, checks)
 
 
 def test_threshold_without_decision_fails():

@@ -129,11 +129,12 @@ def share_of_supply(rst_n, vdd):
     return 100.0 * rst_n / np.maximum(vdd, 1e-3)
 
 
-def check_supply(wave, low=-1e-6, high=200e-6, span=5e-6):
+def check_supply(wave, low=-20e-6, high=200e-6, span=5e-6):
     """The monitor's own supply current, averaged over any span, stays in range.
 
     A false operating point of the poly resistor models shows as milliamperes flowing
-    back out of the supply pin, and every figure of such a run is void.
+    back out of the supply pin, and every figure of such a run is void. The low bound
+    leaves room for the charge that the monitor's capacitors return on a falling step.
     """
     time, current = wave["time"], signal(wave, "imon")
     charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (current[1:] + current[:-1]))])
@@ -162,6 +163,7 @@ def swing(time, values, start, quiet_after, settle):
 
 def threshold(wave, checks):
     """Falling threshold, hysteresis and the reference's swing from a sweep down and back up, with the select on the comparator."""
+    check_supply(wave)
     time, vdd, above, vref = wave["time"], signal(wave, "vdd"), signal(wave, "above"), signal(wave, "vref")
     start, turn = setting(checks, "sweep_start"), setting(checks, "sweep_turn")
     falls = crossings(time, above, 0.5 * vdd, "fall", start, turn)
