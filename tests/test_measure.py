@@ -248,6 +248,47 @@ def test_brownout_needs_a_release_first():
         measure.brownout(wave, checks)
 
 
+# Supply step inside the range
+
+def stepping(dip=None, depth=0.0):
+    """1.98 V to 1.62 V in 1 us at 20 us; above at the supply, less depth (a share) for 2 us from dip."""
+    time = timeline(8e-5)
+    vdd = pwl(time, [(0, 1.98), (2e-5, 1.98), (2.1e-5, 1.62), (8e-5, 1.62)])
+    above = vdd.copy()
+    if dip is not None:
+        above = np.where((time >= dip) & (time < dip + 2e-6), (1.0 - depth) * vdd, above)
+    checks = [["step_start", "1.9e-5"], ["hold_end", "7.9e-5"]]
+    return {"time": time, "vdd": vdd, "above": above, "imon": quiet(time)}, checks
+
+
+def test_supply_step_quiet_reset():
+    assert measure.supply_step(*stepping())["low_pct"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_supply_step_reads_a_dip_after_the_step():
+    assert measure.supply_step(*stepping(2.5e-5, 0.5))["low_pct"] == pytest.approx(50.0, abs=0.01)
+    assert measure.supply_step(*stepping(2.5e-5, 0.95))["low_pct"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_supply_step_ignores_a_dip_before_the_step():
+    assert measure.supply_step(*stepping(1e-5, 0.5))["low_pct"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_supply_step_needs_above_first():
+    wave, checks = stepping()
+    wave["above"] = np.zeros(wave["time"].shape)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_step(wave, checks)
+
+
+def test_supply_step_needs_its_window():
+    wave, checks = stepping()
+    with pytest.raises(measure.MeasureError):
+        measure.supply_step(wave, [["step_start", "1.9e-5"]])
+    with pytest.raises(measure.MeasureError):
+        measure.supply_step(wave, [["step_start", "1.9e-5"], ["hold_end", "2e-4"]])
+
+
 # Wake
 
 def waking(settle, late_dip=None):

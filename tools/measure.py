@@ -229,6 +229,18 @@ def brownout(wave, checks):
     return {"response_us": assertion_time(time, vdd, rst_n, crossing, hold_end) * US}
 
 
+def supply_step(wave, checks):
+    """Lowest level of the comparator's output, in % of the supply, through a step that stays inside the range."""
+    check_supply(wave)
+    time, vdd, above = wave["time"], signal(wave, "vdd"), signal(wave, "above")
+    step, hold_end = setting(checks, "step_start"), setting(checks, "hold_end")
+    if value_at(time, share_of_supply(above, vdd), step) < 90.0:
+        raise MeasureError("the comparator did not read above before the step")
+    within_run(time, hold_end)
+    inside = window(time, step, hold_end)
+    return {"low_pct": float(np.min(share_of_supply(above, vdd)[inside]))}
+
+
 def wake(wave, checks):
     """Valid time after enable: the later of the settle time and the last moment reset was not released."""
     check_supply(wave)
@@ -290,7 +302,7 @@ def power_cycle(wave, checks):
     return {"frame_errors": errors, "checks": checked}
 
 
-FIGURES = {"threshold": threshold, "ramp": ramp, "held": held, "brownout": brownout, "wake": wake, "power_cycle": power_cycle}
+FIGURES = {"threshold": threshold, "ramp": ramp, "held": held, "brownout": brownout, "supply_step": supply_step, "wake": wake, "power_cycle": power_cycle}
 
 
 def main(argv):
