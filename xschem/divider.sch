@@ -4,263 +4,333 @@ K {}
 V {}
 S {}
 E {}
-T {Supply divider with switched tap} 0 -400 0 0 0.4 0.4 {}
-C {devices/iopin.sym} 0 -280 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} 0 -260 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} 0 -240 0 0 {name=p3 lab=en}
-C {devices/ipin.sym} 0 -220 0 0 {name=p4 lab=fall}
-C {devices/opin.sym} 0 -200 0 0 {name=p5 lab=tap}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 0 0 0 {name=RT1 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 -30 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 200 30 0 1 {name=l2 lab=top1}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l3 lab=vss}
-T {unit segment} 240 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 320 0 0 0 {name=RT2 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l4 lab=top1}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l5 lab=top2}
-C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 440 0 0 0 {name=RT3 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 440 -30 0 1 {name=l7 lab=top2}
-C {devices/lab_pin.sym} 440 30 0 1 {name=l8 lab=top3}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 0 0 0 {name=RT4 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 -30 0 1 {name=l10 lab=top3}
-C {devices/lab_pin.sym} 560 30 0 1 {name=l11 lab=top4}
-C {devices/lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 680 0 0 0 {name=RT5 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 680 -30 0 1 {name=l13 lab=top4}
-C {devices/lab_pin.sym} 680 30 0 1 {name=l14 lab=top5}
-C {devices/lab_pin.sym} 660 0 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 800 0 0 0 {name=RT6 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l16 lab=top5}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l17 lab=top6}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 920 0 0 0 {name=RT7 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l19 lab=top6}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l20 lab=top7}
-C {devices/lab_pin.sym} 900 0 0 0 {name=l21 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1040 0 0 0 {name=RT8 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1040 -30 0 1 {name=l22 lab=top7}
-C {devices/lab_pin.sym} 1040 30 0 1 {name=l23 lab=top8}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1160 0 0 0 {name=RT9 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1160 -30 0 1 {name=l25 lab=top8}
-C {devices/lab_pin.sym} 1160 30 0 1 {name=l26 lab=top9}
-C {devices/lab_pin.sym} 1140 0 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1280 0 0 0 {name=RT10 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1280 -30 0 1 {name=l28 lab=top9}
-C {devices/lab_pin.sym} 1280 30 0 1 {name=l29 lab=top10}
-C {devices/lab_pin.sym} 1260 0 0 0 {name=l30 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1400 0 0 0 {name=RT11 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 -30 0 1 {name=l31 lab=top10}
-C {devices/lab_pin.sym} 1400 30 0 1 {name=l32 lab=top11}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l33 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1520 0 0 0 {name=RT12 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l34 lab=top11}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l35 lab=top12}
-C {devices/lab_pin.sym} 1500 0 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1640 0 0 0 {name=RT13 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1640 -30 0 1 {name=l37 lab=top12}
-C {devices/lab_pin.sym} 1640 30 0 1 {name=l38 lab=top13}
-C {devices/lab_pin.sym} 1620 0 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1760 0 0 0 {name=RT14 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1760 -30 0 1 {name=l40 lab=top13}
-C {devices/lab_pin.sym} 1760 30 0 1 {name=l41 lab=top14}
-C {devices/lab_pin.sym} 1740 0 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1880 0 0 0 {name=RT15 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1880 -30 0 1 {name=l43 lab=top14}
-C {devices/lab_pin.sym} 1880 30 0 1 {name=l44 lab=top15}
-C {devices/lab_pin.sym} 1860 0 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2000 0 0 0 {name=RT16 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 -30 0 1 {name=l46 lab=top15}
-C {devices/lab_pin.sym} 2000 30 0 1 {name=l47 lab=top16}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2120 0 0 0 {name=RT17 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2120 -30 0 1 {name=l49 lab=top16}
-C {devices/lab_pin.sym} 2120 30 0 1 {name=l50 lab=top17}
-C {devices/lab_pin.sym} 2100 0 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2240 0 0 0 {name=RT18 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2240 -30 0 1 {name=l52 lab=top17}
-C {devices/lab_pin.sym} 2240 30 0 1 {name=l53 lab=top18}
-C {devices/lab_pin.sym} 2220 0 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2360 0 0 0 {name=RT19 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2360 -30 0 1 {name=l55 lab=top18}
-C {devices/lab_pin.sym} 2360 30 0 1 {name=l56 lab=top19}
-C {devices/lab_pin.sym} 2340 0 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2480 0 0 0 {name=RT20 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2480 -30 0 1 {name=l58 lab=top19}
-C {devices/lab_pin.sym} 2480 30 0 1 {name=l59 lab=top20}
-C {devices/lab_pin.sym} 2460 0 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2600 0 0 0 {name=RT21 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2600 -30 0 1 {name=l61 lab=top20}
-C {devices/lab_pin.sym} 2600 30 0 1 {name=l62 lab=top21}
-C {devices/lab_pin.sym} 2580 0 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2720 0 0 0 {name=RT22 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2720 -30 0 1 {name=l64 lab=top21}
-C {devices/lab_pin.sym} 2720 30 0 1 {name=l65 lab=top22}
-C {devices/lab_pin.sym} 2700 0 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2840 0 0 0 {name=RTP L=38.25 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2840 -30 0 1 {name=l67 lab=top22}
-C {devices/lab_pin.sym} 2840 30 0 1 {name=l68 lab=tap_fall}
-C {devices/lab_pin.sym} 2820 0 0 0 {name=l69 lab=vss}
-T {sets total for k_fall 0.240} 2880 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 200 0 0 {name=RM L=9.45 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 170 0 1 {name=l70 lab=tap_fall}
-C {devices/lab_pin.sym} 200 230 0 1 {name=l71 lab=tap_rise}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l72 lab=vss}
-T {tap spacing: hysteresis} 240 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 440 200 0 0 {name=RB1 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 440 170 0 1 {name=l73 lab=tap_rise}
-C {devices/lab_pin.sym} 440 230 0 1 {name=l74 lab=bot1}
-C {devices/lab_pin.sym} 420 200 0 0 {name=l75 lab=vss}
-T {unit segment} 480 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 200 0 0 {name=RB2 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 170 0 1 {name=l76 lab=bot1}
-C {devices/lab_pin.sym} 560 230 0 1 {name=l77 lab=bot2}
-C {devices/lab_pin.sym} 540 200 0 0 {name=l78 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 680 200 0 0 {name=RB3 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 680 170 0 1 {name=l79 lab=bot2}
-C {devices/lab_pin.sym} 680 230 0 1 {name=l80 lab=bot3}
-C {devices/lab_pin.sym} 660 200 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 800 200 0 0 {name=RB4 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 170 0 1 {name=l82 lab=bot3}
-C {devices/lab_pin.sym} 800 230 0 1 {name=l83 lab=bot4}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 920 200 0 0 {name=RB5 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 920 170 0 1 {name=l85 lab=bot4}
-C {devices/lab_pin.sym} 920 230 0 1 {name=l86 lab=bot5}
-C {devices/lab_pin.sym} 900 200 0 0 {name=l87 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1040 200 0 0 {name=RB6 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1040 170 0 1 {name=l88 lab=bot5}
-C {devices/lab_pin.sym} 1040 230 0 1 {name=l89 lab=bot6}
-C {devices/lab_pin.sym} 1020 200 0 0 {name=l90 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1160 200 0 0 {name=RB7 L=46.0 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1160 170 0 1 {name=l91 lab=bot6}
-C {devices/lab_pin.sym} 1160 230 0 1 {name=l92 lab=foot}
-C {devices/lab_pin.sym} 1140 200 0 0 {name=l93 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MEN W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 370 0 1 {name=l94 lab=foot}
-C {devices/lab_pin.sym} 220 430 0 1 {name=l95 lab=vss}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l96 lab=en}
-C {devices/lab_pin.sym} 220 400 0 1 {name=l97 lab=vss}
-T {wide: on-resistance in ratio} 260 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 400 0 0 {name=MSF W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 520 370 0 1 {name=l98 lab=tap_fall}
-C {devices/lab_pin.sym} 520 430 0 1 {name=l99 lab=tap}
-C {devices/lab_pin.sym} 480 400 0 0 {name=l100 lab=fall}
-C {devices/lab_pin.sym} 520 400 0 1 {name=l101 lab=vss}
-T {no DC current: sets lag only} 560 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MSR W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 370 0 1 {name=l102 lab=tap_rise}
-C {devices/lab_pin.sym} 820 430 0 1 {name=l103 lab=tap}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l104 lab=fall_n}
-C {devices/lab_pin.sym} 820 400 0 1 {name=l105 lab=vss}
-T {no DC current: sets lag only} 860 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 400 0 0 {name=MPI W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 370 0 1 {name=l106 lab=vdd}
-C {devices/lab_pin.sym} 1120 430 0 1 {name=l107 lab=fall_n}
-C {devices/lab_pin.sym} 1080 400 0 0 {name=l108 lab=fall}
-C {devices/lab_pin.sym} 1120 400 0 1 {name=l109 lab=vdd}
-T {L 0.5: low leakage hot} 1160 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 550 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 520 0 1 {name=l110 lab=fall_n}
-C {devices/lab_pin.sym} 1120 580 0 1 {name=l111 lab=vss}
-C {devices/lab_pin.sym} 1080 550 0 0 {name=l112 lab=fall}
-C {devices/lab_pin.sym} 1120 550 0 1 {name=l113 lab=vss}
-T {min size: logic} 1160 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 200 800 0 0 {name=DT1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 200 770 0 1 {name=l200 lab=top1}
-C {devices/lab_pin.sym} 200 830 0 1 {name=l201 lab=vss}
-T {min n+ junction: bounds the node} 240 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 320 800 0 0 {name=DT2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 770 0 1 {name=l202 lab=top2}
-C {devices/lab_pin.sym} 320 830 0 1 {name=l203 lab=vss}
-C {sky130_fd_pr/diode.sym} 440 800 0 0 {name=DT3 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 770 0 1 {name=l204 lab=top3}
-C {devices/lab_pin.sym} 440 830 0 1 {name=l205 lab=vss}
-C {sky130_fd_pr/diode.sym} 560 800 0 0 {name=DT4 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 770 0 1 {name=l206 lab=top4}
-C {devices/lab_pin.sym} 560 830 0 1 {name=l207 lab=vss}
-C {sky130_fd_pr/diode.sym} 680 800 0 0 {name=DT5 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 770 0 1 {name=l208 lab=top5}
-C {devices/lab_pin.sym} 680 830 0 1 {name=l209 lab=vss}
-C {sky130_fd_pr/diode.sym} 800 800 0 0 {name=DT6 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 770 0 1 {name=l210 lab=top6}
-C {devices/lab_pin.sym} 800 830 0 1 {name=l211 lab=vss}
-C {sky130_fd_pr/diode.sym} 920 800 0 0 {name=DT7 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 770 0 1 {name=l212 lab=top7}
-C {devices/lab_pin.sym} 920 830 0 1 {name=l213 lab=vss}
-C {sky130_fd_pr/diode.sym} 1040 800 0 0 {name=DT8 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 770 0 1 {name=l214 lab=top8}
-C {devices/lab_pin.sym} 1040 830 0 1 {name=l215 lab=vss}
-C {sky130_fd_pr/diode.sym} 1160 800 0 0 {name=DT9 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 770 0 1 {name=l216 lab=top9}
-C {devices/lab_pin.sym} 1160 830 0 1 {name=l217 lab=vss}
-C {sky130_fd_pr/diode.sym} 1280 800 0 0 {name=DT10 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 770 0 1 {name=l218 lab=top10}
-C {devices/lab_pin.sym} 1280 830 0 1 {name=l219 lab=vss}
-C {sky130_fd_pr/diode.sym} 1400 800 0 0 {name=DT11 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 770 0 1 {name=l220 lab=top11}
-C {devices/lab_pin.sym} 1400 830 0 1 {name=l221 lab=vss}
-C {sky130_fd_pr/diode.sym} 1520 800 0 0 {name=DT12 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 770 0 1 {name=l222 lab=top12}
-C {devices/lab_pin.sym} 1520 830 0 1 {name=l223 lab=vss}
-C {sky130_fd_pr/diode.sym} 1640 800 0 0 {name=DT13 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 1640 770 0 1 {name=l224 lab=top13}
-C {devices/lab_pin.sym} 1640 830 0 1 {name=l225 lab=vss}
-C {sky130_fd_pr/diode.sym} 1760 800 0 0 {name=DT14 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 1760 770 0 1 {name=l226 lab=top14}
-C {devices/lab_pin.sym} 1760 830 0 1 {name=l227 lab=vss}
-C {sky130_fd_pr/diode.sym} 1880 800 0 0 {name=DT15 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 1880 770 0 1 {name=l228 lab=top15}
-C {devices/lab_pin.sym} 1880 830 0 1 {name=l229 lab=vss}
-C {sky130_fd_pr/diode.sym} 2000 800 0 0 {name=DT16 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 770 0 1 {name=l230 lab=top16}
-C {devices/lab_pin.sym} 2000 830 0 1 {name=l231 lab=vss}
-C {sky130_fd_pr/diode.sym} 2120 800 0 0 {name=DT17 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 770 0 1 {name=l232 lab=top17}
-C {devices/lab_pin.sym} 2120 830 0 1 {name=l233 lab=vss}
-C {sky130_fd_pr/diode.sym} 2240 800 0 0 {name=DT18 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 2240 770 0 1 {name=l234 lab=top18}
-C {devices/lab_pin.sym} 2240 830 0 1 {name=l235 lab=vss}
-C {sky130_fd_pr/diode.sym} 2360 800 0 0 {name=DT19 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 770 0 1 {name=l236 lab=top19}
-C {devices/lab_pin.sym} 2360 830 0 1 {name=l237 lab=vss}
-C {sky130_fd_pr/diode.sym} 2480 800 0 0 {name=DT20 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 2480 770 0 1 {name=l238 lab=top20}
-C {devices/lab_pin.sym} 2480 830 0 1 {name=l239 lab=vss}
-C {sky130_fd_pr/diode.sym} 2600 800 0 0 {name=DT21 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 2600 770 0 1 {name=l240 lab=top21}
-C {devices/lab_pin.sym} 2600 830 0 1 {name=l241 lab=vss}
-C {sky130_fd_pr/diode.sym} 2720 800 0 0 {name=DT22 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 770 0 1 {name=l242 lab=top22}
-C {devices/lab_pin.sym} 2720 830 0 1 {name=l243 lab=vss}
-C {sky130_fd_pr/diode.sym} 200 1000 0 0 {name=DB1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 200 970 0 1 {name=l244 lab=bot1}
-C {devices/lab_pin.sym} 200 1030 0 1 {name=l245 lab=vss}
-T {min n+ junction: bounds the node} 240 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 320 1000 0 0 {name=DB2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 970 0 1 {name=l246 lab=bot2}
-C {devices/lab_pin.sym} 320 1030 0 1 {name=l247 lab=vss}
-C {sky130_fd_pr/diode.sym} 440 1000 0 0 {name=DB3 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 970 0 1 {name=l248 lab=bot3}
-C {devices/lab_pin.sym} 440 1030 0 1 {name=l249 lab=vss}
-C {sky130_fd_pr/diode.sym} 560 1000 0 0 {name=DB4 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 560 970 0 1 {name=l250 lab=bot4}
-C {devices/lab_pin.sym} 560 1030 0 1 {name=l251 lab=vss}
-C {sky130_fd_pr/diode.sym} 680 1000 0 0 {name=DB5 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 970 0 1 {name=l252 lab=bot5}
-C {devices/lab_pin.sym} 680 1030 0 1 {name=l253 lab=vss}
-C {sky130_fd_pr/diode.sym} 800 1000 0 0 {name=DB6 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 970 0 1 {name=l254 lab=bot6}
-C {devices/lab_pin.sym} 800 1030 0 1 {name=l255 lab=vss}
-C {sky130_fd_pr/diode.sym} 1040 1000 0 0 {name=DTF model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 970 0 1 {name=l256 lab=tap_fall}
-C {devices/lab_pin.sym} 1040 1030 0 1 {name=l257 lab=vss}
-T {min n+ junction: MOS drains here have no breakdown} 1080 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1160 1000 0 0 {name=DTR model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 970 0 1 {name=l258 lab=tap_rise}
-C {devices/lab_pin.sym} 1160 1030 0 1 {name=l259 lab=vss}
-C {sky130_fd_pr/diode.sym} 1280 1000 0 0 {name=DF model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 970 0 1 {name=l260 lab=foot}
-C {devices/lab_pin.sym} 1280 1030 0 1 {name=l261 lab=vss}
+N 0 0 200 0 {}
+N 200 0 320 0 {}
+N 320 0 720 0 {}
+N 720 0 2280 0 {}
+N 0 1170 200 1170 {}
+N 200 1170 320 1170 {}
+N 320 1170 440 1170 {}
+N 440 1170 1340 1170 {}
+N 1340 1170 1620 1170 {}
+N 1620 1170 1740 1170 {}
+N 720 0 720 90 {}
+N 700 120 440 120 {}
+N 720 150 720 180 {}
+N 720 150 540 150 {}
+N 700 210 540 210 {}
+N 540 210 440 210 {}
+N 720 240 720 270 {}
+N 720 240 540 240 {}
+N 700 300 540 300 {}
+N 540 300 440 300 {}
+N 720 330 720 360 {}
+N 720 330 540 330 {}
+N 700 390 540 390 {}
+N 540 390 440 390 {}
+N 720 420 720 450 {}
+N 720 420 540 420 {}
+N 700 480 540 480 {}
+N 540 480 440 480 {}
+N 720 510 720 540 {}
+N 720 510 540 510 {}
+N 700 570 540 570 {}
+N 540 570 440 570 {}
+N 720 600 720 630 {}
+N 720 600 540 600 {}
+N 700 660 540 660 {}
+N 540 660 440 660 {}
+N 720 690 720 720 {}
+N 720 690 540 690 {}
+N 700 750 540 750 {}
+N 540 750 440 750 {}
+N 720 780 720 810 {}
+N 720 780 540 780 {}
+N 700 840 540 840 {}
+N 540 840 440 840 {}
+N 720 870 720 900 {}
+N 720 870 540 870 {}
+N 700 930 540 930 {}
+N 540 930 440 930 {}
+N 720 960 720 990 {}
+N 720 960 540 960 {}
+N 700 1020 540 1020 {}
+N 540 1020 440 1020 {}
+N 720 1050 540 1050 {}
+N 540 1110 440 1110 {}
+N 440 120 440 210 {}
+N 440 210 440 300 {}
+N 440 300 440 390 {}
+N 440 390 440 480 {}
+N 440 480 440 570 {}
+N 440 570 440 660 {}
+N 440 660 440 750 {}
+N 440 750 440 840 {}
+N 440 840 440 930 {}
+N 440 930 440 1020 {}
+N 440 1020 440 1110 {}
+N 440 1110 440 1170 {}
+N 720 1050 1000 1050 {}
+N 1020 1020 1180 1020 {}
+N 1180 1020 1340 1020 {}
+N 1000 990 1000 960 {}
+N 1000 960 1180 960 {}
+N 1020 930 1180 930 {}
+N 1180 930 1340 930 {}
+N 1000 900 1000 870 {}
+N 1000 870 1180 870 {}
+N 1020 840 1180 840 {}
+N 1180 840 1340 840 {}
+N 1000 810 1000 780 {}
+N 1000 780 1180 780 {}
+N 1020 750 1180 750 {}
+N 1180 750 1340 750 {}
+N 1000 720 1000 690 {}
+N 1000 690 1180 690 {}
+N 1020 660 1180 660 {}
+N 1180 660 1340 660 {}
+N 1000 630 1000 600 {}
+N 1000 600 1180 600 {}
+N 1020 570 1180 570 {}
+N 1180 570 1340 570 {}
+N 1000 540 1000 510 {}
+N 1000 510 1180 510 {}
+N 1020 480 1180 480 {}
+N 1180 480 1340 480 {}
+N 1000 450 1000 420 {}
+N 1000 420 1180 420 {}
+N 1020 390 1180 390 {}
+N 1180 390 1340 390 {}
+N 1000 360 1000 330 {}
+N 1000 330 1180 330 {}
+N 1020 300 1180 300 {}
+N 1180 300 1340 300 {}
+N 1000 270 1000 240 {}
+N 1000 240 1180 240 {}
+N 1020 210 1180 210 {}
+N 1180 210 1340 210 {}
+N 1000 180 1000 150 {}
+N 1000 150 1180 150 {}
+N 1020 120 1180 120 {}
+N 1180 120 1340 120 {}
+N 1000 90 1000 60 {}
+N 1000 60 1180 60 {}
+N 1180 60 1620 60 {}
+N 1620 60 1620 130 {}
+N 1600 160 1340 160 {}
+N 1620 190 1620 205 {}
+N 1620 205 1620 220 {}
+N 1620 190 1440 190 {}
+N 1600 250 1440 250 {}
+N 1440 250 1340 250 {}
+N 1620 280 1620 295 {}
+N 1620 295 1620 310 {}
+N 1620 280 1440 280 {}
+N 1600 340 1440 340 {}
+N 1440 340 1340 340 {}
+N 1620 370 1620 400 {}
+N 1620 370 1440 370 {}
+N 1600 430 1440 430 {}
+N 1440 430 1340 430 {}
+N 1620 460 1620 490 {}
+N 1620 460 1440 460 {}
+N 1600 520 1440 520 {}
+N 1440 520 1340 520 {}
+N 1620 550 1620 580 {}
+N 1620 550 1440 550 {}
+N 1600 610 1440 610 {}
+N 1440 610 1340 610 {}
+N 1620 640 1620 670 {}
+N 1620 640 1440 640 {}
+N 1600 700 1440 700 {}
+N 1440 700 1340 700 {}
+N 1620 730 1620 760 {}
+N 1620 730 1440 730 {}
+N 1600 790 1440 790 {}
+N 1440 790 1340 790 {}
+N 1620 820 1620 850 {}
+N 1620 820 1440 820 {}
+N 1600 880 1440 880 {}
+N 1440 880 1340 880 {}
+N 1620 910 1440 910 {}
+N 1440 970 1340 970 {}
+N 1340 120 1340 160 {}
+N 1340 160 1340 210 {}
+N 1340 210 1340 250 {}
+N 1340 250 1340 300 {}
+N 1340 300 1340 340 {}
+N 1340 340 1340 390 {}
+N 1340 390 1340 430 {}
+N 1340 430 1340 480 {}
+N 1340 480 1340 520 {}
+N 1340 520 1340 570 {}
+N 1340 570 1340 610 {}
+N 1340 610 1340 660 {}
+N 1340 660 1340 700 {}
+N 1340 700 1340 750 {}
+N 1340 750 1340 790 {}
+N 1340 790 1340 840 {}
+N 1340 840 1340 880 {}
+N 1340 880 1340 930 {}
+N 1340 930 1340 970 {}
+N 1340 970 1340 1020 {}
+N 1340 1020 1340 1170 {}
+N 1620 910 1620 1000 {}
+N 1620 1060 1620 1170 {}
+N 1620 1030 1740 1030 {}
+N 1740 1030 1740 1170 {}
+N 1620 295 1880 295 {}
+N 1880 295 1880 325 {}
+N 1880 355 1980 355 {}
+N 1620 205 2080 205 {}
+N 2080 205 2080 235 {}
+N 2080 265 2180 265 {}
+N 1880 385 1880 440 {}
+N 1880 440 2080 440 {}
+N 2080 295 2080 440 {}
+N 2080 440 2280 440 {}
+N 2280 440 2360 440 {}
+N 2280 0 2280 190 {}
+N 2280 250 2280 440 {}
+N 200 0 200 490 {}
+N 200 520 320 520 {}
+N 320 520 320 0 {}
+N 200 550 200 590 {}
+N 200 590 200 630 {}
+N 200 660 320 660 {}
+N 320 660 320 1170 {}
+N 200 690 200 1170 {}
+N 200 590 280 590 {}
+N 160 520 160 590 {}
+N 160 590 160 660 {}
+N 60 590 160 590 {}
+T {Supply divider with switched tap} 0 -220 0 0 0.4 0.4 {}
+T {RT1-RT22, RB1-RB7: 1p41 units, L 94
+matched, R of 0p69/46 at four times the area} 600 -110 0 0 0.25 0.25 {}
+T {RTP 28.8, RM 19.4:
+trims for the two tap ratios} 1560 -110 0 0 0.25 0.25 {}
+T {MSF, MSR 1/0.5: no DC
+current, set the lag only} 1820 -110 0 0 0.25 0.25 {}
+T {CT 20x20: compensates the tap against
+the comparator's input, so a supply step
+reaches it at once; no larger, or a 1 us
+step overshoots into a false reset} 2340 -170 0 0 0.25 0.25 {}
+T {junctions: minimum n+,
+bound each node
+for the solver} 1360 1060 0 0 0.25 0.25 {}
+T {MEN 8/0.5: wide, as its
+on-resistance is in the ratio} 1780 1000 0 0 0.25 0.25 {}
+T {MPI: L 0.5,
+low leakage hot} 20 400 0 0 0.25 0.25 {}
+T {MNI: minimum,
+logic} 20 730 0 0 0.25 0.25 {}
+C {devices/iopin.sym} 0 0 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 1170 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 60 900 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} 60 590 0 0 {name=p4 lab=fall}
+C {devices/opin.sym} 2360 440 0 0 {name=p5 lab=tap}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 720 120 0 0 {name=RT1 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 720 210 0 0 {name=RT2 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 720 300 0 0 {name=RT3 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 720 390 0 0 {name=RT4 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 720 480 0 0 {name=RT5 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 720 570 0 0 {name=RT6 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 720 660 0 0 {name=RT7 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 720 750 0 0 {name=RT8 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 720 840 0 0 {name=RT9 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 720 930 0 0 {name=RT10 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 720 1020 0 0 {name=RT11 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 1020 2 0 {name=RT12 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 930 2 0 {name=RT13 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 840 2 0 {name=RT14 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 750 2 0 {name=RT15 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 660 2 0 {name=RT16 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 570 2 0 {name=RT17 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 480 2 0 {name=RT18 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 390 2 0 {name=RT19 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 300 2 0 {name=RT20 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 210 2 0 {name=RT21 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 120 2 0 {name=RT22 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1620 160 0 0 {name=RTP L=28.8 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1620 250 0 0 {name=RM L=19.4 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1620 340 0 0 {name=RB1 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1620 430 0 0 {name=RB2 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1620 520 0 0 {name=RB3 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1620 610 0 0 {name=RB4 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1620 700 0 0 {name=RB5 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1620 790 0 0 {name=RB6 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1620 880 0 0 {name=RB7 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1030 0 0 {name=MEN W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2060 265 0 0 {name=MSF W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 355 0 0 {name=MSR W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 180 520 0 0 {name=MPI W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 660 0 0 {name=MNI W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 540 180 0 0 {name=DT1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 540 270 0 0 {name=DT2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 540 360 0 0 {name=DT3 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 540 450 0 0 {name=DT4 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 540 540 0 0 {name=DT5 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 540 630 0 0 {name=DT6 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 540 720 0 0 {name=DT7 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 540 810 0 0 {name=DT8 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 540 900 0 0 {name=DT9 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 540 990 0 0 {name=DT10 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 540 1080 0 0 {name=DT11 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1180 990 0 0 {name=DT12 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1180 900 0 0 {name=DT13 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1180 810 0 0 {name=DT14 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1180 720 0 0 {name=DT15 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1180 630 0 0 {name=DT16 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1180 540 0 0 {name=DT17 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1180 450 0 0 {name=DT18 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1180 360 0 0 {name=DT19 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1180 270 0 0 {name=DT20 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1180 180 0 0 {name=DT21 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1180 90 0 0 {name=DT22 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1440 400 0 0 {name=DB1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1440 490 0 0 {name=DB2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1440 580 0 0 {name=DB3 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1440 670 0 0 {name=DB4 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1440 760 0 0 {name=DB5 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1440 850 0 0 {name=DB6 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1440 220 0 0 {name=DTF model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1440 310 0 0 {name=DTR model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1440 940 0 0 {name=DF model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 220 0 0 {name=CT model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_wire.sym} 690 150 0 0 {name=lw1 lab=top1}
+C {devices/lab_wire.sym} 690 240 0 0 {name=lw2 lab=top2}
+C {devices/lab_wire.sym} 690 330 0 0 {name=lw3 lab=top3}
+C {devices/lab_wire.sym} 690 420 0 0 {name=lw4 lab=top4}
+C {devices/lab_wire.sym} 690 510 0 0 {name=lw5 lab=top5}
+C {devices/lab_wire.sym} 690 600 0 0 {name=lw6 lab=top6}
+C {devices/lab_wire.sym} 690 690 0 0 {name=lw7 lab=top7}
+C {devices/lab_wire.sym} 690 780 0 0 {name=lw8 lab=top8}
+C {devices/lab_wire.sym} 690 870 0 0 {name=lw9 lab=top9}
+C {devices/lab_wire.sym} 690 960 0 0 {name=lw10 lab=top10}
+C {devices/lab_wire.sym} 690 1050 0 0 {name=lw11 lab=top11}
+C {devices/lab_wire.sym} 1170 960 0 0 {name=lw12 lab=top12}
+C {devices/lab_wire.sym} 1170 870 0 0 {name=lw13 lab=top13}
+C {devices/lab_wire.sym} 1170 780 0 0 {name=lw14 lab=top14}
+C {devices/lab_wire.sym} 1170 690 0 0 {name=lw15 lab=top15}
+C {devices/lab_wire.sym} 1170 600 0 0 {name=lw16 lab=top16}
+C {devices/lab_wire.sym} 1170 510 0 0 {name=lw17 lab=top17}
+C {devices/lab_wire.sym} 1170 420 0 0 {name=lw18 lab=top18}
+C {devices/lab_wire.sym} 1170 330 0 0 {name=lw19 lab=top19}
+C {devices/lab_wire.sym} 1170 240 0 0 {name=lw20 lab=top20}
+C {devices/lab_wire.sym} 1170 150 0 0 {name=lw21 lab=top21}
+C {devices/lab_wire.sym} 1170 60 0 0 {name=lw22 lab=top22}
+C {devices/lab_wire.sym} 1590 190 0 0 {name=lw23 lab=tap_fall}
+C {devices/lab_wire.sym} 1590 280 0 0 {name=lw24 lab=tap_rise}
+C {devices/lab_wire.sym} 1590 370 0 0 {name=lw25 lab=bot1}
+C {devices/lab_wire.sym} 1590 460 0 0 {name=lw26 lab=bot2}
+C {devices/lab_wire.sym} 1590 550 0 0 {name=lw27 lab=bot3}
+C {devices/lab_wire.sym} 1590 640 0 0 {name=lw28 lab=bot4}
+C {devices/lab_wire.sym} 1590 730 0 0 {name=lw29 lab=bot5}
+C {devices/lab_wire.sym} 1590 820 0 0 {name=lw30 lab=bot6}
+C {devices/lab_wire.sym} 1590 910 0 0 {name=lw31 lab=foot}
+C {devices/lab_pin.sym} 1580 1030 0 0 {name=l32 lab=en}
+C {devices/lab_pin.sym} 1840 355 0 0 {name=l33 lab=fall_n}
+C {devices/lab_pin.sym} 1980 355 0 1 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 2040 265 0 0 {name=l35 lab=fall}
+C {devices/lab_pin.sym} 2180 265 0 1 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 280 590 0 1 {name=l37 lab=fall_n}
