@@ -23,7 +23,7 @@ vapis apis 0 {sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is}
 vapbf apbf 0 {sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_bf}
 
 * Divider segments above and below the falling tap: width and total lengths in um
-.param div_w=0.69 div_top=1050.25 div_bottom=331.45
+.param div_w=1.41 div_top=2096.8 div_bottom=677.4
 vdiv_w div_w 0 {div_w}
 vdiv_top div_top 0 {div_top}
 vdiv_bottom div_bottom 0 {div_bottom}
