@@ -425,7 +425,7 @@ resistor core_RS1 $high 1.41 375.35 [deal {1 1} strings]
 resistor core_RS_right $high 1.41 383 [deal {3 2 Z} strings] 1
 
 # Bias leg degeneration
-resistor core_RLIBC $high_narrow 0.35 220 [chain vdd rlc 4 sc]
+resistor core_RLIBC $high_narrow 0.35 220 [chain vdd rlc 2 sc]
 resistor core_RLIBS $high_narrow 0.35 264 [chain vdd rls 4 ss]
 resistor core_RLIBR $high_narrow 0.35 330 [chain vdd rlr 8 sr]
 resistor core_RLIBN $high_narrow 0.35 220 [chain vdd rln 8 sn]
@@ -494,7 +494,7 @@ units core_MB $pfet 8 20 vdd {Z C A B B A C Z} $mirror_units
 close_row mirror_b 2
 
 next_row mirror_c $stack_x 9
-mos core_M4 $pfet 6.4 20 {ibc sc} {vg} vdd
+mos core_M4 $pfet 6.4 20 {sc ibc sc} {vg vg} vdd
 mos core_M5 $pfet 5.4 20 {ibs ss} {vg} vdd
 mos core_M6 $pfet 2.1 20 {ibr sr} {vg} vdd
 mos core_M7 $pfet 3.2 20 {ibn sn} {vg} vdd
@@ -611,7 +611,7 @@ foreach net {sfc sfd} { lane $net {ref.s amp_p.s} }
 # one diffusion each
 next_row start_n $stack_x 4
 mos start_MEN $nfet_svt 0.42 0.5 {enb vss} {en} vss
-mos start_MV $nfet 10 1 {vss det vss det vss} {va va va va} vss
+mos start_MV $nfet 6 1 {vss det vss} {va va} vss
 mos start_MDOFF $nfet_svt 0.42 0.5 {det vss} {enb} vss
 mos start_MK $nfet_svt 0.42 8 {vg - - vss} {det det det} vss
 close_row start_n 4
