@@ -686,9 +686,9 @@ next_row compare_n $stack_x 10
 mos compare_MN0 $nfet 2 4 {ibc vss} {ibc} vss
 mos compare_MN1 $nfet 1 4 {pbias vss} {ibc} vss
 mos compare_MNOFF $nfet_svt 0.42 0.5 {ibc vss} {en_n} vss
-mos compare_MNA $nfet 4 16 {cx vss} {cx} vss
-mos compare_MNB $nfet 4 16 {o1 vss} {cx} vss
-mos compare_MN4 $nfet 1 4 {o2 vss} {o1} vss
+mos compare_MNA $nfet 8 20 {cx vss} {cx} vss 0
+mos compare_MNB $nfet 8 20 {o1 vss} {cx} vss
+mos compare_MN4 $nfet 4 5 {o2 vss} {o1} vss
 mos compare_MNN1 $nfet_svt 0.42 0.15 {nb mid} {o2} vss
 mos compare_MNN2 $nfet_svt 0.42 0.15 {mid vss} {en} vss
 mos compare_MNO $nfet_svt 0.42 0.15 {above vss} {nb} vss
@@ -706,11 +706,13 @@ mos compare_MPO $pfet_svt 0.84 0.5 {above vdd} {nb} vdd
 mos compare_MPE $pfet_svt 0.42 0.5 {en_n vdd} {en} vdd
 close_row compare_p 4
 
-# Input pair MPA (tap) and MPB (vref) in common centroid, four fingers each,
-# in a well of its own on the tail
+# Input pair MPA (A, tap) and MPB (B, vref) in common centroid, two 20/20
+# units each in shared rings, ABBA with a dummy at both ends, in a well of its
+# own on the tail
 next_row compare_pair $stack_x 3
-mos compare_pair $pfet 5 10 {ctail ctail o1 ctail cx ctail cx ctail o1 ctail ctail} \
-    {ctail tap tap vref vref vref vref tap tap ctail} ctail
+units compare_MP $pfet 20 20 ctail {Z A B B A Z} {
+    A {{o1 ctail} tap} B {{cx ctail} vref} Z {{ctail ctail} ctail}
+}
 close_row compare_pair 3
 
 # Pull-down of the second stage, in eight stripes so that both ends come out
