@@ -176,6 +176,36 @@ proc capacitor {name side} {
     return $bounds
 }
 
+# Minimum n+ junction from each node to the substrate. The junctions stand on
+# a line two slots in from the channel's outer edge, and the tracks keep
+# inside it. Each takes the free column nearest its node's pins: midway
+# between two pins at least 1.2 um apart, and 1.85 um from other junctions.
+proc junctions {prefix channel nets} {
+    global pins size
+    set xs {}
+    foreach key [array names pins $channel,*] {
+        lappend xs {*}[lmap point $pins($key) {lindex $point 0}]
+    }
+    set xs [lsort -real $xs]
+    set free {}
+    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+        if {$right - $left >= 1.2} { lappend free [expr {($left + $right) / 2.0}] }
+    }
+
+    set line [expr {$size($channel) - 2}]
+    set size($channel) [expr {$line - 1}]
+    set y [track_y $channel $line]
+    foreach net $nets {
+        set ends [lmap point $pins($channel,$net) {lindex $point 0}]
+        set centre [expr {([tcl::mathfunc::min {*}$ends] + [tcl::mathfunc::max {*}$ends]) / 2.0}]
+        set x [lindex [lsort -real -index 1 [lmap x $free {list $x [expr {abs($x - $centre)}]}]] 0 0]
+        if {$x eq {}} { error "no free column for the junction of $net" }
+        set free [lmap other $free {expr {abs($other - $x) < 1.85 ? [continue] : $other}}]
+        device $prefix$net sky130_fd_pr__diode_pw2nd_05v5 [expr {$x - 0.65}] [expr {$y - 0.65}]
+        pin $channel $net $x $y
+    }
+}
+
 # Single-finger units in a row of shared guard rings, one letter of the
 # pattern for each unit. Each letter maps to the unit's strips and gate.
 proc units {prefix type w l ring pattern nets} {
@@ -400,6 +430,7 @@ set nfet_svt sky130_fd_pr__nfet_01v8
 set high sky130_fd_pr__res_high_po_1p41
 set high_narrow sky130_fd_pr__res_high_po_0p35
 set xhigh sky130_fd_pr__res_xhigh_po_0p35
+set xhigh_wide sky130_fd_pr__res_xhigh_po_1p41
 set pnp sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 # ---------------------------------------------------------------------------
@@ -643,30 +674,40 @@ lane en {start_n.g start_p.g}
 # Divider
 # ---------------------------------------------------------------------------
 
-# res_xhigh_po_0p69 units of 46 um: 22 (T) from vdd down to the falling tap,
-# 7 (B) from the rising tap down to the enable switch, the B units spread
-# evenly through the row, and a dummy (Z) at each end. The two odd lengths
-# between the taps stand beside the row.
+# res_xhigh_po_1p41 units of 94 um: 22 (T) from vdd down to dt22, 7 (B)
+# from the rising tap down to the enable switch, the B units spread evenly
+# through the row, and a dummy (Z) at each end. The trims RTP and RM stand
+# beside the row in rings of their own.
 set units {}
 for {set k 0} {$k < 29} {incr k} { lappend units [expr {$k % 4 == 2 ? "B" : "T"}] }
 set strings [dict create \
     T [chain vdd dt 22 dt22] B [chain tap_rise db 7 foot] Z {{vss vss} {vss vss}}]
-next_row divider $stack_x 14
-resistor divider_R sky130_fd_pr__res_xhigh_po_0p69 0.69 46 [deal [concat Z $units Z] strings] 1
-resistor divider_RTP sky130_fd_pr__res_xhigh_po_0p69 0.69 38.25 {{tap_fall dt22}}
-resistor divider_RM sky130_fd_pr__res_xhigh_po_0p69 0.69 9.45 {{tap_fall tap_rise}}
+next_row divider $stack_x 12
+resistor divider_R $xhigh_wide 1.41 94 [deal [concat Z $units Z] strings] 1
+resistor divider_RTP $xhigh_wide 1.41 28.8 {{tap_fall dt22}}
+resistor divider_RM $xhigh_wide 1.41 19.4 {{tap_fall tap_rise}}
 mos divider_MEN $nfet 8 0.5 {foot vss} {en} vss
 mos divider_MSF $nfet 1 0.5 {tap_fall tap} {fall} vss
 mos divider_MSR $nfet 1 0.5 {tap_rise tap} {fall_n} vss
 mos divider_MNI $nfet_svt 0.42 0.15 {fall_n vss} {fall} vss
 mos divider_MPI $pfet_svt 0.42 0.5 {fall_n vdd} {fall} vdd
+set cap_t [capacitor divider_CT 20]
 close_row divider 11
+
+# Junctions on every node of the string, on the side of its link
+set bottom {tap_rise}
+set top {tap_fall foot}
+for {set k 1} {$k <= 22} {incr k} { lappend [expr {$k % 2 ? "top" : "bottom"}] dt$k }
+for {set k 1} {$k <= 6} {incr k} { lappend [expr {$k % 2 ? "top" : "bottom"}] db$k }
+junctions divider_D divider.s $bottom
+junctions divider_D divider.g $top
 
 # Divider wiring
 tracks divider.s {vss vdd tap tap_fall tap_rise foot fall_n}
 link_tracks divider.s
 tracks divider.g {vss tap_fall foot en fall fall_n}
 link_tracks divider.g
+capacitor_trunks $cap_t 20 divider.s vdd tap
 local_trunks {divider} {
     fall_n {divider.s divider.g}
     foot {divider.s divider.g}
