@@ -17,7 +17,10 @@ N 180 1340 580 1340 {}
 N 580 1340 1500 1340 {}
 N 1500 1340 1600 1340 {}
 N 1600 1340 2000 1340 {}
-N 2000 1340 2960 1340 {}
+N 2000 1340 2600 1340 {}
+N 2600 1340 2960 1340 {}
+N 2600 560 2600 870 {}
+N 2600 930 2600 1340 {}
 N 580 0 580 130 {}
 N 580 190 580 250 {}
 N 520 160 560 160 {}
@@ -228,7 +231,8 @@ N 2000 310 2000 560 {}
 N 2000 560 2000 650 {}
 N 2000 710 2000 1340 {}
 N 1940 680 1980 680 {}
-N 2000 560 3040 560 {}
+N 2000 560 2600 560 {}
+N 2600 560 3040 560 {}
 N 2220 0 2220 130 {}
 N 2220 190 2220 250 {}
 N 2160 160 2200 160 {}
@@ -277,11 +281,15 @@ T {Q2-Q25: 24 units around Q1, separate
 instances so each draws its own mismatch} 820 1270 0 0 0.25 0.25 {}
 T {RBT, RBB: R2 of the
 array branch, same split} 1620 680 0 0 0.25 0.25 {}
+T {CV: 50x50 um MIM
+holds vref against the
+comparator's kickback
+on a fast supply step} 2640 840 0 0 0.25 0.25 {}
 T {RO: R3, 4 units
 sets vref near
 0.355 V} 2020 760 0 0 0.25 0.25 {}
 T {M4, RLIBC
-comparator bias 0.4 uA
+comparator bias 0.8 uA
 density and drop of M1} 2230 30 0 0 0.22 0.22 {}
 T {M5, RLIBS
 settle timer bias 0.17 uA
@@ -311,8 +319,8 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1290 160 0 0 {name=RS2 L=766 model=res_hig
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1270 280 0 0 {name=M2 W=32 L=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2000 160 0 0 {name=RS3 L=766 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 280 0 0 {name=M3 W=32 L=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2220 160 0 0 {name=RLIBC L=440 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 280 0 0 {name=M4 W=12.8 L=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2220 160 0 0 {name=RLIBC L=220 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 280 0 0 {name=M4 W=25.6 L=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2420 160 0 0 {name=RLIBS L=1056 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 280 0 0 {name=M5 W=5.4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2620 160 0 0 {name=RLIBR L=2640 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -352,6 +360,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 780 450 0 0 {name=RD L=766 model=res_high_
 C {sky130_fd_pr/res_high_po_1p41.sym} 2000 680 0 0 {name=RO L=1532 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 460 0 0 {name=CA model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 460 0 0 {name=CB model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 900 0 0 {name=CV model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 160 0 0 {name=lb15 lab=vss}
 C {devices/lab_pin.sym} 680 280 0 1 {name=lb16 lab=vdd}
 C {devices/lab_pin.sym} 1230 160 0 0 {name=lb19 lab=vss}
