@@ -8,7 +8,15 @@ N 40 0 240 0 {}
 N 240 0 560 0 {}
 N 560 0 1020 0 {}
 N 1020 0 1380 0 {}
-N 1380 0 1820 0 {}
+N 1380 0 1640 0 {}
+N 1640 0 1820 0 {}
+N 1640 0 1640 150 {}
+N 1640 210 1640 270 {}
+N 1640 330 1640 560 {}
+N 1640 180 1700 180 {}
+N 1640 300 1700 300 {}
+N 1580 180 1600 180 {}
+N 1580 300 1600 300 {}
 N 1820 0 2060 0 {}
 N 2060 0 2260 0 {}
 N 2260 0 2620 0 {}
@@ -80,7 +88,8 @@ N 1380 0 1380 150 {}
 N 1380 210 1380 560 {}
 N 1380 560 1380 690 {}
 N 1380 560 1600 560 {}
-N 1600 560 1760 560 {}
+N 1600 560 1640 560 {}
+N 1640 560 1760 560 {}
 N 1600 560 1600 690 {}
 N 1380 750 1380 1000 {}
 N 1600 750 1600 780 {}
@@ -229,3 +238,14 @@ C {devices/lab_pin.sym} 2500 560 0 0 {name=l24 lab=en}
 C {devices/lab_pin.sym} 2760 560 0 1 {name=l25 lab=en_n}
 C {devices/lab_pin.sym} 2700 400 0 1 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 2700 720 0 1 {name=l27 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 180 0 0 {name=MPH2 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 300 0 0 {name=MPH1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 180 0 1 {name=l40 lab=vdd}
+C {devices/lab_pin.sym} 1700 300 0 1 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 1580 180 0 0 {name=l42 lab=pbias}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l43 lab=nb}
+C {devices/lab_wire.sym} 1640 240 0 0 {name=lw9 lab=ph}
+T {MPH2 1/8 LVT, MPH1: 0.2 uA
+into o2 while above is high,
+so o2 snaps and above
+does not chatter} 1720 60 0 0 0.2 0.2 {}
