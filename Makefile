@@ -9,7 +9,7 @@ PYTHON ?= python3
 LEAVES := bandgap bandgap_amp bandgap_startup divider comparator supply_detector delay_timer qualify output_stage
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all deps netlists synth layout typical test results clean
+.PHONY: all deps netlists synth layout typical test results crossings clean
 
 all: netlists synth layout build/benches/step_limit.spice
 
@@ -63,6 +63,30 @@ typical: deps all
 	@mkdir -p build/plots
 	$(PYTHON) tools/plot.py build/signoff/leoset.sim.power_cycle/spec/power_cycle/tt/wave.txt \
 	  build/plots/power_cycle_tt.png "Power cycle at tt, schematic"
+
+# Crossings of the specification's ranges, outside CI: each block's shortest bench once
+CROSSING_CORNERS := ss_cold ff_hot_low_supply ss_cold_low_res ff_hot_high_res
+CROSSING_BENCHES := bandgap_op bandgap_loop startup bandgap_ramp divider_op comparator_op detector_sweep \
+  timer_op qualify_op output_op threshold supply_step brownout
+TRIP_BENCHES := detector_sweep brownout ramp_10us wake
+TRIP_SHIFT_top := 0.030
+TRIP_SHIFT_bottom := -0.030
+
+build/crossings/supply_detector_%.spice: build/netlist/supply_detector.spice
+	@mkdir -p $(@D)
+	sed 's/^XMP1 sense sense vdd vdd/XMP1 sense shift vdd vdd/; s/^\.ends/vshift shift sense dc $(TRIP_SHIFT_$*)\n.ends/' $< > $@
+
+crossings: all build/crossings/supply_detector_top.spice build/crossings/supply_detector_bottom.spice
+	@rm -f build/crossings/*.txt
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$corner $$bench"; \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 2>&1 | tee -a build/crossings/$$corner.txt; \
+	done; done
+	@for trip in top bottom; do for bench in $(TRIP_BENCHES); do \
+	  echo "== detector $$trip $$bench"; \
+	  signoff sim crossings/crossings.toml $$bench --corner ss_cold --samples 0 \
+	    -D detector=build/crossings/supply_detector_$$trip.spice 2>&1 | tee -a build/crossings/detector_$$trip.txt; \
+	done; done
 
 # Project tests
 test: deps all
