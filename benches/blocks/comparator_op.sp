@@ -2,7 +2,7 @@ Comparator operating point, decision delay and offset
 
 * Drive supply, bias and enable
 vsup vdd 0 {vdd}
-iib vdd ib pwl(0 0 40u 0 41u 0.2u 730u 0.2u 731u 0)
+iib vdd ib pwl(0 0 40u 0 41u 0.8u 730u 0.8u 731u 0)
 ven en 0 pwl(0 {vdd} 710u {vdd} 710.01u 0)
 
 * Feed reference and tap through their source resistance
