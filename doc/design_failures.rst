@@ -75,28 +75,60 @@ Start-up fought by the new output stage
    the core stayed under-current for 30 us. The kick now also pulls the first-stage load node
    down so the second stage lets go (``startup``: 12.9 us at tt).
 
-Phase margin and start-up at ff, 125 C (open)
+Phase margin and start-up at ff, 125 C
    The tail current, set by the base-emitter voltage less a gate-source voltage over a resistor,
-   falls by about half from ss_cold to ff_hot, and the loop's unity-gain frequency falls five
-   times. At ff_hot the phase margin is 43.9 degrees and the start-up takes 32.7 us. A larger
-   nulling resistor with a larger capacitor gave 58 degrees at ff_hot but rang at ss_cold (35
-   degrees), and a smaller second stage gave 48.9 degrees at ff_hot but 37.7 at ss_cold. A tail
-   current that rises with temperature is the next step.
+   fell by about half from ss_cold to ff_hot, and the loop's unity-gain frequency five times. At
+   ff_hot the phase margin was 43.9 degrees and the start-up took 32.7 us. A larger nulling
+   resistor with a larger capacitor gave 58 degrees at ff_hot but rang at ss_cold (35 degrees),
+   and a smaller second stage gave 48.9 degrees at ff_hot but 37.7 at ss_cold. The reference was
+   then redesigned (see "Second reference design" below).
 
-Reference oscillates in some mismatch samples (open)
+Reference oscillates in some mismatch samples
    In the ``threshold`` run with 20 samples at each corner, one sample at tt and three at
    ss_cold made 6 to 70 comparator decisions where two are expected, with ``vref`` swinging by
-   up to 0.15 V, and gave a negative hysteresis. The turned-over amplifier's phase margin is
-   50.9 degrees at ss_cold before mismatch, and the same samples also move the start-up's sense
-   threshold. The loop compensation and the start-up's release are to be set again with
-   mismatch samples at every corner.
+   up to 0.15 V, and seven samples lifted ``vref`` so far that the comparator never read
+   "above". The two-stage amplifier's phase margin was 50.9 degrees at ss_cold before mismatch.
+   The device that left its region is given in the design notes (reference, first design). The
+   second design below has 61.8 to 70.4 degrees in every sample at every corner.
+
+Second reference design
+   The amplifier is now a single-stage symmetric OTA whose output is the mirror gates ``vg``, so
+   the dominant pole is that node's own capacitance to the supply (a 30 x 30 um MIM). Its tail
+   is a leg of the core's own mirror, so the crossover follows the core current across corners.
+   The pair senses split-resistor taps (f = 0.571) on the branch tops, which leaves the pair
+   0.3 V of drain room at ff, 125 C. Source degeneration under the mirrors (0.18 V) and under
+   the amplifier's loads (0.1 and 0.25 V) sets the matching.
+
+Core landing on the balance with the pnps off
+   With equal degeneration under M1 and M2, the operating point of ``bandgap_loop`` at ff_hot
+   landed on the balance where both branches are resistive and the pnps nearly off, which the
+   loop bench read as a running reference with no gain. RS1 is now 2% shorter than RS2 and RS3,
+   so that balance is no longer an equilibrium of the loop, and the loop bench refuses an
+   operating point with ``vref`` outside 0.3 to 0.4 V.
+
+Second stable state with an amplifier offset at ff, 125 C
+   With the kick's release device MV at 40/1, the kick let go once ``va`` reached about 0.3 V at
+   ff, 125 C, below the 0.47 V of the running core. A 1 ms ramp with -3 mV added at the
+   amplifier's input then left the core at ``vref`` = 0.09 V, with ``va`` at 0.31 V. A 5% or 7%
+   imbalance of RS1 moved the limit only to -3.5 and -5 mV. MV is now 12/1, so ``det`` falls only
+   once ``va`` nears its running value. The core then starts with offsets of -8 to +8 mV at
+   every corner on a 1 ms ramp and from ``en``, and it first fails at -12 mV at ff, 125 C (scratch
+   runs of the three leaves with a source in series with the input). The start-up takes 1 to 3 us
+   longer.
+
+Larger amplifier devices for matching
+   The amplifier's pair, loads and folding mirror give about 9.9 mV of the threshold's sigma.
+   Loads of 40/20 and folding devices of 20/20 (four times the area) cut the phase margin to
+   35 to 43 degrees, and with a 200/20 pair as well to 26 to 31 degrees, because the mirror
+   poles move under the crossover. The sizes were kept, and the divider and the comparator were
+   made larger instead (threshold budget in the design notes).
 
 Sensing path
 ------------
 
 No model for a 30 um channel
    The kit's models that signoff loads stop at L = 20 um for the LVT devices. The comparator's
-   mirror is now 4/16.
+   mirror is now 8/20.
 
 Leakage at ff, 125 C
    A minimum pfet_01v8_lvt switch on the comparator's bias leaked 0.74 uA and starved the
@@ -104,8 +136,33 @@ Leakage at ff, 125 C
 
 Comparator second stage at ff, 125 C
    The first-stage output cannot rise above the tail, so a weak second-stage NMOS left its
-   output at mid-rail. A mirror of W/L 0.25 with the second stage matched to its current
-   density fixed it without a large systematic offset.
+   output at mid-rail. A second-stage NMOS with twice the mirror's W/L, matched to its current
+   density, fixed it without a large systematic offset.
+
+Tap capacitor over-compensated
+   The comparator's 40/20 input pair loads the tap with a few pF behind about 0.7 MOhm, so the
+   tap lags a fast supply step by microseconds. A 25 x 25 um MIM from ``vdd`` to the tap gave a
+   high-frequency tap ratio of 0.55 against 0.24, and in-range steps (1.98 V to 1.62 V in 1 us)
+   would have reset the chip. With 1p41 segments the step response of the core alone was
+   swept over 0, 8 to 22 um: 12 um left the brown-out response at 2.2 to 3.3 us, 22 um tripped
+   on a step to 1.55 V at ss. The capacitor is 20 x 20 um, and the own row
+   ``supply_step_no_reset`` holds every sample through the largest in-range step.
+
+Brown-out response on the extracted core
+   The first extraction of the new core gave 3.69 us at ff_hot (2.15 us on the schematic). On
+   the step the comparator's tail follows the falling tap and pulls ``vref`` down 80 mV through
+   the pair's gate capacitance, and the first stage then slews with 15 to 20 mV of overdrive.
+   A 50 x 50 um MIM from ``vref`` to ``vss``, a second-stage NMOS of 1/1.25 (a tenth of the gate
+   area) and twice the comparator bias brought the core alone from 1.49 to 0.83 us at ff_hot on
+   the schematic (scratch runs).
+
+Comparator output toggling at its decision
+   On the slow sweep of ``threshold`` the second-stage output ``o2`` crossed the NAND's
+   threshold at about 0.26 V/us, so the edge of ``above`` kicked it back and ``above`` toggled
+   for 50 to 120 ns (three decisions in 2 of 20 samples at ff_hot, and at tt nominal after the
+   comparator was made faster). A 0.2 uA pull-up on ``o2``, switched by ``nb`` while ``above``
+   is high, lets the second stage snap over (MPH1, MPH2).
+
 
 Detector trips too low
    An LVT sense NMOS tripped the detector near 0.8 V at tt. A standard-threshold sense device,
@@ -138,13 +195,23 @@ Benches and simulation
 
 False operating point in the divider
    On some supply ramps the whole circuit settled with the divider string at up to 3,600 V
-   inside, one segment in the negative-resistance region of the res_xhigh_po model, and 2.2 mA
-   flowing back into the supply pin. ``vdd`` then sat above its source, the comparator never
-   decided, and ``ramp_1ms`` found no threshold. The state began at a 0.5 V supply and grew
-   continuously. It appeared with the default second-order Gear integration and not with KLU
-   or with first-order integration in the same deck, so it is a numerical branch of the model,
-   not a circuit fault. The options in ``signoff/leoset.toml`` are chosen from those runs, and
-   the whole-circuit benches fail when the monitor's supply current leaves its range.
+   inside, segments past the zero of the res_xhigh_po model's voltage coefficient, and 2 to
+   4.5 mA flowing back into the supply pin. On the 1 ms ramp at tt the run left the true
+   solution at 780.83 us, with the supply at 0.686 V. Newton failed four times on the step where
+   the reference starts, and ngspice cut the step by 8 each time, down to 0.24 ns. ngspice starts
+   each retry from the failed iterate, and the res_xhigh_po body is a behavioural source without
+   limiting, so the string's inner nodes, which held nothing but poly and 1.6 fF, were left at
+   hundreds of volts. At 0.24 ns that capacitance can carry the milliamperes of segments beyond
+   the zero, and the truncation check accepted the point. Solver options (KLU, ``rshunt``, a step
+   limit) only moved runs onto luckier paths. Every string node now has a minimum n+ junction to
+   ``vss``, which holds it between a diode drop below ``vss`` and the 11.7 V breakdown, so no
+   segment can reach the 76 V at which the shortest one turns negative. The benches that run the
+   monitor or its core fail when its supply current leaves its range.
+
+Supply check tripped by a falling step
+   The check's low bound of -1 uA, averaged over 5 us, read the charge that the monitor's
+   capacitors return on a falling supply step as a false operating point (``ramp_10us`` at tt,
+   -1.12 uA). The bound is now -20 uA, far from the milliamperes of a false operating point.
 
 Register clocked twice on slow edges
    With ``sclk`` driving the register's 71 clock pins through 1 kOhm with 20 ns edges, the
@@ -152,3 +219,37 @@ Register clocked twice on slow edges
    register has no clock tree before layout, so the benches now drive ``sclk``, ``sdin`` and
    ``load`` through kit buffers (clkbuf_16, buf_2, buf_4), as the chip's pads and clock tree
    would.
+
+Layout
+------
+
+PMOS wells too close
+   Wells of PMOS devices at different potentials were drawn at the minimum spacing of wells at
+   one potential. The rows now keep the wider spacing.
+
+Metal3 pieces under the minimum area
+   Short metal3 jumpers failed the area rule. Every jumper is now drawn to the minimum area.
+
+MIM bottom plate too close to the channel tracks
+   The MIM capacitors sat on their row's edge, 1.0 um from the nearest metal3 track, which
+   failed capm.11 (1.34 um). Every MIM is now placed 1 um inside its row.
+
+Shared rings of resistors with different lengths
+   Sharing a guard ring between resistors of 383 and 375.35 um put their contacts out of step,
+   which gave 2,234 licon.2 errors. Rings of different lengths now stand apart.
+
+Input pair dummies kept by LVS
+   The amplifier pair's end dummies had their gate on ``vdd`` and their strips on the drain
+   ``nt``, and LVS only drops a dummy whose terminals share one net. The fingers are now in pairs
+   about their drains (ABBA), which puts ``tail`` on the outer strips, and the dummies are tied
+   to ``tail``. The comparator's pair is drawn as single-finger units in shared rings for the
+   same reason.
+
+Junction stubs on pin columns
+   A divider junction's metal2 stub that landed on a pin's column shorted two nets. Junctions
+   now sit midway between pins at least 1.2 um apart, on a line that the tracks may not enter.
+
+Stale layout in a simulation
+   A ``signoff sim`` after a merge read an old GDS and gave a falling threshold of 1.4772 V
+   against 1.4603 V. The Makefile removes the GDS before Magic writes it, and ``make layout``
+   comes before every run.

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second review of the plan followed. Each
-finding below gives the failing case, its severity, the fix that the design carries, and the
-bench or run that covers it. Where that bench belongs to a part that is not built yet, the
+The plan was reviewed before design work, and a second review of the plan followed. The
+schematic was then reviewed at every corner with mismatch, and the changed plan of the threshold
+core had its own review. Each finding below gives the failing case, its severity, the fix that
+the design carries, and the bench or run that covers it. Where that bench belongs to a part that is not built yet, the
 table says so, and the part stands in ``signoff/pending``.
 
 First review
@@ -130,3 +131,131 @@ Second review
      - ``load`` is high on a separate 33rd ``sclk`` edge, which shifts and counts no bit and
        then clears the bit count. The datasheet states this timing.
      - The logic bench. Not built yet.
+
+Review of the schematic
+-----------------------
+
+Each case was read from the whole sign-off run of the first schematic at every corner with
+mismatch. The covering runs are those of the sign-off run that the README's results table names,
+on the extracted threshold core where the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - ``threshold`` at ss_cold, sample 1: ``vref`` rang at about 700 kHz, +-15 mV, and the
+       comparator decided "below" at 1.51 V. Four samples gave a hysteresis under 20 mV, down to
+       -16.7 mV. ``bandgap_loop`` ran only the nominal devices (50.9 degrees at ss_cold).
+     - high
+     - A single-stage symmetric amplifier whose dominant pole is the mirror gates' own
+       capacitance to the supply, with a tail from the core's mirror.
+     - Own rows ``bandgap_stability_samples`` (``bandgap_loop``, 20 samples at every corner, at
+       least 45 degrees) and ``vref_swing`` (``threshold``, 20 samples, at most 5 mV).
+   * - V2
+     - In seven samples the oscillation lifted ``vref`` to 0.376 to 0.491 V, so the rising
+       threshold lay above the supply and the comparator never read "above".
+     - high
+     - The device that left its region is named in the design notes. The amplifier that replaced
+       it keeps its pair and tail in saturation over the sweep.
+     - ``threshold`` at every corner with 20 samples, every sample deciding.
+   * - V3
+     - The amplifier's tail followed VBE less a Vgs over a resistor and halved from ss_cold to
+       ff_hot: 43.9 degrees and 32.6 us of start-up at ff_hot.
+     - high
+     - The tail is a leg of the core's mirror (M7 into a diode), so the crossover follows the
+       core.
+     - ``bandgap_stability``, ``bandgap_stability_samples`` and ``bandgap_startup`` at every
+       corner.
+   * - V4
+     - The amplifier sensed the branch tops, not split-resistor taps.
+     - high
+     - The branch resistors are split (f = 0.571) and the pfet_01v8_lvt pair (100/20) senses the
+       taps. The pair keeps about 0.3 V of drain room at ff, 125 C and works at 1.30 V at ss,
+       -40 C. Both plates of the compensation capacitor follow the supply, so a step does not
+       collapse the reference.
+     - ``bandgap_ramp`` and ``brownout`` at every corner, and ``vsd_pair_mv`` in
+       ``bandgap_loop``'s printout.
+   * - V5
+     - ``ramp_1ms`` at tt left the true solution at 780.83 us (0.686 V) with 4.46 mA out of the
+       supply pin: the res_xhigh_po divider's second solution.
+     - high
+     - A minimum n+ junction on every node of the string bounds it to the junction's breakdown,
+       so no segment reaches the zero of the model's voltage coefficient. Every bench that runs
+       the monitor or its core refuses a run whose supply current leaves its range.
+     - ``ramp_1ms`` at tt, ``wake`` and ``power_cycle`` at ss_cold, and the supply check in
+       every such bench, ``threshold`` included.
+   * - V6
+     - ``fall_v`` had a sigma of 22 to 26 mV, from the reference, and was centred at 1.465 to
+       1.487 V.
+     - medium
+     - The budget by group is in the design notes (11.7 mV at tt). The comparator's pair and the
+       divider's segments have four times their area, and the divider is trimmed to centre the
+       threshold on 1.46 V at tt.
+     - ``threshold_budget`` at each corner, and ``threshold`` with 20 samples. The stretch row
+       stands in ``signoff/pending`` where a sample misses it.
+   * - V7
+     - The five leaves of the threshold core were grids of labelled devices.
+     - medium
+     - ``bandgap``, ``bandgap_amp``, ``bandgap_startup``, ``divider`` and ``comparator`` are
+       drawn with wires, with the reason for each size beside its device.
+     - Read in ``xschem/``.
+   * - V8
+     - ``power_cycle``'s assertion window had been moved, and ``threshold`` had no supply check.
+     - low
+     - The window is 180 to 184 us again, with its held window, and ``threshold`` checks the
+       core's supply current.
+     - ``power_cycle`` (``function_typical``, ``function``) and the tests of
+       ``tools/measure.py``.
+
+Review of the changed plan
+--------------------------
+
+The changed plan of the threshold core (the reference above, the compensated divider and the
+larger comparator) was reviewed against the specification alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A 25 x 25 um tap capacitor gives a high-frequency tap ratio of 0.55 against 0.24, so a
+       supply step inside the range (1.98 V to 1.62 V in 1 us) resets the chip.
+     - high
+     - The capacitor is 20 x 20 um with 1p41 segments, chosen from step runs at each corner with
+       20 samples.
+     - Own row ``supply_step_no_reset`` (``supply_step``, 20 samples at every corner).
+   * - C2
+     - The threshold was centred at 1.483 to 1.490 V, not 1.46 V, and the amplifier's offset gain
+       to the threshold is about 17.9, not the plan's figure.
+     - medium
+     - The divider's trims centre the falling threshold at 1.460 V at tt on the schematic, and
+       the budget uses the simulated gains.
+     - ``threshold`` at every corner, ``threshold_budget``.
+   * - C3
+     - If the amplifier's offset exceeds about 2.6 mV at -40 C, the kick lets go before the pnps
+       conduct and the core holds a second state near 35% of its current.
+     - medium
+     - Not reproduced at -40 C. The same state was found at ff, 125 C with -3 mV on a 1 ms
+       ramp. The kick's release device is smaller (12/1), so it lets go only near the running
+       ``va``. The core then starts with -8 to +8 mV at every corner.
+     - Own row ``startup_vref_window`` (``startup``, 5 samples at every corner). The offset
+       sweep was a scratch run and is not a bench.
+   * - C4
+     - The settle timer (12 us) ends before ``vref`` is within 1% (16 to 17.6 us), and ``vref``
+       overshoots at start-up.
+     - low
+     - While ``vref`` is high the comparator reads "below", which keeps reset asserted, so an
+       early end of the settle time is safe. ``wake`` measures the valid time as the later of
+       the settle time and the last moment reset was not released.
+     - ``wake_valid`` at every corner.
