@@ -456,7 +456,7 @@ resistor core_RS1 $high 1.41 375.35 [deal {1 1} strings]
 resistor core_RS_right $high 1.41 383 [deal {3 2 Z} strings] 1
 
 # Bias leg degeneration
-resistor core_RLIBC $high_narrow 0.35 220 [chain vdd rlc 2 sc]
+resistor core_RLIBC $high_narrow 0.35 110 [chain vdd rlc 2 sc]
 resistor core_RLIBS $high_narrow 0.35 264 [chain vdd rls 4 ss]
 resistor core_RLIBR $high_narrow 0.35 330 [chain vdd rlr 8 sr]
 resistor core_RLIBN $high_narrow 0.35 220 [chain vdd rln 8 sn]
@@ -525,7 +525,7 @@ units core_MB $pfet 8 20 vdd {Z C A B B A C Z} $mirror_units
 close_row mirror_b 2
 
 next_row mirror_c $stack_x 9
-mos core_M4 $pfet 6.4 20 {sc ibc sc} {vg vg} vdd
+mos core_M4 $pfet 6.4 20 {sc ibc sc ibc sc} {vg vg vg vg} vdd
 mos core_M5 $pfet 5.4 20 {ibs ss} {vg} vdd
 mos core_M6 $pfet 2.1 20 {ibr sr} {vg} vdd
 mos core_M7 $pfet 3.2 20 {ibn sn} {vg} vdd
@@ -729,17 +729,19 @@ mos compare_MN1 $nfet 1 4 {pbias vss} {ibc} vss
 mos compare_MNOFF $nfet_svt 0.42 0.5 {ibc vss} {en_n} vss
 mos compare_MNA $nfet 8 20 {cx vss} {cx} vss 0
 mos compare_MNB $nfet 8 20 {o1 vss} {cx} vss
-mos compare_MN4 $nfet 4 5 {o2 vss} {o1} vss
+mos compare_MN4 $nfet 1 1.25 {o2 vss} {o1} vss
 mos compare_MNN1 $nfet_svt 0.42 0.15 {nb mid} {o2} vss
 mos compare_MNN2 $nfet_svt 0.42 0.15 {mid vss} {en} vss
 mos compare_MNO $nfet_svt 0.42 0.15 {above vss} {nb} vss
 mos compare_MNE $nfet_svt 0.42 0.15 {en_n vss} {en} vss
 close_row compare_n 7
 
-next_row compare_p $stack_x 7
+next_row compare_p $stack_x 8
 mos compare_MP0 $pfet 2 8 {pbias vdd} {pbias} vdd
 mos compare_MPT $pfet 6 8 {ctail vdd} {pbias} vdd
 mos compare_MPL $pfet 6 8 {o2 vdd} {pbias} vdd
+mos compare_MPH2 $pfet 1 8 {vdd ph} {pbias} vdd
+mos compare_MPH1 $pfet_svt 0.42 0.5 {ph o2} {nb} vdd
 mos compare_MPOFF $pfet_svt 0.42 0.5 {pbias vdd} {en} vdd
 mos compare_MPN1 $pfet_svt 0.42 0.5 {nb vdd} {o2} vdd
 mos compare_MPN2 $pfet_svt 0.42 0.5 {nb vdd} {en} vdd
@@ -756,6 +758,11 @@ units compare_MP $pfet 20 20 ctail {Z A B B A Z} {
 }
 close_row compare_pair 3
 
+# Hold capacitor CV from vref to ground, right above the pair's gates
+next_row hold $stack_x 1
+set cap_v [capacitor core_CV 50]
+close_row hold 1
+
 # Pull-down of the second stage, in eight stripes so that both ends come out
 # at the bottom of the resistor row
 resume ref
@@ -766,10 +773,19 @@ leave_row
 tracks ref.s {o2}
 tracks compare_n.s {vss ibc pbias cx o1 o2 nb mid above en_n}
 tracks compare_n.g {ibc en_n cx o1 o2 nb en}
-tracks compare_p.s {vdd pbias ctail o2 nb above en_n}
+tracks compare_p.s {ph vdd pbias ctail o2 nb above en_n}
 tracks compare_p.g {pbias en nb o2}
 tracks compare_pair.s {ctail o1 cx}
 tracks compare_pair.g {ctail tap vref}
+tracks hold.s {vss}
+
+# Strap the top plate of CV down to the vref track, and its bottom plate to vss
+lassign $cap_v x y
+foreach offset {10 20 30 40} {
+    trunk vref [expr {$x + $offset}] {compare_pair.g} [expr {$y + 2.0}]
+}
+trunk vss [expr {$x + 51.6}] {hold.s} [expr {$y + 2.0}]
+
 local_trunks {compare_n compare_p compare_pair} {
     ctail {compare_pair.s compare_pair.g compare_p.s}
     o1 {compare_pair.s compare_n.s compare_n.g}
@@ -781,7 +797,7 @@ local_trunks {compare_n compare_p compare_pair} {
 }
 
 lane vdd {compare_p.s}
-lane vss {compare_n.s}
+lane vss {compare_n.s hold.s}
 lane vref {compare_pair.g}
 lane ibc {compare_n.s compare_n.g}
 lane en {compare_n.g compare_p.g}
