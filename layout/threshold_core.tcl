@@ -128,12 +128,20 @@ proc pin {channel net x y} {
     lappend pins($channel,$net) [list $x $y]
 }
 
+# Middle of a net's pins in a channel
+proc pin_x {channel net} {
+    global pins
+    set xs [lmap point $pins($channel,$net) {lindex $point 0}]
+    return [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+}
+
 # MOS device at the row's cursor, with one net for each diffusion strip (or
 # "-" for an inner node of a series stack) and one for each gate. Gates are
 # contacted on top only, so that the strips take their vias at the bottom.
 # The generator centres the device's bounds, which puts the diffusion below
 # the centre by half the top contact's reach. A gap of 0 shares the guard
-# ring with the next device.
+# ring with the next device. A dummy, with every strip and gate on the ring's
+# net, is tied to its ring in li and takes no wires.
 proc mos {name type w l strips gates ring {gap {}}} {
     global cursor row_name row_y
     set nf [llength $gates]
@@ -142,22 +150,35 @@ proc mos {name type w l strips gates ring {gap {}}} {
     set contact [expr {[string match *pfet* $type] ? 0.32 : 0.275}]
     set dy [expr {($y0 + $y1) / 2.0 - ($contact + 0.035) / 2.0}]
     set step [expr {$l + 0.29}]
+    set dummy [expr {[lsort -unique [concat $strips $gates]] eq [list $ring]}]
 
     set j 0
     foreach net $strips {
-        if {$net ne "-"} {
-            pin $row_name.s $net [expr {$cx + ($j - $nf / 2.0) * $step}] [expr {$dy - $w / 2.0 + 0.18}]
+        set x [expr {$cx + ($j - $nf / 2.0) * $step}]
+        set y [expr {$dy - $w / 2.0 + 0.18}]
+        if {$dummy} {
+            rect li [expr {$x - 0.085}] [expr {$y0 + 0.265}] [expr {$x + 0.085}] $y
+        } elseif {$net ne "-"} {
+            pin $row_name.s $net $x $y
         }
         incr j
     }
     set k 0
     foreach net $gates {
-        pin $row_name.g $net [expr {$cx + ($k - ($nf - 1) / 2.0) * $step}] [expr {$dy + $w / 2.0 + $contact}]
+        set x [expr {$cx + ($k - ($nf - 1) / 2.0) * $step}]
+        set y [expr {$dy + $w / 2.0 + $contact}]
+        if {$dummy} {
+            rect li [expr {$x - 0.17}] $y [expr {$x + 0.17}] [expr {$y1 - 0.265}]
+        } else {
+            pin $row_name.g $net $x $y
+        }
         incr k
     }
 
-    tap [expr {$x0 + 0.265}] [expr {$y0 + 0.265}]
-    pin $row_name.s $ring [expr {$x0 + 0.265}] [expr {$y0 + 0.265}]
+    if {!$dummy} {
+        tap [expr {$x0 + 0.265}] [expr {$y0 + 0.265}]
+        pin $row_name.s $ring [expr {$x0 + 0.265}] [expr {$y0 + 0.265}]
+    }
     grow_row [expr {$y1 - 0.265}]
 
     # Keep wells of neighbours 1.27 um apart
@@ -518,11 +539,11 @@ set mirror_units {
 }
 next_row mirror_a $stack_x 7
 units core_MA $pfet 8 20 vdd {Z A B C C B A Z} $mirror_units
-close_row mirror_a 2
+close_row mirror_a 1
 
 next_row mirror_b $stack_x 7
 units core_MB $pfet 8 20 vdd {Z C A B B A C Z} $mirror_units
-close_row mirror_b 2
+close_row mirror_b 1
 
 next_row mirror_c $stack_x 9
 mos core_M4 $pfet 6.4 20 {sc ibc sc ibc sc} {vg vg vg vg} vdd
@@ -538,10 +559,11 @@ set cap_b [capacitor core_CB 50]
 close_row caps 1
 
 # Bandgap wiring
-tracks ref.s {vss vq va vb ta tb vref s1 s2 s3 sc ss sr sn vdd}
+# Keep vref off the sources s1 to s3, which follow the supply
+tracks ref.s {vss vref vq va vb ta tb s1 s2 s3 sc ss sr sn vdd}
 foreach name {mirror_a mirror_b} {
-    tracks $name.s {vdd va s1 vb s2 vref s3}
-    tracks $name.g {vg vdd}
+    tracks $name.s {vref va vb s1 s2 s3 vdd}
+    tracks $name.g {vg}
 }
 tracks mirror_c.s {vdd ibc sc ibs ss ibr sr ibn sn}
 tracks mirror_c.g {vg}
@@ -549,13 +571,15 @@ tracks caps.s {va ta vb tb}
 capacitor_trunks $cap_a 50 caps.s va ta
 capacitor_trunks $cap_b 50 caps.s vb tb
 
-lane vdd {ref.s mirror_a.s mirror_a.g mirror_b.s mirror_b.g mirror_c.s}
+# Keep vref leftmost in the lane with vss beside it, so that no track of
+# another net crosses it and no trunk of a supply-following net runs along it
+lane vref {ref.s mirror_a.s mirror_b.s}
 lane vss {ref.s}
+lane vdd {ref.s mirror_a.s mirror_b.s mirror_c.s}
 lane va {ref.s mirror_a.s mirror_b.s caps.s}
 lane vb {ref.s mirror_a.s mirror_b.s caps.s}
 lane ta {ref.s caps.s}
 lane tb {ref.s caps.s}
-lane vref {ref.s mirror_a.s mirror_b.s}
 foreach net {s1 s2 s3} { lane $net {ref.s mirror_a.s mirror_b.s} }
 lane vg {mirror_a.g mirror_b.g mirror_c.g}
 foreach net {sc ss sr sn} { lane $net {ref.s mirror_c.s} }
@@ -596,7 +620,7 @@ units amp_MN $nfet 10 10 vss {Z T U V W W V U T Z} {
 }
 mos amp_MNB $nfet 1 5 {ibn vss} {ibn} vss
 mos amp_MNB2 $nfet 1 5 {pt vss} {ibn} vss
-close_row amp_n 4
+close_row amp_n 3
 
 # Fold mirror MFC and MFD side by side, tail and its bias, and the
 # compensation capacitor from vdd to vg
@@ -613,7 +637,7 @@ tracks ref.s {snt snu snt2 snu2 sfc sfd}
 tracks amp_pair.s {vdd nt tail nu}
 tracks amp_pair.g {ta tb tail}
 tracks amp_n.s {vss nt snt nu snu pc snt2 vg snu2 ibn pt}
-tracks amp_n.g {nt nu ibn vss}
+tracks amp_n.g {nt nu ibn}
 tracks amp_p.s {vdd pc sfc vg sfd pt tail}
 tracks amp_p.g {pc pt}
 capacitor_trunks $cap_g 30 amp_p.s vdd vg
@@ -626,7 +650,7 @@ local_trunks {amp_pair amp_n amp_p} {
 }
 
 lane vdd {amp_pair.s amp_p.s}
-lane vss {amp_n.s amp_n.g}
+lane vss {amp_n.s}
 lane ta {amp_pair.g}
 lane tb {amp_pair.g}
 lane vg {amp_n.s amp_p.s}
@@ -717,7 +741,6 @@ local_trunks {divider} {
 lane vdd {divider.s}
 lane vss {divider.s}
 lane en {divider.g}
-lane tap {divider.s}
 
 # ---------------------------------------------------------------------------
 # Comparator
@@ -756,7 +779,7 @@ next_row compare_pair $stack_x 3
 units compare_MP $pfet 20 20 ctail {Z A B B A Z} {
     A {{o1 ctail} tap} B {{cx ctail} vref} Z {{ctail ctail} ctail}
 }
-close_row compare_pair 3
+close_row compare_pair 2
 
 # Hold capacitor CV from vref to ground, right above the pair's gates
 next_row hold $stack_x 1
@@ -770,14 +793,22 @@ resistor compare_RPD $xhigh 0.35 175 [chain o2 cr 8 vss]
 leave_row
 
 # Comparator wiring
+# Keep o1 off o2 and cx
 tracks ref.s {o2}
 tracks compare_n.s {vss ibc pbias cx o1 o2 nb mid above en_n}
-tracks compare_n.g {ibc en_n cx o1 o2 nb en}
+tracks compare_n.g {ibc en_n cx o2 nb en o1}
 tracks compare_p.s {ph vdd pbias ctail o2 nb above en_n}
-tracks compare_p.g {pbias en nb o2}
-tracks compare_pair.s {ctail o1 cx}
-tracks compare_pair.g {ctail tap vref}
+tracks compare_p.g {o2 nb en pbias}
+tracks compare_pair.s {cx ctail o1}
+tracks compare_pair.g {tap vref}
 tracks hold.s {vss}
+
+# Trunks of the pair's nets and of the tap beside their pins, to keep their
+# metal3 short
+trunk ctail [expr {[pin_x compare_p.s ctail] + 1.0}] {compare_p.s compare_pair.s}
+trunk o1 [expr {[pin_x compare_n.s o1] + 1.0}] {compare_n.s compare_n.g compare_pair.s}
+trunk cx [expr {[pin_x compare_n.s cx] + 1.0}] {compare_n.s compare_n.g compare_pair.s}
+trunk tap [pin_x divider.s tap] {divider.s compare_pair.g}
 
 # Strap the top plate of CV down to the vref track, and its bottom plate to vss
 lassign $cap_v x y
@@ -787,9 +818,6 @@ foreach offset {10 20 30 40} {
 trunk vss [expr {$x + 51.6}] {hold.s} [expr {$y + 2.0}]
 
 local_trunks {compare_n compare_p compare_pair} {
-    ctail {compare_pair.s compare_pair.g compare_p.s}
-    o1 {compare_pair.s compare_n.s compare_n.g}
-    cx {compare_pair.s compare_n.s compare_n.g}
     pbias {compare_p.s compare_p.g compare_n.s}
     nb {compare_p.s compare_p.g compare_n.s compare_n.g}
     en_n {compare_p.s compare_n.s compare_n.g}
@@ -801,7 +829,6 @@ lane vss {compare_n.s hold.s}
 lane vref {compare_pair.g}
 lane ibc {compare_n.s compare_n.g}
 lane en {compare_n.g compare_p.g}
-lane tap {compare_pair.g}
 lane o2 {ref.s compare_n.s compare_n.g compare_p.s compare_p.g}
 
 if {$row_end(ref) > $lane_x - 1.0} { error "the resistor row reaches into the lane" }
