@@ -13,8 +13,8 @@ CASES = os.path.join(os.path.dirname(__file__), "cases", "results")
 
 def rendered():
     rows, corners = results_table.read_rows(os.path.join(CASES, "signoff", "demo.toml"))
-    values = results_table.read_values(os.path.join(CASES, "values.csv"))
-    return rows, corners, results_table.table(rows, corners, values)
+    values, netlists = results_table.read_values(os.path.join(CASES, "values.csv"))
+    return rows, corners, results_table.table(rows, corners, values, netlists)
 
 
 def test_rows_come_from_the_limits_and_the_configuration():
@@ -26,19 +26,38 @@ def test_rows_come_from_the_limits_and_the_configuration():
 def test_worst_value_in_each_corner_either_order():
     _, _, text = rendered()
     line = next(line for line in text.splitlines() if line.startswith("| window_row"))
-    assert "| 1.52 (2 samples) | 1.55 (2 samples) | missed |" in line
+    assert "| 1.52 (1.41 to 1.52, 2 of 2 samples) | 1.55 (1.39 to 1.55, 2 of 2 samples, 1 missed) | extracted | missed |" in line
 
 
 def test_status_of_stretch_and_unmeasured_rows():
     _, _, text = rendered()
-    assert "| stretch_row | <= 5 | 3.8 |  | met, corners missing (stretch) |" in text
-    assert "| own_row | <= 10 % |  |  | not measured |" in text
+    assert "| stretch_row | <= 5 | 3.8 |  | schematic | met, corners missing (stretch) |" in text
+    assert "| own_row | <= 10 % |  |  |  | not measured |" in text
+
+
+def test_void_samples_count_as_misses():
+    rows, corners = results_table.read_rows(os.path.join(CASES, "signoff", "demo.toml"))
+    values = {"window_row": {"tt": [1.45], "ss_cold": [1.46, 1.47]}}
+    text = results_table.table(rows, corners, values, {"window_row": {"extracted"}})
+    line = next(line for line in text.splitlines() if line.startswith("| window_row"))
+    assert "| 1.45 (1.45 to 1.45, 1 of 2 samples, 1 void) |" in line
+    assert line.endswith("| missed, 1 samples void |")
+
+
+def test_a_corner_without_any_sample_is_void():
+    rows, corners = results_table.read_rows(os.path.join(CASES, "signoff", "demo.toml"))
+    text = results_table.table(rows, corners, {"window_row": {"tt": [1.45, 1.44]}}, {})
+    line = next(line for line in text.splitlines() if line.startswith("| window_row"))
+    assert "| none of 2 samples |" in line and line.endswith("| missed, 2 samples void, corners missing |")
 
 
 def test_missing_or_garbled_values_fail(tmp_path):
     with pytest.raises(results_table.TableError):
         results_table.read_values(str(tmp_path / "values.csv"))
-    (tmp_path / "values.csv").write_text("row,where,value\nwindow_row,tt,abc\n")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nwindow_row,tt,abc,V,extracted\n")
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(str(tmp_path / "values.csv"))
+    (tmp_path / "values.csv").write_text("row,where,value\nwindow_row,tt,1.4\n")
     with pytest.raises(results_table.TableError):
         results_table.read_values(str(tmp_path / "values.csv"))
 

@@ -34,22 +34,25 @@ def read_rows(config_path):
 
 
 def read_values(values_path):
-    """{row: {corner: [values]}} from the run's values.csv."""
+    """{row: {corner: [values]}} and {row: {netlists}} from the run's values.csv."""
     if not os.path.isfile(values_path):
         raise TableError(f"{values_path} is missing")
-    found = {}
+    found, netlists = {}, {}
     with open(values_path, newline="") as stream:
         reader = csv.DictReader(stream)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise TableError(f"{values_path} lacks the columns row, where and value")
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise TableError(f"{values_path} lacks the columns row, where, value and netlist")
         for number, line in enumerate(reader, start=2):
             try:
                 value = float(line["value"])
             except (TypeError, ValueError):
                 raise TableError(f"{values_path}:{number} has no number in value") from None
+            if not line["netlist"]:
+                raise TableError(f"{values_path}:{number} names no netlist")
             corner = line["where"].split()[0] if line["where"] else ""
             found.setdefault(line["row"], {}).setdefault(corner, []).append(value)
-    return found
+            netlists.setdefault(line["row"], set()).add(line["netlist"])
+    return found, netlists
 
 
 def margin(row, value):
@@ -67,28 +70,48 @@ def limit_text(row):
     return f"<= {row['max']:g}{unit}"
 
 
-def table(rows, corners, values):
-    lines = ["| Row | Limit | " + " | ".join(corners) + " | Status |", "|---" * (len(corners) + 3) + "|"]
+def cell(row, numbers):
+    """Worst value of a corner, with the range and the count of samples where the row asks for them."""
+    pick = min(numbers, key=lambda value: margin(row, value))
+    wanted = row.get("samples", 0)
+    if not wanted:
+        return pick, f"{pick:.4g}", 0, 0
+    missed = sum(1 for value in numbers if margin(row, value) < 0)
+    void = max(wanted - len(numbers), 0)
+    text = f"{pick:.4g} ({min(numbers):.4g} to {max(numbers):.4g}, {len(numbers)} of {wanted} samples"
+    text += f", {missed} missed" if missed else ""
+    text += f", {void} void" if void else ""
+    return pick, text + ")", missed, void
+
+
+def table(rows, corners, values, netlists):
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Netlist | Status |", "|---" * (len(corners) + 4) + "|"]
     for row in rows:
         measured = values.get(row["name"], {})
-        cells, worst = [], []
+        cells, worst, void = [], [], 0
         for corner in corners:
             numbers = measured.get(corner, [])
             if numbers:
-                pick = min(numbers, key=lambda value: margin(row, value))
+                pick, text, _, lost = cell(row, numbers)
                 worst.append(pick)
-                cells.append(f"{pick:.4g}" + (f" ({len(numbers)} samples)" if len(numbers) > 1 else ""))
+                void += lost
+                cells.append(text)
+            elif row.get("samples") and (not row.get("corners") or corner in row["corners"]):
+                void += row["samples"]
+                cells.append(f"none of {row['samples']} samples")
             else:
                 cells.append("")
         if not worst:
             status = "not measured"
         else:
-            status = "met" if all(margin(row, value) >= 0 for value in worst) else "missed"
+            status = "met" if all(margin(row, value) >= 0 for value in worst) and not void else "missed"
+            status += f", {void} samples void" if void else ""
             if len(worst) < len(corners) and not row.get("corners"):
                 status += ", corners missing"
         if row.get("stretch"):
             status += " (stretch)"
-        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} |")
+        netlist = ", ".join(sorted(netlists.get(row["name"], set())))
+        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {netlist} | {status} |")
     return "\n".join(lines)
 
 
@@ -108,8 +131,10 @@ def main(argv):
         sys.exit("usage: results_table.py CONFIG.toml values.csv README.md 'RUN NAME'")
     try:
         rows, corners = read_rows(argv[1])
-        body = table(rows, corners, read_values(argv[2]))
-        note = f"Run: {argv[4]}. Schematic netlists; no layout is extracted yet."
+        values, netlists = read_values(argv[2])
+        body = table(rows, corners, values, netlists)
+        note = (f"Run: {argv[4]}. The Netlist column names what each row's benches simulated, as the run "
+                "reported it. A sample that gave no figure is void and counts as a miss.")
         update(argv[3], f"{note}\n\n{body}")
     except (TableError, tomllib.TOMLDecodeError, KeyError) as error:
         sys.exit(f"results_table: {error}")

@@ -9,6 +9,7 @@ figure = "bench.v"
 min = 1.385
 max = 1.535
 unit = "V"
+samples = 2
 
 [[spec]]
 name = "stretch_row"
