@@ -9,7 +9,7 @@ N 240 0 560 0 {}
 N 560 0 1020 0 {}
 N 1020 0 1380 0 {}
 N 1380 0 1640 0 {}
-N 1640 0 1820 0 {}
+N 1640 0 2580 0 {}
 N 1640 0 1640 150 {}
 N 1640 210 1640 270 {}
 N 1640 330 1640 560 {}
@@ -17,21 +17,19 @@ N 1640 180 1700 180 {}
 N 1640 300 1700 300 {}
 N 1580 180 1600 180 {}
 N 1580 300 1600 300 {}
-N 1820 0 2060 0 {}
-N 2060 0 2260 0 {}
-N 2260 0 2620 0 {}
-N 2620 0 2780 0 {}
+N 2580 0 2820 0 {}
+N 2820 0 3020 0 {}
+N 3020 0 3380 0 {}
+N 3380 0 3540 0 {}
 N 40 1000 140 1000 {}
 N 140 1000 420 1000 {}
 N 420 1000 560 1000 {}
 N 560 1000 900 1000 {}
 N 900 1000 1140 1000 {}
 N 1140 1000 1380 1000 {}
-N 1380 1000 1600 1000 {}
-N 1600 1000 1820 1000 {}
-N 1820 1000 2260 1000 {}
-N 2260 1000 2620 1000 {}
-N 2620 1000 2780 1000 {}
+N 2580 1000 3020 1000 {}
+N 3020 1000 3380 1000 {}
+N 3380 1000 3540 1000 {}
 N 40 640 140 640 {}
 N 140 640 420 640 {}
 N 420 640 490 640 {}
@@ -87,58 +85,96 @@ N 1140 720 1240 720 {}
 N 1380 0 1380 150 {}
 N 1380 210 1380 560 {}
 N 1380 560 1380 690 {}
-N 1380 560 1600 560 {}
-N 1600 560 1640 560 {}
-N 1640 560 1760 560 {}
-N 1600 560 1600 690 {}
 N 1380 750 1380 1000 {}
-N 1600 750 1600 780 {}
-N 1600 780 1600 1000 {}
-N 1580 720 1560 720 {}
-N 1560 720 1560 780 {}
-N 1560 780 1600 780 {}
 N 1380 180 1480 180 {}
 N 1380 720 1480 720 {}
-N 1760 400 1760 560 {}
-N 1760 560 1760 720 {}
-N 1760 400 1780 400 {}
-N 1760 720 1780 720 {}
-N 1820 0 1820 370 {}
-N 2060 0 2060 370 {}
-N 1820 430 1820 480 {}
-N 1820 480 1820 690 {}
-N 2060 430 2060 480 {}
-N 1820 480 2060 480 {}
-N 2060 480 2200 480 {}
-N 1820 750 1820 830 {}
-N 1820 890 1820 1000 {}
-N 1820 400 1900 400 {}
-N 2060 400 2140 400 {}
-N 1820 720 1900 720 {}
-N 1820 860 1900 860 {}
-N 2200 400 2200 480 {}
-N 2200 480 2200 720 {}
-N 2200 400 2220 400 {}
-N 2200 720 2220 720 {}
-N 2260 0 2260 370 {}
-N 2260 430 2260 600 {}
-N 2260 600 2260 690 {}
-N 2260 600 2420 600 {}
-N 2260 750 2260 1000 {}
-N 2260 400 2340 400 {}
-N 2260 720 2340 720 {}
-N 2540 400 2540 560 {}
-N 2540 560 2540 720 {}
-N 2540 400 2580 400 {}
-N 2540 720 2580 720 {}
-N 2500 560 2540 560 {}
-N 2620 0 2620 370 {}
-N 2620 430 2620 560 {}
-N 2620 560 2620 690 {}
-N 2620 560 2760 560 {}
-N 2620 750 2620 1000 {}
-N 2620 400 2700 400 {}
-N 2620 720 2700 720 {}
+N 2520 400 2520 560 {}
+N 2520 560 2520 720 {}
+N 2520 400 2540 400 {}
+N 2520 720 2540 720 {}
+N 2580 0 2580 370 {}
+N 2820 0 2820 370 {}
+N 2580 430 2580 480 {}
+N 2580 480 2580 690 {}
+N 2820 430 2820 480 {}
+N 2580 480 2820 480 {}
+N 2820 480 2960 480 {}
+N 2580 750 2580 830 {}
+N 2580 890 2580 1000 {}
+N 2580 400 2660 400 {}
+N 2820 400 2900 400 {}
+N 2580 720 2660 720 {}
+N 2580 860 2660 860 {}
+N 2960 400 2960 480 {}
+N 2960 480 2960 720 {}
+N 2960 400 2980 400 {}
+N 2960 720 2980 720 {}
+N 3020 0 3020 370 {}
+N 3020 430 3020 600 {}
+N 3020 600 3020 690 {}
+N 3020 600 3180 600 {}
+N 3020 750 3020 1000 {}
+N 3020 400 3100 400 {}
+N 3020 720 3100 720 {}
+N 3300 400 3300 560 {}
+N 3300 560 3300 720 {}
+N 3300 400 3340 400 {}
+N 3300 720 3340 720 {}
+N 3260 560 3300 560 {}
+N 3380 0 3380 370 {}
+N 3380 430 3380 560 {}
+N 3380 560 3380 690 {}
+N 3380 560 3520 560 {}
+N 3380 750 3380 1000 {}
+N 3380 400 3460 400 {}
+N 3380 720 3460 720 {}
+N 1380 560 1640 560 {}
+N 1640 560 1880 560 {}
+N 1880 560 2520 560 {}
+N 1380 1000 1620 1000 {}
+N 1620 1000 2420 1000 {}
+N 2420 1000 2580 1000 {}
+N 1880 560 1880 590 {}
+N 1860 620 1620 620 {}
+N 1860 710 1720 710 {}
+N 1720 710 1620 710 {}
+N 1860 800 1720 800 {}
+N 1720 800 1620 800 {}
+N 1860 890 1720 890 {}
+N 1720 890 1620 890 {}
+N 1880 650 1880 680 {}
+N 1880 650 1720 650 {}
+N 1880 740 1880 770 {}
+N 1880 740 1720 740 {}
+N 1880 830 1880 860 {}
+N 1880 830 1720 830 {}
+N 1880 920 2140 920 {}
+N 1880 920 1720 920 {}
+N 1720 980 1620 980 {}
+N 1620 620 1620 710 {}
+N 1620 710 1620 800 {}
+N 1620 800 1620 890 {}
+N 1620 890 1620 980 {}
+N 1620 980 1620 1000 {}
+N 2160 620 2420 620 {}
+N 2160 890 2280 890 {}
+N 2280 890 2420 890 {}
+N 2160 800 2280 800 {}
+N 2280 800 2420 800 {}
+N 2160 710 2280 710 {}
+N 2280 710 2420 710 {}
+N 2140 860 2140 830 {}
+N 2140 830 2280 830 {}
+N 2140 770 2140 740 {}
+N 2140 740 2280 740 {}
+N 2140 680 2140 650 {}
+N 2140 650 2280 650 {}
+N 2140 590 2420 590 {}
+N 2420 590 2420 620 {}
+N 2420 620 2420 710 {}
+N 2420 710 2420 800 {}
+N 2420 800 2420 890 {}
+N 2420 890 2420 1000 {}
 T {Two-stage comparator, PMOS input} 40 -120 0 0 0.4 0.4 {}
 T {MPOFF 0.42/0.5 standard Vt:
 an LVT switch leaked hot} 260 40 0 0 0.25 0.25 {}
@@ -162,27 +198,27 @@ low Vgs for o1 range} 920 800 0 0 0.25 0.25 {}
 T {MN4 1/1.25 LVT: W/L of
 MNB x2, small gate so o1
 slews fast at low overdrive} 1400 800 0 0 0.25 0.25 {}
-T {RPD 8 MOhm: holds o2
-low when the bias
-is starved} 1620 800 0 0 0.25 0.25 {}
 T {MPN1, MPN2 0.42/0.5
 standard Vt: low
-leakage hot} 1840 220 0 0 0.25 0.25 {}
+leakage hot} 2600 220 0 0 0.25 0.25 {}
 T {MNN1, MNN2: minimum,
-logic} 1840 920 0 0 0.25 0.25 {}
+logic} 2600 920 0 0 0.25 0.25 {}
 T {MPO 0.84/0.5:
-drives a gate} 2280 220 0 0 0.25 0.25 {}
-T {MNO: minimum} 2280 800 0 0 0.25 0.25 {}
+drives a gate} 3040 220 0 0 0.25 0.25 {}
+T {MNO: minimum} 3040 800 0 0 0.25 0.25 {}
 T {MPE, MNE: en_n inverter
 L 0.5 on the PMOS: low
-leakage hot} 2640 220 0 0 0.25 0.25 {}
+leakage hot} 3400 220 0 0 0.25 0.25 {}
+T {RPD 8 x 175 um, 8 MOhm: holds o2
+low while the bias is starved; a
+junction bounds each inner node} 1700 420 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 40 0 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 1000 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 120 380 0 0 {name=p3 lab=en}
 C {devices/iopin.sym} 40 640 0 1 {name=p4 lab=ib}
 C {devices/ipin.sym} 120 420 0 0 {name=p5 lab=vref}
 C {devices/ipin.sym} 120 460 0 0 {name=p6 lab=tap}
-C {devices/opin.sym} 2420 600 0 0 {name=p7 lab=above}
+C {devices/opin.sym} 3180 600 0 0 {name=p7 lab=above}
 C {sky130_fd_pr/nfet_01v8.sym} 120 720 0 0 {name=MNOFF W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 720 0 1 {name=MN0 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 720 0 0 {name=MN1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -195,15 +231,36 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 720 0 1 {name=MNA W=8 L=20 nf=1 mult=1 ad
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 720 0 0 {name=MNB W=8 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 180 0 0 {name=MPL W=6 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 720 0 0 {name=MN4 W=1 L=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1600 720 0 0 {name=RPD L=1400 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MPN1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 400 0 0 {name=MPN2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 720 0 0 {name=MNN1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 860 0 0 {name=MNN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 400 0 0 {name=MPO W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 720 0 0 {name=MNO W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 400 0 0 {name=MPE W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 720 0 0 {name=MNE W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1880 620 0 0 {name=RPD1 L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1880 710 0 0 {name=RPD2 L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1880 800 0 0 {name=RPD3 L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1880 890 0 0 {name=RPD4 L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2140 890 2 0 {name=RPD5 L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2140 800 2 0 {name=RPD6 L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2140 710 2 0 {name=RPD7 L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2140 620 2 0 {name=RPD8 L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/diode.sym} 1720 680 0 0 {name=DPD1 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1720 770 0 0 {name=DPD2 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1720 860 0 0 {name=DPD3 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1720 950 0 0 {name=DPD4 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 2280 860 0 0 {name=DPD5 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 2280 770 0 0 {name=DPD6 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 2280 680 0 0 {name=DPD7 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {devices/lab_wire.sym} 1850 650 0 0 {name=lw10 lab=pd1}
+C {devices/lab_wire.sym} 1850 740 0 0 {name=lw11 lab=pd2}
+C {devices/lab_wire.sym} 1850 830 0 0 {name=lw12 lab=pd3}
+C {devices/lab_wire.sym} 1850 920 0 0 {name=lw13 lab=pd4}
+C {devices/lab_wire.sym} 2270 830 0 0 {name=lw14 lab=pd5}
+C {devices/lab_wire.sym} 2270 740 0 0 {name=lw15 lab=pd6}
+C {devices/lab_wire.sym} 2270 650 0 0 {name=lw16 lab=pd7}
+C {sky130_fd_pr/pfet_01v8.sym} 2560 400 0 0 {name=MPN1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 400 0 0 {name=MPN2 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 720 0 0 {name=MNN1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 860 0 0 {name=MNN2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 400 0 0 {name=MPO W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 720 0 0 {name=MNO W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3360 400 0 0 {name=MPE W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 720 0 0 {name=MNE W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 100 720 0 0 {name=l1 lab=en_n}
 C {devices/lab_pin.sym} 220 720 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 320 720 0 0 {name=l3 lab=vss}
@@ -224,20 +281,20 @@ C {devices/lab_pin.sym} 1340 180 0 0 {name=l13 lab=pbias}
 C {devices/lab_pin.sym} 1480 180 0 1 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 1480 720 0 1 {name=l15 lab=vss}
 C {devices/lab_wire.sym} 1380 520 0 0 {name=lw5 lab=o2}
-C {devices/lab_pin.sym} 1900 400 0 1 {name=l16 lab=vdd}
-C {devices/lab_pin.sym} 2020 400 0 0 {name=l17 lab=en}
-C {devices/lab_pin.sym} 2140 400 0 1 {name=l18 lab=vdd}
-C {devices/lab_pin.sym} 1900 720 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 1780 860 0 0 {name=l20 lab=en}
-C {devices/lab_pin.sym} 1900 860 0 1 {name=l21 lab=vss}
-C {devices/lab_wire.sym} 2150 480 0 0 {name=lw6 lab=nb}
-C {devices/lab_wire.sym} 1820 800 0 0 {name=lw7 lab=mid}
-C {devices/lab_pin.sym} 2340 400 0 1 {name=l22 lab=vdd}
-C {devices/lab_pin.sym} 2340 720 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 2500 560 0 0 {name=l24 lab=en}
-C {devices/lab_pin.sym} 2760 560 0 1 {name=l25 lab=en_n}
-C {devices/lab_pin.sym} 2700 400 0 1 {name=l26 lab=vdd}
-C {devices/lab_pin.sym} 2700 720 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 2660 400 0 1 {name=l16 lab=vdd}
+C {devices/lab_pin.sym} 2780 400 0 0 {name=l17 lab=en}
+C {devices/lab_pin.sym} 2900 400 0 1 {name=l18 lab=vdd}
+C {devices/lab_pin.sym} 2660 720 0 1 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 2540 860 0 0 {name=l20 lab=en}
+C {devices/lab_pin.sym} 2660 860 0 1 {name=l21 lab=vss}
+C {devices/lab_wire.sym} 2910 480 0 0 {name=lw6 lab=nb}
+C {devices/lab_wire.sym} 2580 800 0 0 {name=lw7 lab=mid}
+C {devices/lab_pin.sym} 3100 400 0 1 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} 3100 720 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 3260 560 0 0 {name=l24 lab=en}
+C {devices/lab_pin.sym} 3520 560 0 1 {name=l25 lab=en_n}
+C {devices/lab_pin.sym} 3460 400 0 1 {name=l26 lab=vdd}
+C {devices/lab_pin.sym} 3460 720 0 1 {name=l27 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 180 0 0 {name=MPH2 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 300 0 0 {name=MPH1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 180 0 1 {name=l40 lab=vdd}
