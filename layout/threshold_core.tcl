@@ -789,8 +789,16 @@ close_row hold 1
 # Pull-down of the second stage, in eight stripes so that both ends come out
 # at the bottom of the resistor row
 resume ref
-resistor compare_RPD $xhigh 0.35 175 [chain o2 cr 8 vss]
+resistor compare_RPD $xhigh 0.35 175 [chain o2 pd 8 vss]
 leave_row
+
+# Junctions on the inner nodes of RPD, on the side of their links. The
+# resistor row has no channel sizes of its own: give it room for 26 tracks
+# below and 6 above, with the junctions beyond them.
+set size(ref.s) 29
+set size(ref.g) 9
+junctions compare_D ref.s {pd2 pd4 pd6}
+junctions compare_D ref.g {pd1 pd3 pd5 pd7}
 
 # Comparator wiring
 # Keep o1 off o2 and cx
