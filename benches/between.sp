@@ -3,8 +3,8 @@ Leoset held between the thresholds
 .include whole.spice
 
 * Supply steady at 1.48 V while en rises, then a 10 us ramp that stops at 1.48 V with en high
-vsup sup 0 PWL(0 0 20u 1.48 250u 1.48 260u 0 320u 0 330u 1.48 500u 1.48)
-ven en_drive 0 PWL(0 0 70u 0 70.1u 1.48 250u 1.48 260u 0 320u 0 330u 1.48)
+vsup sup 0 PWL(0 0 20u 1.48 250u 1.48 290u 0 320u 0 330u 1.48 500u 1.48)
+ven en_drive 0 PWL(0 0 70u 0 70.1u 1.48 250u 1.48 290u 0 320u 0 330u 1.48)
 ren en_drive en 1k
 vsclk sclk_drive 0 0
 vsdin sdin_drive 0 0

@@ -3,7 +3,7 @@ Leoset power-up on a 1 ms ramp
 .include whole.spice
 
 * Slow ramp finds the rising threshold, back to 0 V, then 0 to vdd in 1 ms
-vsup sup 0 PWL(0 0 20u 1.40 80u 1.40 300u 1.62 310u 0 400u 0 1400u {vdd} 1450u {vdd})
+vsup sup 0 PWL(0 0 20u 1.40 80u 1.40 300u 1.62 350u 0 400u 0 1400u {vdd} 1450u {vdd})
 ren sup en 10k
 vsclk sclk_drive 0 0
 vsdin sdin_drive 0 0

@@ -213,6 +213,22 @@ Supply check tripped by a falling step
    capacitors return on a falling supply step as a false operating point (``ramp_10us`` at tt,
    -1.12 uA). The bound is now -20 uA, far from the milliamperes of a false operating point.
 
+Time step lost where the supply reaches 0 V
+   The ramp benches return the supply to 0 V between their two ramps. With the drawn core, a
+   10 us fall drove the mirror gates, the tap and the divider's nodes about 0.2 V below ground
+   through the MIM capacitors, and at ss_cold ngspice lost its time step at the corner of the
+   supply's PWL at 0 V (``ramp_10us``, timestep 6e-19 s). Trapezoidal integration, a 100 ns step
+   limit, a tighter ``vntol``, a larger ``gmin`` and the Sparse solver all failed the same way.
+   The supply now falls over 50 us in ``ramp_10us`` and ``ramp_1ms`` and over 40 us in
+   ``between``, which leaves the measured ramps unchanged.
+
+Floating nodes inside the comparator's pull-down
+   The drawn comparator's 8 MOhm pull-down is eight res_xhigh_po units in series, and the
+   extraction's inner nodes held nothing but poly. At ss_cold the operating point of
+   ``brownout`` threw one of them to 1e160 V before gmin stepping found the solution, and the
+   run was void. The schematic now splits the pull-down into the same eight units with a
+   junction on each inner node, as in the divider (``brownout`` at ss_cold: 0.60 us, no error).
+
 Register clocked twice on slow edges
    With ``sclk`` driving the register's 71 clock pins through 1 kOhm with 20 ns edges, the
    shift register raced through, and with 1 ns edges the bit count still went wrong. The
