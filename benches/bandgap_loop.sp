@@ -18,8 +18,11 @@ xls ibs ibs 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 p
 xlr ibr ibr 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cref vref 0 1.2p
 
-* steer the operating point away from the start-up's unstable balance with the pnps nearly off
+* Steer the operating point away from the loop's unstable low-current balances. A direct Newton
+* solve from the nodeset lands on one in mismatch sample 13 at tt (vref 0.114 V), so the
+* operating point starts with gmin stepping
 .nodeset v(vref)=0.355 v(va)=0.62 v(vb)=0.62
+.option noopiter
 
 .control
 * Middlebrook double injection: T = (Tv*Ti - 1) / (Tv + Ti + 2); dc_gain_db is the amplifier

@@ -116,6 +116,29 @@ Second stable state with an amplifier offset at ff, 125 C
    runs of the three leaves with a source in series with the input). The start-up takes 1 to 3 us
    longer.
 
+Reset released at 1.05 V on a 1 ms ramp at ff, 125 C (open)
+   On the 1 ms ramp at ff_hot (drawn core), ``above`` rose at 0.85 V and reset was released at
+   about 1.05 V, 247 us before the rising crossing, then asserted again at 1.25 V. The supply
+   detector trips at 0.67 V at ff, 125 C, and the settle timer ends soon after, but the reference
+   only reaches regulation at 1.23 V on a slow ramp there: below that the core sits in a
+   low-current state (``va`` 0.11 to 0.34 V, ``vref`` 0.03 to 0.10 V), in which the amplifier's
+   pair has no drain room, and the kick's release device MV (LVT, on ``va``) already conducts at
+   125 C, so the start-up does not fire. Three changes were run on the core alone (a 1.98 V/ms
+   ramp at ff, 125 C; scratch decks):
+
+   1. MV as a standard-threshold nfet of 10/1: the core regulates from 0.85 V, and ``above`` is
+      falsely high from 0.72 to 0.86 V (0.78 to 1.29 V before). The start-up at ss_cold grows
+      to about 20.6 us.
+   2. The same with ``det`` forcing the comparator's second stage low: 0.75 to 0.86 V, because
+      ``det`` falls once ``va`` reaches 0.24 V at 0.76 V of supply, before ``vref`` is valid.
+   3. The same with a pull-up of two devices instead of four: 0.72 to 0.85 V.
+
+   None closes the gap, because the detector's PMOS diode loses more of its trip with process and
+   temperature than the reference loses of its need. The fix needs a change of the architecture,
+   a detector that tracks the reference's headroom or a flag of a valid reference in the
+   qualification, which is to be reviewed before it is built. The rows ``hold_ramp_1ms`` and
+   ``release_delay_1ms`` stand in ``signoff/pending`` at ff_hot.
+
 Larger amplifier devices for matching
    The amplifier's pair, loads and folding mirror give about 9.9 mV of the threshold's sigma.
    Loads of 40/20 and folding devices of 20/20 (four times the area) cut the phase margin to
@@ -207,6 +230,15 @@ False operating point in the divider
    ``vss``, which holds it between a diode drop below ``vss`` and the 11.7 V breakdown, so no
    segment can reach the 76 V at which the shortest one turns negative. The benches that run the
    monitor or its core fail when its supply current leaves its range.
+
+Loop bench on an unstable balance
+   In the whole run, mismatch sample 13 at tt gave no phase margin: the operating point of
+   ``bandgap_loop`` had ``vref`` at 0.114 V with the taps balanced, and the loop's phase at 0.1 Hz
+   was 180 degrees, so the solver had found an unstable low-current balance of the loop, not a
+   state the circuit holds. A direct Newton solve from the nodeset lands there. An operating point
+   by transient (ngspice's ``optran``) found the running reference but linearised the pnps 6% off
+   (a pnp at 1 uA read 24.7 kOhm against 26.2 kOhm), so it is not used. Starting the operating
+   point with gmin stepping (``.option noopiter``) finds the running reference in all 60 samples.
 
 Supply check tripped by a falling step
    The check's low bound of -1 uA, averaged over 5 us, read the charge that the monitor's

@@ -13,22 +13,27 @@ The ``.sch`` files are the source and are edited as schematics.
 Reference
 ---------
 
-A current-mode Banba core. Three pfet_01v8_lvt mirrors (W/L = 8/16, 128 um2 each, in strong
-inversion) feed the unit pnp, the array of 24 pnps (25 separate pnp_05v5_W3p40L3p40 devices in
-all), and the output resistor that sets ``vref``. The core resistors are res_high_po_1p41
-segments of L = 547 um, for their matching per area. Three smaller legs of the same mirror source
-the bias currents of the comparator (``ibc``) and of the two timers (``ibs``, ``ibr``).
+A current-mode Banba core at 1.0 uA per branch. Three pfet_01v8_lvt mirrors (32/20, four
+fingers) with 0.18 V of res_high_po source degeneration feed the unit pnp, the array of 24 pnps
+(25 separate pnp_05v5_W3p40L3p40 devices in all) and the output resistor RO that sets ``vref``.
+RS1 is 2% shorter than RS2 and RS3, so the balance with the pnps nearly off is not an
+equilibrium of the loop. Each branch resistor is split at f = 0.571, and the amplifier senses the
+two taps ``ta`` and ``tb``. Four smaller legs of the mirror, each degenerated, source the
+comparator's bias ``ibc`` (0.8 uA), the two timers' ``ibs`` and ``ibr``, and the amplifier's
+tail bias ``ibn``. A 50 x 50 um MIM capacitor (CV) holds ``vref`` against the comparator's
+kickback on a fast supply step.
 
-The amplifier senses the two branch tops ``va`` and ``vb`` with an nfet_01v8_lvt pair (W/L =
-40/5) into a PMOS mirror, and a PMOS common-source second stage drives the mirror gates ``vg``
-with its Miller capacitor (30 x 30 um MIM and a nulling resistor) to the first-stage output.
-Both plates of that capacitor follow the supply, so a supply step does not pull the loop off its
-operating point. The tail and the second stage's sink are NMOS devices whose gates sit on the core
-node ``va``, each with a resistor under its source, so their currents do not move with the supply.
-The start-up senses the drop across R1 (``vb`` - ``vq``) with a 2:1 NMOS pair that trips near a
-quarter of the normal 84 mV, so it keeps kicking until the pnps conduct. A copy of the core
-current holds the sense off while the core runs. The kick sinks current from ``vg`` and pulls the
-first-stage load node down so that the second stage lets go.
+The amplifier is a single-stage symmetric OTA: a pfet_01v8_lvt pair (100/20) with its body on
+``vdd``, degenerated nfet_01v8_lvt mirrors (20/10, 0.1 V) and a degenerated PMOS mirror (10/10,
+0.25 V) that folds one side onto the output. Its output is ``vg``, the mirror gates, so the
+dominant pole is that node's own capacitance to the supply (a 30 x 30 um MIM, CG). Its tail
+(1.0 uA) is mirrored from ``ibn``, so the crossover follows the core current across corners.
+
+The start-up pulls ``vg`` down through three 0.42/8 nfets in series while ``det`` is high. A
+weak pull-up (four 0.42/8 pfets) holds ``det`` high until MV (nfet_01v8_lvt 12/1), on ``va``,
+pulls it down. MV is small, so ``det`` falls only once ``va`` nears its running value, and an
+amplifier offset cannot leave the core in a low-current state (design failures, "Second stable
+state").
 
 Run: ``bandgap_op`` at tt (the three leaves, with loads like their real neighbours).
 
@@ -38,78 +43,89 @@ Run: ``bandgap_op`` at tt (the three leaves, with loads like their real neighbou
    * - Quantity
      - Value
    * - ``vref``
-     - 0.3549 V
+     - 0.3573 V
    * - Unit, array and output branch currents
-     - 0.700, 0.700, 0.703 uA
+     - 1.025, 1.010, 1.012 uA
    * - ``ibc``, ``ibs``, ``ibr``
-     - 0.202, 0.153, 0.060 uA
+     - 0.815, 0.173, 0.071 uA
    * - Supply current of the reference
-     - 2.93 uA
+     - 6.26 uA
    * - ``va``, ``vb``, ``vq``
-     - 0.6507, 0.6512, 0.5674 V
+     - 0.6609, 0.6608, 0.5768 V
+   * - ``ta``, ``tb``
+     - 0.3776, 0.3776 V
    * - ``vg`` (mirror gates)
-     - 1.079 V
-   * - First-stage output and load node
-     - 1.276 V, 1.336 V
+     - 0.950 V
    * - Amplifier tail node
-     - 0.319 V
+     - 1.023 V
    * - Drain-source voltage of the input pair, smaller side
-     - 956 mV
-   * - Start-up sense ``det`` (off)
-     - 0.243 V
+     - 515 mV
+   * - Start-up ``det`` (released)
+     - 0.6 mV
 
-The core resistors are res_high_po. Every node that touches one lies between 0 and the supply
-at the end of the run, and none shows a false operating point.
+@REFERENCE_CORNERS@
 
-Runs of ``bandgap_loop``, ``startup`` and ``bandgap_ramp`` at each corner:
+Reference, first design: why ``vref`` was lifted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first design (two-stage amplifier on the branch tops, start-up sensing the drop across
+R1) the ``threshold`` run at ss_cold lifted ``vref`` to 0.38 to 0.48 V in six of 20 samples.
+The cause is the start-up, not the amplifier. Its sense device XM2 (nfet_01v8_lvt 2/2) carried a
+tail of only 6 to 7 nA against about 30 nA in each of the pull-up and the core-current copy, so
+mismatch in the 0.42 um wide mirror devices of the pull-up removed the margin. The sense then
+read "core off" while the core ran, and the kick fired every 1.0 to 1.4 us. Each kick sank up to
+0.53 uA from ``vg``, pulled the pull-up's bias down through the kick device's gate, and let it
+overshoot, which fired the next kick. With the kick gated off after power-up, the same samples
+settled to a flat ``vref`` of 0.349 to 0.360 V. Every amplifier and mirror device stayed in
+saturation through the swing (smallest margin, the tail: 84 mV).
+
+Operating point of XM2 at vdd = 1.546 V, from reruns of the sign-off decks of samples 13 (worst)
+and 14 (good):
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Phase margin
-     - 60.4 deg
-     - 50.9 deg
-     - 43.9 deg
-   * - Amplifier DC gain
-     - 91.3 dB
-     - 91.4 dB
-     - 67.7 dB
-   * - Input pair drain-source
-     - 956 mV
-     - 541 mV
-     - 1488 mV
-   * - Amplifier tail node
-     - 319 mV
-     - 350 mV
-     - 267 mV
-   * - Settling after ``en`` at 1.62 V, to 1%
-     - 12.9 us
-     - 13.2 us
-     - 32.7 us
-   * - Largest ``vref`` error in the 20 us after a 1 us step to 1.30 V
-     - 1.7%
-     - 1.0%
-     - 2.8%
-   * - Highest ``vref`` during a 10 us supply ramp
-     - 0.381 V
-     - 0.426 V
-     - 0.379 V
+   * - Case
+     - Vgs
+     - Vds
+     - Vth
+     - Id
+     - Region
+     - ``det``
+   * - Sample 14, 251 us
+     - 0.493 V
+     - 0.002 V
+     - 0.594 V
+     - 1.7 nA
+     - triode, weak inversion
+     - 0.29 V, kick off
+   * - Sample 13, 250.4 us, kick on
+     - 0.436 V
+     - 0.610 V
+     - 0.619 V
+     - 1.4 nA
+     - saturation, weak inversion
+     - 1.00 V
+   * - Sample 13, kick faded out, core settled
+     - 0.455 V
+     - 1.135 V
+     - 0.607 V
+     - 5.4 nA of a 6.2 nA tail
+     - saturation, weak inversion
+     - 1.46 V, would fire
 
-At ff_hot the phase margin and the start-up miss their limits. The tail current, set by the
-base-emitter voltage less a gate-source voltage over a resistor, falls by about half from ss_cold
-to ff_hot, so one compensation does not fit both corners. Five mismatch samples of ``startup`` at
-tt settled in 9.6 to 13.4 us with ``vref`` from 0.351 to 0.368 V, and none stuck.
+The second design senses ``va`` itself with MV and has no current comparison to upset.
 
 Divider
 -------
 
-A string of 30 res_xhigh_po_0p69 segments (L = 46 um each, about 4.4 MOhm in all) with two
-taps, NMOS tap switches that carry no DC current, and an NMOS cut-off (W/L = 8/0.5) at the
-bottom that opens the string while ``en`` is low.
+A string of 29 res_xhigh_po_1p41 units (L = 94 um each) and two trims (RTP 28.8 um, RM 19.4 um),
+about 4.1 MOhm in all, with two taps, NMOS tap switches that carry no DC current, and an NMOS
+cut-off (W/L = 8/0.5) at the bottom that opens the string while ``en`` is low. The trims centre
+the falling threshold on 1.46 V at tt. Every node of the string has a minimum n+ junction to
+``vss``, which bounds it in the solver (design failures, "False operating point in the divider").
+A 20 x 20 um MIM capacitor CT from ``vdd`` to the tap compensates the comparator's input
+capacitance, so the tap follows a fast supply step.
 
 Run: ``divider_op`` at tt.
 
@@ -119,30 +135,29 @@ Run: ``divider_op`` at tt.
    * - Quantity
      - Value
    * - Falling tap ratio ``k_fall``
-     - 0.24001
+     - 0.24431
    * - Rising tap ratio ``k_rise``
-     - 0.23317
+     - 0.23731
    * - Supply current, enabled
-     - 0.413 uA
+     - 0.439 uA
    * - Supply current, ``en`` low
-     - 0.41 nA
+     - 1.7 nA
    * - Tap lag behind a 1 us step to 1.30 V, comparator load included
-     - 0.244 us
+     - -0.32 us (the tap leads, through CT)
 
-Every node of the string is a resistor node. The run's operating point was read at the end of
-the transient (no ``.op``), and every tap lies between 0 V and the supply.
-
-The ratio sigma from the segments' area is about 0.27%, against 0.13% in the plan's budget.
-Larger segments would raise the tap's lag past 0.3 us. This is open, with the threshold's
-mismatch.
+The segments have four times the area of the first design's, which brings the divider's share
+of the threshold's sigma to 1.9 mV (budget below).
 
 Comparator
 ----------
 
-A PMOS input pair (pfet_01v8_lvt, W/L = 20/10) with a 0.3 uA tail, an LVT NMOS mirror load
-(4/16), a common-source second stage with an 8 MOhm pull-down, and a standard-threshold
-output inverter. The 0.2 uA bias from the reference ends in a diode-connected LVT NMOS. The
-pull-down holds ``above`` low whenever the bias is starved.
+A PMOS input pair (pfet_01v8_lvt, 40/20, body on its tail) with a 1.2 uA tail, an LVT NMOS
+mirror load (8/20), a common-source second stage (MN4, 1/1.25, twice the mirror's W/L) against
+a 1.2 uA PMOS source, a NAND with ``en`` and an output inverter. A 0.2 uA pull-up (MPH2, MPH1)
+on the second stage's output while ``above`` is high lets the output snap over on a slow input.
+The 0.8 uA bias from the reference ends in a diode-connected LVT NMOS. An 8 MOhm pull-down of
+eight res_xhigh_po units, each inner node with a junction, holds ``above`` low whenever the bias
+is starved.
 
 Run: ``comparator_op`` at tt (``vref`` and ``tap`` each through 700 kOhm).
 
@@ -152,21 +167,92 @@ Run: ``comparator_op`` at tt (``vref`` and ``tap`` each through 700 kOhm).
    * - Quantity
      - Value
    * - Systematic offset, slow ramp both ways
-     - -0.40 mV
+     - -0.48 mV
    * - Decision lag on the slow ramp
-     - 0.38 mV
+     - 0.55 mV
    * - Delay for the brown-out slope, input lag included
-     - 1.00 us
-   * - Supply current, with the bias
-     - 0.79 uA
+     - 1.90 us
+   * - Supply current, with the bias, above and below
+     - 2.35, 3.19 uA
    * - ``above`` with the bias at zero, and with ``en`` low
      - 6 nV, 6 nV
    * - Supply current with ``en`` low
-     - 0.018 nA
+     - 0.02 nA
 
-At 1.8 V the tail node sits at 0.83 V, so the tail PMOS has 0.97 V of source-drain voltage
-and the input pair 0.35 V. The random offset is estimated at 1.3 mV sigma from the pair's area
-against 0.5 mV in the budget, and no mismatch run of the comparator alone was made.
+The delay in this bench includes the 700 kOhm source of the tap. In the core the tap is driven by
+the divider and CT, and the comparator decides 0.4 to 1.0 us after the supply crosses 1.535 V
+(see the brown-out figures below).
+
+Threshold budget
+~~~~~~~~~~~~~~~~
+
+The bench ``threshold_budget`` injects a small signal at each matched device, reads the kit's
+threshold mismatch of that device, and sums the shares of each group at the falling threshold,
+in mV of sigma. It covers threshold-voltage mismatch only, and the divider's and the core
+resistors' mismatch from the kit's figures. Run: ``signoff sim signoff/leoset.toml
+threshold_budget --corner CORNER --samples 0 --schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Amplifier input pair (100/20)
+     - 6.08
+     - 6.07
+     - 6.14
+   * - Amplifier loads (20/10, degenerated)
+     - 5.88
+     - 5.41
+     - 6.36
+   * - Amplifier folding mirror (10/10, degenerated)
+     - 5.11
+     - 4.84
+     - 5.50
+   * - Core mirrors
+     - 3.49
+     - 3.74
+     - 3.24
+   * - Amplifier bias
+     - 1.59
+     - 1.88
+     - 1.53
+   * - Core resistors
+     - 2.37
+     - 2.61
+     - 2.06
+   * - Amplifier degeneration resistors
+     - 1.15
+     - 0.95
+     - 1.41
+   * - pnp array
+     - 0.70
+     - 0.61
+     - 0.85
+   * - Reference in all
+     - 10.95
+     - 10.73
+     - 11.32
+   * - Comparator
+     - 3.72
+     - 3.62
+     - 3.82
+   * - Divider
+     - 1.90
+     - 1.91
+     - 1.91
+   * - Threshold in all
+     - 11.72
+     - 11.48
+     - 12.10
+
+The amplifier sets most of the sigma. Its offset reaches ``vref`` with a gain of about 4.3 and
+the threshold with about 17.7. Four times the area of its loads and folding mirror cut the loop's
+phase margin to 35 to 43 degrees (design failures, "Larger amplifier devices for matching"), so
+the comparator and the divider were made larger instead. At ff_hot the budget is 0.1 mV over the
+12 mV aimed for. @THRESHOLD_MC@
 
 Supply detector
 ---------------

@@ -72,9 +72,10 @@ def test_threshold_known_answer():
     assert figures["hysteresis_mv"] == pytest.approx(40.0, abs=1.0)
 
 
-def test_threshold_needs_the_reference():
+@pytest.mark.parametrize("column", ["vref", "imon"])
+def test_threshold_needs_the_reference_and_the_supply_current(column):
     wave, checks = sweep(1.46, 1.50)
-    del wave["vref"]
+    del wave[column]
     with pytest.raises(measure.MeasureError):
         measure.threshold(wave, checks)
 
@@ -139,13 +140,6 @@ def test_threshold_refuses_a_steady_back_flow():
     wave, checks = sweep(1.46, 1.50)
     wave["imon"] = np.where(wave["time"] > 1.5e-3, -30e-6, 4e-6)
     with pytest.raises(measure.MeasureError, match="false operating point"):
-        measure.threshold(wave, checks)
-
-
-def test_threshold_needs_the_supply_current():
-    wave, checks = sweep(1.46, 1.50)
-    del wave["imon"]
-    with pytest.raises(measure.MeasureError):
         measure.threshold(wave, checks)
 
 

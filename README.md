@@ -16,7 +16,7 @@ after the settle time, asserts reset at once.
  ┌─────┴─────┐  ┌─────┴───────┐  ┌─────────┴────────┐                        │
  │ supply    │  │ bandgap     │  │ divider          │◄─ fall (tap select)    │
  │ detector  │  │ 1:24 pnps,  │  │ res_xhigh_po,    │                        │
- │           │  │ amp, start  │  │ 0.240 / 0.233    │                        │
+ │           │  │ amp, start  │  │ 0.244 / 0.237    │                        │
  └─────┬─────┘  └──┬──────┬───┘  └─────────┬────────┘                        │
     ok │      vref │      │ bias      tap  │                                 │
        │           └──────┼─────────►┌─────┴───────┐                         │
@@ -69,10 +69,15 @@ With the default parameters the idle frame is `0xA0000000`.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the named run of
-`signoff run signoff/leoset.toml`. The table is written by `make results RUN="..."` from that
-run's `build/signoff/leoset/spec/values.csv`. Rows that are not met, and parts not built yet,
-are listed with their reasons in `signoff/pending`.
+Every figure below comes from the named run of `signoff run signoff/leoset.toml`. The threshold
+core (reference, divider and comparator) is drawn, and every bench that includes it runs on its
+extracted netlist: `threshold`, `ramp_10us`, `ramp_1ms`, `brownout`, `wake`, `current`,
+`power_cycle`, `supply_step` and `between`. The other blocks, and the benches of the reference
+alone (`bandgap_loop`, `startup`), run on the schematic. Each cell gives the worst value of its
+corner, and for a row with mismatch samples the range over the samples and how many missed. The
+table is written by `make results RUN="..."` from that run's `build/signoff/leoset/spec/values.csv`.
+Rows that are not met, and parts not built yet, are listed with their reasons in
+`signoff/pending`.
 
 <!-- results begin -->
 Run: the whole sign-off of commit cfb2dee by .ci/run in a fresh clone with an empty HOME on 2026-12-20 (SIGNOFF OPEN, 1849 s). Schematic netlists; no layout is extracted yet.
@@ -123,6 +128,13 @@ Run the tests (this is what CI runs before the whole sign-off):
 Both install the Python packages of `requirements.txt` and build the netlists from source first.
 The whole sign-off is `signoff run signoff/leoset.toml`, and `.ci/run` runs all of it.
 
+Run each block's shortest bench once at the crossings of the specification's ranges (fast and
+hot at 1.62 V, slow transistors with low resistors, fast transistors with high resistors, and the
+detector's trip moved to either end of its spread at ss, -40 C). This is not part of CI, and
+`doc/crossings.rst` records what it gave:
+
+    make crossings
+
 The threshold core is drawn by `layout/threshold_core.tcl` in Magic. `make layout` writes
 `build/layout/threshold_core.gds` and its picture (`doc/threshold_core_layout.png` is a copy), and
 `signoff run signoff/threshold_core.toml` checks the drawn core on its own: DRC, LVS, extraction
@@ -138,6 +150,7 @@ and its falling threshold at the three corners.
 | `rtl/`, `synth/` | Command register and its synthesis script |
 | `benches/` | ngspice decks of the specification's rows, and `blocks/` for the leaves |
 | `tools/` | Bench measurements, the register's SPICE writer, the plot and the results table |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design notes, the design review, design failures |
-| `tests/` | Tests of the scripts |
+| `signoff/` | Sign-off configurations, the locked limits and the pending list |
+| `crossings/` | Configuration of the crossing runs of `make crossings`, outside CI |
+| `doc/` | Design notes, the design review, design failures, the crossing runs |
+| `tests/` | Tests of the scripts, their cases, and the planted faults |
