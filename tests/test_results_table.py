@@ -70,3 +70,24 @@ def test_readme_needs_its_markers(tmp_path):
     readme.write_text(f"# Title\n{results_table.BEGIN}\nold\n{results_table.END}\nafter\n")
     results_table.update(str(readme), "new")
     assert readme.read_text() == f"# Title\n{results_table.BEGIN}\nnew\n{results_table.END}\nafter\n"
+
+
+def test_benches_that_instantiate_a_drawn_cell():
+    drawn = results_table.drawn_benches(os.path.join(CASES, "signoff", "demo.toml"))
+    assert drawn == {"bench": ["demo_core"]}
+
+
+def test_netlist_column_names_the_extracted_cell():
+    rows, corners = results_table.read_rows(os.path.join(CASES, "signoff", "demo.toml"))
+    values, netlists = results_table.read_values(os.path.join(CASES, "values.csv"))
+    text = results_table.table(rows, corners, values, netlists, {"bench": ["demo_core"]})
+    line = next(line for line in text.splitlines() if line.startswith("| window_row"))
+    assert "| extracted demo_core, other blocks schematic |" in line
+
+
+def test_a_missing_deck_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    config = tmp_path / "signoff" / "broken.toml"
+    config.write_text('[[cell]]\nname = "core"\nlayout = "x.gds"\n[[bench]]\nname = "b"\ndeck = "benches/none.sp"\n')
+    with pytest.raises(results_table.TableError):
+        results_table.drawn_benches(str(config))

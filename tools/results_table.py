@@ -33,6 +33,44 @@ def read_rows(config_path):
     return rows, corners
 
 
+def deck_text(path, root, seen=None):
+    """A deck's text with the text of every project file it includes."""
+    seen = seen if seen is not None else set()
+    if path in seen or not os.path.isfile(path):
+        return ""
+    seen.add(path)
+    with open(path) as stream:
+        text = stream.read()
+    parts = [text]
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            name = words[1].replace("$ROOT", root)
+            name = name if os.path.isabs(name) else os.path.join(os.path.dirname(path), name)
+            parts.append(deck_text(os.path.normpath(name), root, seen))
+    return "\n".join(parts)
+
+
+def drawn_benches(config_path):
+    """{bench: [drawn cells it instantiates]} for the benches of a configuration that lists cells with a layout."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(config_path)))
+    with open(config_path, "rb") as stream:
+        table = tomllib.load(stream)
+    drawn = [cell["name"] for cell in table.get("cell", []) if cell.get("layout")]
+    found = {}
+    for bench in table.get("bench", []):
+        if "deck" not in bench:
+            continue
+        deck = os.path.join(root, bench["deck"])
+        if not os.path.isfile(deck):
+            raise TableError(f"{deck} is missing")
+        instances = [line.split() for line in deck_text(deck, root).splitlines() if line[:1] in "xX"]
+        cells = [cell for cell in drawn if any(words[-1] == cell for words in instances if words)]
+        if cells:
+            found[bench["name"]] = cells
+    return found
+
+
 def read_values(values_path):
     """{row: {corner: [values]}} and {row: {netlists}} from the run's values.csv."""
     if not os.path.isfile(values_path):
@@ -84,7 +122,7 @@ def cell(row, numbers):
     return pick, text + ")", missed, void
 
 
-def table(rows, corners, values, netlists):
+def table(rows, corners, values, netlists, drawn=None):
     lines = ["| Row | Limit | " + " | ".join(corners) + " | Netlist | Status |", "|---" * (len(corners) + 4) + "|"]
     for row in rows:
         measured = values.get(row["name"], {})
@@ -110,7 +148,11 @@ def table(rows, corners, values, netlists):
                 status += ", corners missing"
         if row.get("stretch"):
             status += " (stretch)"
-        netlist = ", ".join(sorted(netlists.get(row["name"], set())))
+        bench = row["figure"].split(".")[0]
+        if drawn and bench in drawn:
+            netlist = "extracted " + ", ".join(drawn[bench]) + ", other blocks schematic"
+        else:
+            netlist = ", ".join(sorted(netlists.get(row["name"], set())))
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {netlist} | {status} |")
     return "\n".join(lines)
 
@@ -132,9 +174,10 @@ def main(argv):
     try:
         rows, corners = read_rows(argv[1])
         values, netlists = read_values(argv[2])
-        body = table(rows, corners, values, netlists)
-        note = (f"Run: {argv[4]}. The Netlist column names what each row's benches simulated, as the run "
-                "reported it. A sample that gave no figure is void and counts as a miss.")
+        body = table(rows, corners, values, netlists, drawn_benches(argv[1]))
+        note = (f"Run: {argv[4]}. The Netlist column names the drawn cells that each row's bench ran "
+                "extracted, and otherwise the netlist that the run reported. A sample that gave no "
+                "figure is void and counts as a miss.")
         update(argv[3], f"{note}\n\n{body}")
     except (TableError, tomllib.TOMLDecodeError, KeyError) as error:
         sys.exit(f"results_table: {error}")
