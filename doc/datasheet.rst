@@ -4,8 +4,9 @@ Leoset datasheet
 Leoset holds the 1.8 V logic domain in reset from power-up until the supply is above its
 rising threshold and the reference has had headroom and time to settle, and asserts reset again
 on a brown-out. Its active-low output ``rst_n`` loads the command register with the idle frame.
-Every figure here is untrimmed and comes from the schematic. The run that made each figure is
-named beside it.
+Every figure here is untrimmed. The threshold core (reference, divider and comparator) is drawn,
+and the whole-circuit figures come from its extracted netlist with the other blocks as
+schematics. The run that made each figure is named beside it.
 
 Pins
 ----
@@ -68,7 +69,7 @@ Rows that are not met yet, with their best figures and reasons, are in ``signoff
    * - Hysteresis, specification
      - 20 to 65 mV
    * - Divider tap ratios, falling and rising
-     - 0.240 and 0.233 of the supply
+     - 0.2443 and 0.2373 of the supply
    * - Reference ``vref``, nominal
      - 0.355 V
    * - Release delay, specification
