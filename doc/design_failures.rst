@@ -179,6 +179,12 @@ Brown-out response on the extracted core
    area) and twice the comparator bias brought the core alone from 1.49 to 0.83 us at ff_hot on
    the schematic (scratch runs).
 
+Supply current over the stretch figure
+   Doubling the comparator's bias for the brown-out response raised the enabled current at
+   1.8 V and 27 C to 8.16 uA (``current`` at tt in the whole sign-off run), under the 10 uA limit
+   and over the 5 uA stretch figure. The sign-off prints the stretch miss as a note; the
+   stretch figure is not met and is not pursued in this design.
+
 Comparator output toggling at its decision
    On the slow sweep of ``threshold`` the second-stage output ``o2`` crossed the NAND's
    threshold at about 0.26 V/us, so the edge of ``above`` kicked it back and ``above`` toggled
