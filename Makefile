@@ -62,7 +62,7 @@ typical: deps all
 	signoff sim signoff/leoset.toml power_cycle --corner tt
 	@mkdir -p build/plots
 	$(PYTHON) tools/plot.py build/signoff/leoset.sim.power_cycle/spec/power_cycle/tt/wave.txt \
-	  build/plots/power_cycle_tt.png "Power cycle at tt, schematic"
+	  build/plots/power_cycle_tt.png "Power cycle at tt, extracted threshold core"
 
 # Crossings of the specification's ranges, outside CI: each block's shortest bench once
 CROSSING_CORNERS := ss_cold ff_hot_low_supply ss_cold_low_res ff_hot_high_res

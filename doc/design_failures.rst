@@ -139,6 +139,12 @@ Reset released at 1.05 V on a 1 ms ramp at ff, 125 C (open)
    qualification, which is to be reviewed before it is built. The rows ``hold_ramp_1ms`` and
    ``release_delay_1ms`` stand in ``signoff/pending`` at ff_hot.
 
+Start-up at ff, 125 C with high resistors (open)
+   In ``make crossings`` the reference came within 1% of its value 20.7 us after ``en`` with ff
+   transistors and high resistors at 125 C, over the 20 us limit. Its currents are 17% below
+   ff_hot's; ``vref`` overshoots 2% after the kick lets go and settles with the loop's slow
+   tail. No fix has been tried; the case stands in ``signoff/pending``.
+
 Larger amplifier devices for matching
    The amplifier's pair, loads and folding mirror give about 9.9 mV of the threshold's sigma.
    Loads of 40/20 and folding devices of 20/20 (four times the area) cut the phase margin to

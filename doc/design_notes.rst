@@ -63,7 +63,73 @@ Run: ``bandgap_op`` at tt (the three leaves, with loads like their real neighbou
    * - Start-up ``det`` (released)
      - 0.6 mV
 
-@REFERENCE_CORNERS@
+At the three corners: ``bandgap_loop`` and ``startup`` from the whole sign-off run of commit
+ebec0fa (``.ci/run`` in a fresh clone), and ``bandgap_ramp`` run alone at each corner, all on
+the schematic of the reference's three leaves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``vref`` at the loop's operating point
+     - 0.3573 V
+     - 0.3565 V
+     - 0.3557 V
+   * - Source-drain voltage of the input pair, smaller side
+     - 515 mV
+     - 658 mV
+     - 314 mV
+   * - Source-drain voltage of the tail
+     - 778 mV
+     - 401 mV
+     - 1229 mV
+   * - Amplifier DC gain
+     - 52.2 dB
+     - 51.6 dB
+     - 51.2 dB
+   * - Loop gain at 0.1 Hz
+     - 40.7 dB
+     - 40.7 dB
+     - 38.9 dB
+   * - Loop crossover
+     - 37.4 kHz
+     - 41.9 kHz
+     - 32.1 kHz
+   * - Phase margin, nominal devices
+     - 68.8 degrees
+     - 66.8 degrees
+     - 70.2 degrees
+   * - Phase margin over 20 mismatch samples
+     - 65.7 to 71.0 degrees
+     - 62.1 to 70.3 degrees
+     - 68.1 to 71.7 degrees
+   * - ``vref`` within 1% after enable at 1.62 V (``startup``)
+     - 17.4 us
+     - 16.0 us
+     - 15.3 us
+   * - Peak of ``vref`` on the 10 us ramp (``bandgap_ramp``)
+     - 0.412 V
+     - 0.444 V
+     - 0.357 V
+   * - ``vref`` at 1.30 V against 1.8 V (``bandgap_ramp``)
+     - -0.10%
+     - -0.12%
+     - -0.14%
+   * - Largest move of ``vref`` within 20 us of the 1 us step to 1.30 V (``bandgap_ramp``)
+     - +4.95%
+     - +4.61%
+     - +3.57%
+   * - Supply current of the reference at 1.8 V (``bandgap_ramp``)
+     - 6.26 uA
+     - 5.45 uA
+     - 7.09 uA
+
+The pair's smallest drain room is at ff_hot, where VBE is lowest, and its tail's at ss_cold. On
+the step to 1.30 V ``vref`` rises for a few microseconds, as both plates of CG follow the
+supply, and returns within 0.15% of its value; it does not collapse.
 
 Reference, first design: why ``vref`` was lifted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -252,7 +318,42 @@ The amplifier sets most of the sigma. Its offset reaches ``vref`` with a gain of
 the threshold with about 17.7. Four times the area of its loads and folding mirror cut the loop's
 phase margin to 35 to 43 degrees (design failures, "Larger amplifier devices for matching"), so
 the comparator and the divider were made larger instead. At ff_hot the budget is 0.1 mV over the
-12 mV aimed for. @THRESHOLD_MC@
+12 mV aimed for.
+
+The whole sign-off run of commit ebec0fa ran ``threshold`` with 20 mismatch samples at each
+corner on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over 20 samples
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Mean of ``fall_v``
+     - 1.4620 V
+     - 1.4591 V
+     - 1.4482 V
+   * - Sigma of ``fall_v``
+     - 9.8 mV
+     - 9.6 mV
+     - 10.9 mV
+   * - Range of ``fall_v``
+     - 1.4441 to 1.4879 V
+     - 1.4419 to 1.4847 V
+     - 1.4277 to 1.4766 V
+   * - Range of the hysteresis
+     - 42.5 to 44.3 mV
+     - 41.9 to 43.7 mV
+     - 43.9 to 45.9 mV
+   * - Sigma of ``vref`` at the falling decision
+     - 2.7 mV
+     - 2.6 mV
+     - 2.8 mV
+
+The sampled sigma lies 10 to 17% below the linear budget; with 20 samples a sampled sigma
+falls within about 30% of the true one in 95% of runs. The mean at ff_hot lies 12 mV below
+1.46 V, and its lowest sample, 1.4277 V, is 7.7 mV inside the stretch figure's 1.42 V.
 
 Supply detector
 ---------------
@@ -350,12 +451,15 @@ to the plan's 0.1 uA for the block.
 Whole circuit
 -------------
 
-``threshold_core`` and ``leoset`` are written in SPICE above the leaves, with estimated wire
-capacitances named ``cwire_*``. The benches load ``rst_n`` with the synthesised command
-register (71 flip-flops of sky130_fd_sc_hd) and about 90 fF of routing, and feed the supply
-through 10 Ohm. The register's ``sclk``, ``sdin`` and ``load`` come through kit buffers.
+``threshold_core`` and ``leoset`` are written in SPICE above the leaves. In the whole sign-off
+the extracted netlist of the drawn ``threshold_core`` stands in place of its five leaves; the
+wires between the core and the blocks that are not drawn yet are estimates named ``cwire_*``.
+The benches load ``rst_n`` with the synthesised command register (71 flip-flops of
+sky130_fd_sc_hd) and about 90 fF of routing, and feed the supply through 10 Ohm. The
+register's ``sclk``, ``sdin`` and ``load`` come through kit buffers.
 
-Figures from the whole sign-off run on commit 509a79d (schematic, no layout):
+Figures from the whole sign-off run of commit ebec0fa (``.ci/run`` in a fresh clone, SIGNOFF
+OPEN), with the extracted core and the other blocks on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -365,34 +469,33 @@ Figures from the whole sign-off run on commit 509a79d (schematic, no layout):
      - ss_cold
      - ff_hot
    * - Static rising threshold on the 1 V/ms ramp of the ramp benches
-     - 1.524 V
-     - 1.527 V
-     - 1.507 V
+     - 1.503 V
+     - 1.499 V
+     - 1.490 V
    * - Release after the rising crossing, 10 us ramp
-     - 36.1 us
-     - 49.5 us
-     - 26.5 us
+     - 33.2 us
+     - 48.4 us
+     - 29.1 us
    * - Release after the rising crossing, 1 ms ramp
-     - void (false operating point)
-     - 45.8 us
-     - 21.4 us
+     - 25.7 us
+     - 31.6 us
+     - -246.8 us (released at about 1.05 V; open)
    * - Brown-out response from the 1.535 V crossing
-     - 2.05 us
-     - 1.15 us
-     - 2.54 us
+     - 0.75 us
+     - 0.60 us
+     - 1.18 us
    * - Output valid after ``en`` at 1.62 V
-     - 14.1 us
-     - void (false operating point)
-     - 14.4 us
+     - 13.0 us
+     - 15.4 us
+     - 12.3 us
    * - Response to a brown-out 25 us after ``en``
-     - 1.76 us
-     - void
-     - 1.55 us
+     - 1.01 us
+     - 0.82 us
+     - 1.39 us
    * - Enabled and sleep supply current at 1.8 V
-     - 3.79 uA, 0.155 uA
+     - 8.16 uA, 0.153 uA
      -
      -
 
-The void runs are those in which the divider's res_xhigh_po model fell into a false operating
-point during the supply ramp (the benches check the monitor's supply current and refuse such a
-run). They stand in ``signoff/pending``.
+The early release on the 1 ms ramp at ff_hot is open (design failures, "Reset released at
+1.05 V on a 1 ms ramp at ff, 125 C") and stands in ``signoff/pending``.

@@ -136,8 +136,10 @@ Review of the schematic
 -----------------------
 
 Each case was read from the whole sign-off run of the first schematic at every corner with
-mismatch. The covering runs are those of the sign-off run that the README's results table names,
-on the extracted threshold core where the row says so.
+mismatch. The covering runs are those of the whole sign-off run of commit ebec0fa (``.ci/run``
+in a fresh clone, the run that the README's results table names), on the extracted threshold
+core where the table says so. ``bandgap_ramp``, which no row reads, was run alone at each corner
+(design notes, "Reference").
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +200,7 @@ on the extracted threshold core where the row says so.
        divider's segments have four times their area, and the divider is trimmed to centre the
        threshold on 1.46 V at tt.
      - ``threshold_budget`` at each corner, and ``threshold`` with 20 samples. The stretch row
-       stands in ``signoff/pending`` where a sample misses it.
+       is met in every sample (1.428 to 1.488 V).
    * - V7
      - The five leaves of the threshold core were grids of labelled devices.
      - medium

@@ -80,33 +80,36 @@ Rows that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`.
 
 <!-- results begin -->
-Run: the whole sign-off of commit cfb2dee by .ci/run in a fresh clone with an empty HOME on 2026-12-20 (SIGNOFF OPEN, 1849 s). Schematic netlists; no layout is extracted yet.
+Run: whole sign-off of commit ebec0fa by `.ci/run` in a fresh clone with an empty HOME, 2026-12-21: SIGNOFF OPEN, sign-off 1802 s, CI 1850 s. The Netlist column names the drawn cells that each row's bench ran extracted, and otherwise the netlist that the run reported. A sample that gave no figure is void and counts as a miss.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| threshold_fall | 1.385 to 1.535 V |  |  |  | not measured |
-| threshold_fall_stretch | 1.42 to 1.5 V |  |  |  | not measured (stretch) |
-| hysteresis | 20 to 65 mV |  |  |  | not measured |
-| hold_ramp_10us | <= 10 % | 0.004841 | 0.003168 | 0.01081 | met |
-| hold_ramp_1ms | <= 10 % |  |  |  | not measured |
-| release_delay_10us | 15 to 60 us | 36.13 | 49.51 | 26.52 | met |
-| release_delay_1ms | 15 to 60 us |  |  |  | not measured |
-| brownout_response | <= 3 us | 2.046 | 1.149 | 2.538 | met |
-| wake_valid | <= 25 us |  |  |  | not measured |
-| supply_current | <= 12 uA | 3.791 |  |  | met |
-| supply_current_stretch | <= 5 uA | 3.791 |  |  | met (stretch) |
-| function_typical | <= 0 | 0 |  |  | met |
-| function | <= 0 |  |  |  | not measured |
-| bandgap_stability | >= 45 deg | 60.44 | 50.9 | 43.9 | missed |
-| bandgap_startup | <= 20 us | 12.94 | 13.19 | 32.6 | missed |
-| model_agreement | <= 10 mV |  |  |  | not measured |
-| logic_bench | <= 0 |  |  |  | not measured |
-| logic_reset | <= 0 |  |  |  | not measured |
-| logic_routing | <= 0 |  |  |  | not measured |
-| logic_slack_slow | >= 0 ns |  |  |  | not measured |
-| logic_slack_fast | >= 0 ns |  |  |  | not measured |
-| startup_vref_window | 0.3 to 0.4 V | 0.3678 (5 samples) | 0.3727 (5 samples) | 0.3667 (5 samples) | met |
-| hold_between_thresholds | <= 10 % | 0.004131 |  |  | met |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| threshold_fall | 1.385 to 1.535 V | 1.488 (1.444 to 1.488, 20 of 20 samples) | 1.485 (1.442 to 1.485, 20 of 20 samples) | 1.428 (1.428 to 1.477, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
+| threshold_fall_stretch | 1.42 to 1.5 V | 1.488 (1.444 to 1.488, 20 of 20 samples) | 1.485 (1.442 to 1.485, 20 of 20 samples) | 1.428 (1.428 to 1.477, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met (stretch) |
+| hysteresis | 20 to 65 mV | 44.32 (42.54 to 44.32, 20 of 20 samples) | 43.65 (41.89 to 43.65, 20 of 20 samples) | 45.9 (43.86 to 45.9, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
+| hold_ramp_10us | <= 10 % | 0.004838 | 0.00317 | 0.01161 | extracted threshold_core, other blocks schematic | met |
+| hold_ramp_1ms | <= 10 % | 0.02358 | 0.01237 | 100.4 | extracted threshold_core, other blocks schematic | missed |
+| release_delay_10us | 15 to 60 us | 33.2 | 48.45 | 29.09 | extracted threshold_core, other blocks schematic | met |
+| release_delay_1ms | 15 to 60 us | 25.71 | 31.58 | -246.8 | extracted threshold_core, other blocks schematic | missed |
+| brownout_response | <= 3 us | 0.7544 | 0.6014 | 1.178 | extracted threshold_core, other blocks schematic | met |
+| wake_valid | <= 25 us | 13.02 | 15.43 | 12.3 | extracted threshold_core, other blocks schematic | met |
+| supply_current | <= 12 uA | 8.159 |  |  | extracted threshold_core, other blocks schematic | met |
+| supply_current_stretch | <= 5 uA | 8.159 |  |  | extracted threshold_core, other blocks schematic | missed (stretch) |
+| function_typical | <= 0 | 0 |  |  | extracted threshold_core, other blocks schematic | met |
+| function | <= 0 | 0 | 0 | 0 | extracted threshold_core, other blocks schematic | met |
+| bandgap_stability | >= 45 deg | 68.8 | 66.83 | 70.2 | schematic | met |
+| bandgap_startup | <= 20 us | 17.38 | 15.97 | 15.33 | schematic | met |
+| model_agreement | <= 10 mV |  |  |  |  | not measured |
+| logic_bench | <= 0 |  |  |  |  | not measured |
+| logic_reset | <= 0 |  |  |  |  | not measured |
+| logic_routing | <= 0 |  |  |  |  | not measured |
+| logic_slack_slow | >= 0 ns |  |  |  |  | not measured |
+| logic_slack_fast | >= 0 ns |  |  |  |  | not measured |
+| startup_vref_window | 0.3 to 0.4 V | 0.3612 (0.3536 to 0.3612, 5 of 5 samples) | 0.3605 (0.3529 to 0.3605, 5 of 5 samples) | 0.3594 (0.3519 to 0.3594, 5 of 5 samples) | schematic | met |
+| bandgap_stability_samples | >= 45 deg | 65.72 (65.72 to 71.03, 20 of 20 samples) | 62.12 (62.12 to 70.3, 20 of 20 samples) | 68.13 (68.13 to 71.65, 20 of 20 samples) | schematic | met |
+| vref_swing | <= 5 mV | 0.9825 (0.9103 to 0.9825, 20 of 20 samples) | 1.245 (1.04 to 1.245, 20 of 20 samples) | 0.8124 (0.679 to 0.8124, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
+| supply_step_no_reset | >= 90 % | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
+| hold_between_thresholds | <= 10 % | 0.02328 |  |  | extracted threshold_core, other blocks schematic | met |
 <!-- results end -->
 
 ## Using it
