@@ -72,9 +72,9 @@ def test_readme_needs_its_markers(tmp_path):
     assert readme.read_text() == f"# Title\n{results_table.BEGIN}\nnew\n{results_table.END}\nafter\n"
 
 
-def test_benches_that_instantiate_a_drawn_cell():
-    drawn = results_table.drawn_benches(os.path.join(CASES, "signoff", "demo.toml"))
-    assert drawn == {"bench": ["demo_core"]}
+def test_extracted_cells_come_from_the_runs_cells():
+    assert results_table.extracted_cells(CASES, "bench") == ["demo_core"]
+    assert results_table.extracted_cells(CASES, "leaf") == []
 
 
 def test_netlist_column_names_the_extracted_cell():
@@ -85,9 +85,6 @@ def test_netlist_column_names_the_extracted_cell():
     assert "| extracted demo_core, other blocks schematic |" in line
 
 
-def test_a_missing_deck_fails(tmp_path):
-    (tmp_path / "signoff").mkdir()
-    config = tmp_path / "signoff" / "broken.toml"
-    config.write_text('[[cell]]\nname = "core"\nlayout = "x.gds"\n[[bench]]\nname = "b"\ndeck = "benches/none.sp"\n')
+def test_a_bench_without_a_run_fails():
     with pytest.raises(results_table.TableError):
-        results_table.drawn_benches(str(config))
+        results_table.extracted_cells(CASES, "none")

@@ -2,11 +2,14 @@
 """README results table from a sign-off run"""
 
 import csv
+import glob
 import os
+import re
 import sys
 import tomllib
 
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
+EXTRACTED = re.compile(r"^\* (\S+), extracted by Magic$")
 
 
 class TableError(Exception):
@@ -33,42 +36,20 @@ def read_rows(config_path):
     return rows, corners
 
 
-def deck_text(path, root, seen=None):
-    """A deck's text with the text of every project file it includes."""
-    seen = seen if seen is not None else set()
-    if path in seen or not os.path.isfile(path):
-        return ""
-    seen.add(path)
-    with open(path) as stream:
-        text = stream.read()
-    parts = [text]
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include":
-            name = words[1].replace("$ROOT", root)
-            name = name if os.path.isabs(name) else os.path.join(os.path.dirname(path), name)
-            parts.append(deck_text(os.path.normpath(name), root, seen))
-    return "\n".join(parts)
-
-
-def drawn_benches(config_path):
-    """{bench: [drawn cells it instantiates]} for the benches of a configuration that lists cells with a layout."""
-    root = os.path.dirname(os.path.dirname(os.path.abspath(config_path)))
-    with open(config_path, "rb") as stream:
-        table = tomllib.load(stream)
-    drawn = [cell["name"] for cell in table.get("cell", []) if cell.get("layout")]
-    found = {}
-    for bench in table.get("bench", []):
-        if "deck" not in bench:
-            continue
-        deck = os.path.join(root, bench["deck"])
-        if not os.path.isfile(deck):
-            raise TableError(f"{deck} is missing")
-        instances = [line.split() for line in deck_text(deck, root).splitlines() if line[:1] in "xX"]
-        cells = [cell for cell in drawn if any(words[-1] == cell for words in instances if words)]
-        if cells:
-            found[bench["name"]] = cells
-    return found
+def extracted_cells(spec_path, bench):
+    """The drawn cells that a bench's run simulated from their extracted layout, read from its cells.spice."""
+    folder = os.path.join(spec_path, bench)
+    paths = sorted(glob.glob(os.path.join(folder, "*", "cells.spice")))
+    if not paths:
+        raise TableError(f"{folder} holds no run with a cells.spice")
+    cells = set()
+    for path in paths:
+        with open(path) as stream:
+            for line in stream:
+                match = EXTRACTED.match(line)
+                if match:
+                    cells.add(match.group(1))
+    return sorted(cells)
 
 
 def read_values(values_path):
@@ -174,12 +155,15 @@ def main(argv):
     try:
         rows, corners = read_rows(argv[1])
         values, netlists = read_values(argv[2])
-        body = table(rows, corners, values, netlists, drawn_benches(argv[1]))
+        spec_path = os.path.dirname(os.path.abspath(argv[2]))
+        benches = {row["figure"].split(".")[0] for row in rows if row["name"] in values}
+        drawn = {bench: extracted_cells(spec_path, bench) for bench in sorted(benches)}
+        body = table(rows, corners, values, netlists, {bench: cells for bench, cells in drawn.items() if cells})
         note = (f"Run: {argv[4]}. The Netlist column names the drawn cells that each row's bench ran "
-                "extracted, and otherwise the netlist that the run reported. A sample that gave no "
+                "from their extracted layout, as its cells.spice shows, and otherwise the netlist that the run reported. A sample that gave no "
                 "figure is void and counts as a miss.")
         update(argv[3], f"{note}\n\n{body}")
-    except (TableError, tomllib.TOMLDecodeError, KeyError) as error:
+    except (TableError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         sys.exit(f"results_table: {error}")
     print(f"updated {argv[3]}")
 

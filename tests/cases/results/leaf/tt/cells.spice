@@ -1,0 +1,5 @@
+* The cells of bench leaf
+* demo_leaf
+.subckt demo_leaf vdd vss out
+X0 out vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
