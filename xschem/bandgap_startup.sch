@@ -54,6 +54,7 @@ N 1260 820 1260 880 {}
 N 1260 880 1260 960 {}
 N 720 820 720 870 {}
 N 720 930 720 1080 {}
+N 40 900 680 900 {}
 N 720 900 820 900 {}
 N 1040 820 1040 870 {}
 N 1040 930 1040 1080 {}
@@ -122,7 +123,6 @@ C {devices/lab_pin.sym} 640 340 0 1 {name=lb17 lab=vdd}
 C {devices/lab_pin.sym} 640 420 0 1 {name=lb19 lab=vdd}
 C {devices/lab_pin.sym} 620 820 0 1 {name=l2 lab=det}
 C {devices/lab_pin.sym} 820 900 0 1 {name=lb30 lab=vss}
-C {devices/lab_pin.sym} 680 900 0 0 {name=l3 lab=va}
 C {devices/lab_pin.sym} 1140 900 0 1 {name=lb33 lab=vss}
 C {devices/lab_pin.sym} 1000 900 0 0 {name=l4 lab=enb}
 C {devices/lab_pin.sym} 1420 100 0 1 {name=lb38 lab=vdd}
