@@ -8,6 +8,7 @@ Makefile writes from ``xschem/``. Figures at ss_cold and ff_hot are quoted only 
 run was made, and say so.
 
 The leaf schematics were first typed on a grid by short drafting scripts that are not kept.
+All nine are now drawn with wires, and each redrawing left its netlist byte for byte the same.
 The ``.sch`` files are the source and are edited as schematics.
 
 Reference

@@ -205,8 +205,10 @@ core where the table says so. ``bandgap_ramp``, which no row reads, was run alon
      - The five leaves of the threshold core were grids of labelled devices.
      - medium
      - ``bandgap``, ``bandgap_amp``, ``bandgap_startup``, ``divider`` and ``comparator`` are
-       drawn with wires, with the reason for each size beside its device.
-     - Read in ``xschem/``.
+       drawn with wires, with the reason for each size beside its device. The other four leaves
+       (``supply_detector``, ``delay_timer``, ``qualify``, ``output_stage``) are drawn the same
+       way, and every redrawing left the leaf's netlist unchanged.
+     - Read in ``xschem/``; the netlists were compared with those before the redrawing.
    * - V8
      - ``power_cycle``'s assertion window had been moved, and ``threshold`` had no supply check.
      - low
