@@ -5,36 +5,69 @@ V {}
 S {}
 E {}
 N 40 0 580 0 {}
-N 580 0 1290 0 {}
-N 1290 0 2000 0 {}
-N 2000 0 2220 0 {}
-N 2220 0 2420 0 {}
-N 2420 0 2620 0 {}
-N 2620 0 2820 0 {}
-N 2820 0 2960 0 {}
-N 40 1340 180 1340 {}
+N 580 0 680 0 {}
+N 680 0 1290 0 {}
+N 1290 0 1390 0 {}
+N 1390 0 2000 0 {}
+N 2000 0 2100 0 {}
+N 2100 0 2220 0 {}
+N 2220 0 2300 0 {}
+N 2300 0 2420 0 {}
+N 2420 0 2500 0 {}
+N 2500 0 2620 0 {}
+N 2620 0 2700 0 {}
+N 2700 0 2820 0 {}
+N 2820 0 2900 0 {}
+N 40 1340 120 1340 {}
+N 120 1340 180 1340 {}
 N 180 1340 580 1340 {}
-N 580 1340 1500 1340 {}
-N 1500 1340 1600 1340 {}
-N 1600 1340 2000 1340 {}
+N 580 1340 720 1340 {}
+N 720 1340 1500 1340 {}
+N 1500 1340 1540 1340 {}
+N 1540 1340 1600 1340 {}
+N 1600 1340 1940 1340 {}
+N 1940 1340 2000 1340 {}
 N 2000 1340 2600 1340 {}
-N 2600 1340 2960 1340 {}
 N 2600 560 2600 870 {}
 N 2600 930 2600 1340 {}
 N 580 0 580 130 {}
 N 580 190 580 250 {}
 N 520 160 560 160 {}
 N 580 280 680 280 {}
+N 680 0 680 280 {}
 N 1290 0 1290 130 {}
 N 1290 190 1290 250 {}
 N 1230 160 1270 160 {}
 N 1290 280 1390 280 {}
+N 1390 0 1390 280 {}
 N 2000 0 2000 130 {}
 N 2000 190 2000 250 {}
 N 1940 160 1980 160 {}
 N 2000 280 2100 280 {}
-N 40 280 540 280 {}
+N 2100 0 2100 280 {}
+N 40 280 500 280 {}
+N 500 280 540 280 {}
+N 500 280 500 330 {}
+N 500 330 1230 330 {}
+N 1230 330 1230 280 {}
+N 1230 280 1250 280 {}
+N 1230 330 1940 330 {}
+N 1940 330 1940 280 {}
+N 1940 280 1960 280 {}
+N 1940 330 2160 330 {}
+N 2160 330 2160 280 {}
+N 2160 280 2180 280 {}
+N 2160 330 2360 330 {}
+N 2360 330 2360 280 {}
+N 2360 280 2380 280 {}
+N 2360 330 2560 330 {}
+N 2560 330 2560 280 {}
+N 2560 280 2580 280 {}
+N 2560 330 2760 330 {}
+N 2760 330 2760 280 {}
+N 2760 280 2780 280 {}
 N 580 310 580 360 {}
+N 40 360 180 360 {}
 N 180 360 300 360 {}
 N 300 360 400 360 {}
 N 400 360 580 360 {}
@@ -43,11 +76,13 @@ N 400 360 400 430 {}
 N 180 490 180 520 {}
 N 180 520 180 550 {}
 N 400 490 400 520 {}
+N 40 520 180 520 {}
 N 180 520 400 520 {}
-N 400 520 440 520 {}
 N 180 610 180 1340 {}
 N 120 460 160 460 {}
 N 120 580 160 580 {}
+N 120 460 120 580 {}
+N 120 580 120 1340 {}
 N 580 360 580 570 {}
 N 580 630 580 660 {}
 N 580 660 580 1340 {}
@@ -60,6 +95,7 @@ N 1290 360 1600 360 {}
 N 1600 360 1820 360 {}
 N 780 360 780 420 {}
 N 720 450 760 450 {}
+N 720 450 720 1340 {}
 N 780 480 780 520 {}
 N 780 520 780 550 {}
 N 780 550 780 670 {}
@@ -67,6 +103,8 @@ N 780 670 780 790 {}
 N 780 790 780 910 {}
 N 780 910 780 1030 {}
 N 780 1030 780 1150 {}
+N 780 1150 780 1290 {}
+N 40 1290 780 1290 {}
 N 780 550 860 550 {}
 N 860 550 1030 550 {}
 N 1030 550 1200 550 {}
@@ -219,42 +257,54 @@ N 1500 1125 1500 1245 {}
 N 1500 1245 1500 1340 {}
 N 1600 360 1600 430 {}
 N 1820 360 1820 430 {}
+N 1820 360 1880 360 {}
+N 1880 360 1880 600 {}
+N 1880 600 3040 600 {}
 N 1600 490 1600 520 {}
 N 1600 520 1600 550 {}
 N 1820 490 1820 520 {}
 N 1600 520 1820 520 {}
 N 1820 520 1860 520 {}
+N 1860 520 1860 640 {}
+N 1860 640 3040 640 {}
 N 1600 610 1600 1340 {}
 N 1540 460 1580 460 {}
 N 1540 580 1580 580 {}
+N 1540 460 1540 580 {}
+N 1540 580 1540 1340 {}
 N 2000 310 2000 560 {}
-N 2000 560 2000 650 {}
-N 2000 710 2000 1340 {}
-N 1940 680 1980 680 {}
+N 2000 560 2000 730 {}
+N 2000 790 2000 1340 {}
+N 1940 760 1980 760 {}
+N 1940 760 1940 1340 {}
 N 2000 560 2600 560 {}
 N 2600 560 3040 560 {}
 N 2220 0 2220 130 {}
 N 2220 190 2220 250 {}
 N 2160 160 2200 160 {}
 N 2220 280 2300 280 {}
+N 2300 0 2300 280 {}
 N 2220 310 2220 520 {}
 N 2220 520 3040 520 {}
 N 2420 0 2420 130 {}
 N 2420 190 2420 250 {}
 N 2360 160 2400 160 {}
 N 2420 280 2500 280 {}
+N 2500 0 2500 280 {}
 N 2420 310 2420 480 {}
 N 2420 480 3040 480 {}
 N 2620 0 2620 130 {}
 N 2620 190 2620 250 {}
 N 2560 160 2600 160 {}
 N 2620 280 2700 280 {}
+N 2700 0 2700 280 {}
 N 2620 310 2620 440 {}
 N 2620 440 3040 440 {}
 N 2820 0 2820 130 {}
 N 2820 190 2820 250 {}
 N 2760 160 2800 160 {}
 N 2820 280 2900 280 {}
+N 2900 0 2900 280 {}
 N 2820 310 2820 400 {}
 N 2820 400 3040 400 {}
 T {Bandgap core} 40 -160 0 0 0.6 0.6 {}
@@ -287,27 +337,27 @@ comparator's kickback
 on a fast supply step} 2640 840 0 0 0.25 0.25 {}
 T {RO: R3, 4 units
 sets vref near
-0.355 V} 2020 760 0 0 0.25 0.25 {}
+0.355 V} 2020 810 0 0 0.25 0.25 {}
 T {M4, RLIBC
 comparator bias 0.8 uA
-density and drop of M1} 2230 30 0 0 0.22 0.22 {}
+density and drop of M1} 2230 -100 0 0 0.22 0.22 {}
 T {M5, RLIBS
 settle timer bias 0.17 uA
-density and drop of M1} 2430 30 0 0 0.22 0.22 {}
+density and drop of M1} 2430 -100 0 0 0.22 0.22 {}
 T {M6, RLIBR
 release timer bias 0.067 uA
-density and drop of M1} 2630 30 0 0 0.22 0.22 {}
+density and drop of M1} 2630 -100 0 0 0.22 0.22 {}
 T {M7, RLIBN
 amplifier bias 0.1 uA
-density and drop of M1} 2830 30 0 0 0.22 0.22 {}
+density and drop of M1} 2830 -100 0 0 0.22 0.22 {}
 C {devices/iopin.sym} 40 0 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 1340 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 280 0 0 {name=p3 lab=vg}
-C {devices/opin.sym} 3040 700 0 0 {name=p4 lab=va}
-C {devices/opin.sym} 3040 740 0 0 {name=p5 lab=vb}
-C {devices/opin.sym} 3040 780 0 0 {name=p6 lab=vq}
-C {devices/opin.sym} 3040 820 0 0 {name=p7 lab=ta}
-C {devices/opin.sym} 3040 860 0 0 {name=p8 lab=tb}
+C {devices/opin.sym} 40 360 0 1 {name=p4 lab=va}
+C {devices/opin.sym} 3040 600 0 0 {name=p5 lab=vb}
+C {devices/opin.sym} 40 1290 0 1 {name=p6 lab=vq}
+C {devices/opin.sym} 40 520 0 1 {name=p7 lab=ta}
+C {devices/opin.sym} 3040 640 0 0 {name=p8 lab=tb}
 C {devices/opin.sym} 3040 560 0 0 {name=p9 lab=vref}
 C {devices/opin.sym} 3040 520 0 0 {name=p10 lab=ibc}
 C {devices/opin.sym} 3040 480 0 0 {name=p11 lab=ibs}
@@ -357,41 +407,17 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 180 580 0 0 {name=RAB L=3064 model=res_hig
 C {sky130_fd_pr/res_high_po_1p41.sym} 1600 460 0 0 {name=RBT L=2298 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1600 580 0 0 {name=RBB L=3064 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_1p41.sym} 780 450 0 0 {name=RD L=766 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2000 680 0 0 {name=RO L=1532 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 760 0 0 {name=RO L=1532 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 460 0 0 {name=CA model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 460 0 0 {name=CB model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 900 0 0 {name=CV model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 160 0 0 {name=lb15 lab=vss}
-C {devices/lab_pin.sym} 680 280 0 1 {name=lb16 lab=vdd}
 C {devices/lab_pin.sym} 1230 160 0 0 {name=lb19 lab=vss}
-C {devices/lab_pin.sym} 1390 280 0 1 {name=lb20 lab=vdd}
-C {devices/lab_pin.sym} 1250 280 0 0 {name=lgM2 lab=vg}
 C {devices/lab_pin.sym} 1940 160 0 0 {name=lb24 lab=vss}
-C {devices/lab_pin.sym} 2100 280 0 1 {name=lb25 lab=vdd}
-C {devices/lab_pin.sym} 1960 280 0 0 {name=lgM3 lab=vg}
-C {devices/lab_pin.sym} 300 360 0 1 {name=lva lab=va}
-C {devices/lab_pin.sym} 440 520 0 1 {name=lta lab=ta}
-C {devices/lab_pin.sym} 120 460 0 0 {name=lb33 lab=vss}
-C {devices/lab_pin.sym} 120 580 0 0 {name=lb34 lab=vss}
-C {devices/lab_pin.sym} 1120 360 0 1 {name=lvb lab=vb}
-C {devices/lab_pin.sym} 720 450 0 0 {name=lb37 lab=vss}
-C {devices/lab_pin.sym} 780 520 0 0 {name=lvq lab=vq}
-C {devices/lab_pin.sym} 1860 520 0 1 {name=ltb lab=tb}
-C {devices/lab_pin.sym} 1540 460 0 0 {name=lb67 lab=vss}
-C {devices/lab_pin.sym} 1540 580 0 0 {name=lb68 lab=vss}
-C {devices/lab_pin.sym} 1940 680 0 0 {name=lb70 lab=vss}
 C {devices/lab_pin.sym} 2160 160 0 0 {name=lb73 lab=vss}
-C {devices/lab_pin.sym} 2300 280 0 1 {name=lb74 lab=vdd}
-C {devices/lab_pin.sym} 2180 280 0 0 {name=lgM4 lab=vg}
 C {devices/lab_pin.sym} 2360 160 0 0 {name=lb78 lab=vss}
-C {devices/lab_pin.sym} 2500 280 0 1 {name=lb79 lab=vdd}
-C {devices/lab_pin.sym} 2380 280 0 0 {name=lgM5 lab=vg}
 C {devices/lab_pin.sym} 2560 160 0 0 {name=lb83 lab=vss}
-C {devices/lab_pin.sym} 2700 280 0 1 {name=lb84 lab=vdd}
-C {devices/lab_pin.sym} 2580 280 0 0 {name=lgM6 lab=vg}
 C {devices/lab_pin.sym} 2760 160 0 0 {name=lb88 lab=vss}
-C {devices/lab_pin.sym} 2900 280 0 1 {name=lb89 lab=vdd}
-C {devices/lab_pin.sym} 2780 280 0 0 {name=lgM7 lab=vg}
 C {devices/lab_wire.sym} 580 250 0 0 {name=lwn0 lab=s1}
 C {devices/lab_wire.sym} 1290 250 0 0 {name=lwn1 lab=s2}
 C {devices/lab_wire.sym} 2000 250 0 0 {name=lwn2 lab=s3}

@@ -4,17 +4,19 @@ K {}
 V {}
 S {}
 E {}
-N 0 0 200 0 {}
-N 200 0 320 0 {}
-N 320 0 720 0 {}
-N 720 0 2280 0 {}
+N 0 -60 200 -60 {}
+N 200 -60 320 -60 {}
+N 320 -60 720 -60 {}
+N 720 -60 2280 -60 {}
 N 0 1170 200 1170 {}
 N 200 1170 320 1170 {}
 N 320 1170 440 1170 {}
 N 440 1170 1340 1170 {}
 N 1340 1170 1620 1170 {}
 N 1620 1170 1740 1170 {}
-N 720 0 720 90 {}
+N 1740 1170 1980 1170 {}
+N 1980 1170 2180 1170 {}
+N 720 -60 720 90 {}
 N 700 120 440 120 {}
 N 720 150 720 180 {}
 N 720 150 540 150 {}
@@ -178,32 +180,46 @@ N 1340 1020 1340 1170 {}
 N 1620 910 1620 1000 {}
 N 1620 1060 1620 1170 {}
 N 1620 1030 1740 1030 {}
+N 60 1140 1560 1140 {}
+N 1560 1140 1560 1030 {}
+N 1560 1030 1580 1030 {}
 N 1740 1030 1740 1170 {}
 N 1620 295 1880 295 {}
 N 1880 295 1880 325 {}
 N 1880 355 1980 355 {}
+N 1980 355 1980 1170 {}
 N 1620 205 2080 205 {}
 N 2080 205 2080 235 {}
 N 2080 265 2180 265 {}
+N 2180 265 2180 1170 {}
 N 1880 385 1880 440 {}
 N 1880 440 2080 440 {}
 N 2080 295 2080 440 {}
 N 2080 440 2280 440 {}
 N 2280 440 2360 440 {}
-N 2280 0 2280 190 {}
+N 2280 -60 2280 190 {}
 N 2280 250 2280 440 {}
-N 200 0 200 490 {}
+N 200 -60 200 490 {}
 N 200 520 320 520 {}
-N 320 520 320 0 {}
+N 320 520 320 -60 {}
 N 200 550 200 590 {}
 N 200 590 200 630 {}
 N 200 660 320 660 {}
 N 320 660 320 1170 {}
 N 200 690 200 1170 {}
-N 200 590 280 590 {}
+N 200 590 340 590 {}
+N 340 590 340 20 {}
+N 340 20 1820 20 {}
+N 1820 20 1820 355 {}
+N 1820 355 1840 355 {}
 N 160 520 160 590 {}
 N 160 590 160 660 {}
-N 60 590 160 590 {}
+N 60 590 130 590 {}
+N 130 590 160 590 {}
+N 130 590 130 -20 {}
+N 130 -20 2020 -20 {}
+N 2020 -20 2020 265 {}
+N 2020 265 2040 265 {}
 T {Supply divider with switched tap} 0 -220 0 0 0.4 0.4 {}
 T {RT1-RT22, RB1-RB7: 1p41 units, L 94
 matched, R of 0p69/46 at four times the area} 600 -110 0 0 0.25 0.25 {}
@@ -224,9 +240,9 @@ T {MPI: L 0.5,
 low leakage hot} 20 400 0 0 0.25 0.25 {}
 T {MNI: minimum,
 logic} 20 730 0 0 0.25 0.25 {}
-C {devices/iopin.sym} 0 0 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 -60 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 1170 0 1 {name=p2 lab=vss}
-C {devices/ipin.sym} 60 900 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} 60 1140 0 0 {name=p3 lab=en}
 C {devices/ipin.sym} 60 590 0 0 {name=p4 lab=fall}
 C {devices/opin.sym} 2360 440 0 0 {name=p5 lab=tap}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 720 120 0 0 {name=RT1 L=94 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
@@ -328,9 +344,4 @@ C {devices/lab_wire.sym} 1590 640 0 0 {name=lw28 lab=bot4}
 C {devices/lab_wire.sym} 1590 730 0 0 {name=lw29 lab=bot5}
 C {devices/lab_wire.sym} 1590 820 0 0 {name=lw30 lab=bot6}
 C {devices/lab_wire.sym} 1590 910 0 0 {name=lw31 lab=foot}
-C {devices/lab_pin.sym} 1580 1030 0 0 {name=l32 lab=en}
-C {devices/lab_pin.sym} 1840 355 0 0 {name=l33 lab=fall_n}
-C {devices/lab_pin.sym} 1980 355 0 1 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 2040 265 0 0 {name=l35 lab=fall}
-C {devices/lab_pin.sym} 2180 265 0 1 {name=l36 lab=vss}
-C {devices/lab_pin.sym} 280 590 0 1 {name=l37 lab=fall_n}
+C {devices/lab_wire.sym} 270 590 0 0 {name=lw32 lab=fall_n}
