@@ -9,7 +9,6 @@ N 720 0 820 0 {}
 N 820 0 1060 0 {}
 N 1060 0 1400 0 {}
 N 1400 0 1500 0 {}
-N 1500 0 1700 0 {}
 N 40 800 200 800 {}
 N 200 800 300 800 {}
 N 300 800 440 800 {}

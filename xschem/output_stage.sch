@@ -9,10 +9,8 @@ N 300 0 420 0 {}
 N 420 0 540 0 {}
 N 540 0 820 0 {}
 N 820 0 920 0 {}
-N 920 0 1020 0 {}
 N 40 720 820 720 {}
 N 820 720 920 720 {}
-N 920 720 1020 720 {}
 N 300 0 300 270 {}
 N 300 330 300 480 {}
 N 40 480 300 480 {}
