@@ -280,6 +280,12 @@ Register clocked twice on slow edges
    ``load`` through kit buffers (clkbuf_16, buf_2, buf_4), as the chip's pads and clock tree
    would.
 
+Planted fault stale after a redrawing
+   Drawing the amplifier's inputs as wires left the planted fault ``amplifier_inputs_swapped``
+   editing labels that no longer existed, and the whole sign-off failed on a patch that did not
+   apply. The patch now crosses the two input wires, so the pair's gates swap taps and nothing
+   else in the netlist changes.
+
 Layout
 ------
 
