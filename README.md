@@ -80,7 +80,7 @@ Rows that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`.
 
 <!-- results begin -->
-Run: whole sign-off of commit 992298e by `.ci/run` in a fresh clone with an empty HOME, 2026-12-21: SIGNOFF OPEN, sign-off 1780 s, CI 1826 s; the same figures as the run of commit ebec0fa that the design notes name. The Netlist column names the drawn cells that each row's bench ran from their extracted layout, as its cells.spice shows, and otherwise the netlist that the run reported. A sample that gave no figure is void and counts as a miss.
+Run: whole sign-off of commit 757f087 by `.ci/run` in a fresh clone with an empty HOME, 2026-12-21: SIGNOFF OPEN, sign-off 1733 s, CI 1788 s; the same figures as the run of commit ebec0fa that the design notes name. The Netlist column names the drawn cells that each row's bench ran from their extracted layout, as its cells.spice shows, and otherwise the netlist that the run reported. A sample that gave no figure is void and counts as a miss.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
