@@ -3,34 +3,34 @@
 `timescale 1ns / 1ps
 
 module leoset #(
-    // Reference
-    parameter real VREF        = 0.3571,  // V, at VDD_CHAR
-    parameter real VREF_LINE   = 0.0,     // V/V
-    parameter real VDD_CHAR    = 1.46,    // V, supply of the block runs
-    parameter real VDD_REF_MIN = 1.20,    // V, lowest supply at which vref regulates
-    parameter real T_REF_START = 17000.0, // ns, from en to vref within 1%
+    // Reference (defaults from the model bench's block runs at tt)
+    parameter real VREF        = 0.35727,     // V, at VDD_CHAR
+    parameter real VREF_LINE   = 0.00069,     // V/V
+    parameter real VDD_CHAR    = 1.46,        // V, supply of the block runs
+    parameter real VDD_REF_MIN = 0.951,       // V, lowest supply at which vref regulates
+    parameter real T_REF_START = 4089.0,      // ns, from en to the comparator's bias
 
     // Divider taps
-    parameter real K_FALL = 0.24431,
-    parameter real K_RISE = 0.23731,
+    parameter real K_FALL      = 0.244363,
+    parameter real K_RISE      = 0.237303,
 
     // Comparator, referred to its input
-    parameter real OFFSET = 0.0,   // V, tap less vref at the decision
-    parameter real HYST   = 0.0,   // V
-    parameter real T_COMP = 700.0, // ns
+    parameter real OFFSET      = -0.00049,    // V, tap less vref at the decision
+    parameter real HYST        = 0.00025,     // V
+    parameter real T_COMP      = 623.0,       // ns
 
     // Supply detector
-    parameter real TRIP_RISE = 0.90, // V
-    parameter real TRIP_FALL = 0.85, // V
+    parameter real TRIP_RISE   = 1.069,       // V
+    parameter real TRIP_FALL   = 1.028,       // V
 
     // Timers: bias current into a MIM capacitor up to the Schmitt trigger
-    parameter real C_TIMER   = 2.2e-12, // F
-    parameter real V_SCHMITT = 0.95,    // V
-    parameter real I_SETTLE  = 150e-9,  // A
-    parameter real I_RELEASE = 60e-9,   // A
+    parameter real C_TIMER     = 2.096e-12,   // F
+    parameter real V_SCHMITT   = 0.943,       // V
+    parameter real I_SETTLE    = 173e-9,      // A
+    parameter real I_RELEASE   = 71.2e-9,     // A
 
     // Output stage
-    parameter real VDD_OUT_MIN = 0.45 // V, lowest supply at which rst_n is held low
+    parameter real VDD_OUT_MIN = 0.423        // V, lowest supply at which rst_n is held low against 10 nA
 ) (
     input  real  vdd,
     input  logic en,
@@ -48,12 +48,11 @@ module leoset #(
   // Supply detector with hysteresis
   always @(vdd) ok = ok ? (vdd > TRIP_FALL) : (vdd > TRIP_RISE);
 
-  // Reference: valid T_REF_START after en with headroom, lost at once
+  // Reference: comparator biased T_REF_START after en with headroom, and vref rises from below
   wire headroom = (vdd > VDD_REF_MIN);
   wire reference_on = en && headroom;
-  wire reference_on_late;
-  assign #(T_REF_START) reference_on_late = reference_on;
-  wire reference_ready = reference_on && reference_on_late;
+  wire reference_ready;
+  leoset_delay #(.DELAY(T_REF_START)) reference_start (.run(reference_on), .done(reference_ready));
 
   // Divider and comparator
   wire fall = released;
@@ -70,11 +69,9 @@ module leoset #(
   // Settle and release timers, cleared at once, done after their delay
   wire settle_clear  = !(en && ok);
   wire release_clear = !(en && ok && above);
-  wire settle_run, release_run;
-  assign #(T_SETTLE) settle_run = !settle_clear;
-  assign #(T_RELEASE) release_run = !release_clear;
-  wire settle_done  = !settle_clear && settle_run;
-  wire release_done = !release_clear && release_run;
+  wire settle_done, release_done;
+  leoset_delay #(.DELAY(T_SETTLE)) settle_timer (.run(!settle_clear), .done(settle_done));
+  leoset_delay #(.DELAY(T_RELEASE)) release_timer (.run(!release_clear), .done(release_done));
 
   // Qualification latch
   wire set  = en && ok && above && settle_done && release_done;
@@ -85,5 +82,32 @@ module leoset #(
 
   // Output stage
   always @(vdd, released) rst_n = (vdd < VDD_OUT_MIN) ? 1'bx : released;
+
+endmodule
+
+// Delay that restarts on every run edge and clears at once
+module leoset_delay #(
+    parameter real DELAY       = 1000.0       // ns
+) (
+    input  logic run,
+    output logic done
+);
+
+  integer generation = 0;
+
+  initial done = 1'b0;
+
+  always @(run) begin
+    generation = generation + 1;
+    done = 1'b0;
+    if (run === 1'b1) fork
+      finish(generation);
+    join_none
+  end
+
+  task automatic finish(input integer token);
+    #(DELAY);
+    if (token == generation) done = 1'b1;
+  endtask
 
 endmodule
