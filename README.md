@@ -114,7 +114,7 @@ Run: whole sign-off of commit 757f087 by `.ci/run` in a fresh clone with an empt
 
 ## Using it
 
-You need the tools of the machine: xschem, ngspice, Yosys (with `read_slang`), Magic, KLayout, GNU make,
+You need the tools of the machine: xschem, ngspice, Yosys (with `read_slang`), Icarus Verilog, Magic, KLayout, GNU make,
 Python 3 with pip, the SKY130 kit in `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 Only a run of `signoff` that ends in `SIGNOFF PASS` is signed off. While rows or parts stand in
 `signoff/pending`, it ends in `SIGNOFF OPEN`.
@@ -130,6 +130,14 @@ Run the tests (this is what CI runs before the whole sign-off):
 
 Both install the Python packages of `requirements.txt` and build the netlists from source first.
 The whole sign-off is `signoff run signoff/leoset.toml`, and `.ci/run` runs all of it.
+
+Run the command register's testbench around the model, and its reset test on the RTL and on the
+synthesised netlist, in Icarus (logs in `build/logic`):
+
+    make logic
+
+The testbench prints every failed check with what it expected and saw, and `failures` counts them.
+`unknown_outputs` counts the output bits left unknown after reset by either netlist.
 
 Run each block's shortest bench once at the crossings of the specification's ranges (fast and
 hot at 1.62 V, slow transistors with low resistors, fast transistors with high resistors, and the
@@ -151,8 +159,8 @@ and its falling threshold at the three corners.
 | `spice/` | `threshold_core` and `leoset`, written above the leaves |
 | `layout/` | Magic script that draws the threshold core |
 | `rtl/`, `synth/` | Command register and its synthesis script |
-| `benches/` | ngspice decks of the specification's rows, and `blocks/` for the leaves |
-| `tools/` | Bench measurements, the register's SPICE writer, the plot and the results table |
+| `benches/` | ngspice decks of the specification's rows, `blocks/` for the leaves, and `logic/` for the command register in Icarus |
+| `tools/` | Bench measurements, the register's SPICE writer, the logic benches' counts, the plot and the results table |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `crossings/` | Configuration of the crossing runs of `make crossings`, outside CI |
 | `doc/` | Design notes, the design review, design failures, the crossing runs |
