@@ -9,7 +9,7 @@ PYTHON ?= python3
 LEAVES := bandgap bandgap_amp bandgap_startup divider comparator supply_detector delay_timer qualify output_stage
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all deps netlists synth layout typical test results crossings clean
+.PHONY: all deps netlists synth flow layout typical test results crossings clean
 
 all: netlists synth layout build/benches/step_limit.spice
 
@@ -36,6 +36,10 @@ build/synth/command_register.json: rtl/command_register.sv synth/command_registe
 build/synth/command_register.spice: build/synth/command_register.json tools/netlist_spice.py
 	$(PYTHON) tools/netlist_spice.py $< $(CELLS_SPICE) command_register > $@.tmp
 	mv $@.tmp $@
+
+# Command register through the stock flow, routed and timed, in build/flow
+flow:
+	env -u SIGNOFF_DIR flow/run.sh
 
 # Threshold core layout from its Magic script, and its picture
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

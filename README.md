@@ -143,6 +143,14 @@ The threshold core is drawn by `layout/threshold_core.tcl` in Magic. `make layou
 `signoff run signoff/threshold_core.toml` checks the drawn core on its own: DRC, LVS, extraction
 and its falling threshold at the three corners.
 
+The command register is placed and routed by the stock OpenROAD flow of `$FLOW_HOME` for sky130hd
+at 10 MHz (`sclk`), and its routed netlist is then timed with the extracted parasitics at the
+slow corner (ss, 1.35 V, -40 C) and the fast corner (ff, 1.95 V, -40 C). The constraints are in
+`flow/command_register.sdc`. The run takes about 2 minutes on 2 cores, writes to `build/flow`,
+and prints the detailed-route violations and the worst slack at each corner:
+
+    make flow
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -151,8 +159,9 @@ and its falling threshold at the three corners.
 | `spice/` | `threshold_core` and `leoset`, written above the leaves |
 | `layout/` | Magic script that draws the threshold core |
 | `rtl/`, `synth/` | Command register and its synthesis script |
+| `flow/` | Stock-flow configuration, constraints and timing script of the command register |
 | `benches/` | ngspice decks of the specification's rows, and `blocks/` for the leaves |
-| `tools/` | Bench measurements, the register's SPICE writer, the plot and the results table |
+| `tools/` | Bench measurements, the register's SPICE writer, the reader of the flow's reports, the plot and the results table |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `crossings/` | Configuration of the crossing runs of `make crossings`, outside CI |
 | `doc/` | Design notes, the design review, design failures, the crossing runs |
