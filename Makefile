@@ -9,7 +9,7 @@ PYTHON ?= python3
 LEAVES := bandgap bandgap_amp bandgap_startup divider comparator supply_detector delay_timer qualify output_stage
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all deps netlists synth logic layout typical test results crossings clean
+.PHONY: all deps netlists synth logic flow layout typical test results crossings clean
 
 all: netlists synth layout build/benches/step_limit.spice
 
@@ -40,6 +40,10 @@ build/synth/command_register.spice: build/synth/command_register.json tools/netl
 # Command register bench and reset test in Icarus
 logic: synth
 	SIGNOFF_DIR=build/logic benches/logic/run.sh
+
+# Command register through the stock flow, routed and timed, in build/flow
+flow:
+	env -u SIGNOFF_DIR flow/run.sh
 
 # Threshold core layout from its Magic script, and its picture
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
