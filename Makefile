@@ -9,7 +9,7 @@ PYTHON ?= python3
 LEAVES := bandgap bandgap_amp bandgap_startup divider comparator supply_detector delay_timer qualify output_stage
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all deps netlists synth logic flow layout typical test results crossings clean
+.PHONY: all deps netlists synth logic flow layout typical test results crossings wake-records clean
 
 all: netlists synth layout build/benches/step_limit.spice
 
@@ -95,6 +95,13 @@ crossings: all build/crossings/supply_detector_top.spice build/crossings/supply_
 	  signoff sim crossings/crossings.toml $$bench --corner ss_cold --samples 0 \
 	    -D detector=build/crossings/supply_detector_$$trip.spice 2>&1 | tee -a build/crossings/detector_$$trip.txt; \
 	done; done
+
+# Model through long duty-cycled wake sequences, outside CI; PARAMS names a model run's leoset_params.svh
+WAKE_CYCLES := 10000
+WAKE_SEED := 20261221
+
+wake-records:
+	$(PYTHON) tools/wake_records.py --cycles $(WAKE_CYCLES) --seed $(WAKE_SEED) $(if $(PARAMS),--params $(PARAMS) --out build/wake_records/$(notdir $(patsubst %/,%,$(dir $(PARAMS)))),)
 
 # Project tests
 test: deps all
