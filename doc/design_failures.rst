@@ -319,3 +319,48 @@ Stale layout in a simulation
    A ``signoff sim`` after a merge read an old GDS and gave a falling threshold of 1.4772 V
    against 1.4603 V. The Makefile removes the GDS before Magic writes it, and ``make layout``
    comes before every run.
+
+Model and its benches
+---------------------
+
+Timers that a short dip did not restart
+   The model's timers were continuous assignments with a delay, which drop a pulse shorter than
+   the delay. A supply dip shorter than the release delay therefore never restarted the release
+   timer, and ``rst_n`` was released 0.4 us after the supply came back. A trial run with a
+   10 us dip to 1.35 V, written beside the logic bench, showed it. Each timer is now a delay
+   that clears at once and restarts on every edge of its clear (``leoset_delay``), and the same
+   dip now gives a release one release delay after the supply returns.
+
+Reference headroom not found at tt
+   The reference deck looked for the supply at which ``vref`` regulates on a ramp up from
+   1.10 V, but at tt the reference still regulated at 1.10 V, so the measure failed and the
+   bench stopped. The ramp now goes down to 0.62 V.
+
+Comparator delay of the input filter
+   Read through 700 kOhm, as in ``comparator_op``, the comparator's delay came out at 2.8 us,
+   which is the source resistance against the input pair's gate capacitance. In the monitor the
+   divider's capacitor CT drives the tap, so the model bench now feeds both inputs through
+   10 kOhm (0.62 us at tt).
+
+Timer deck stopped at ss_cold
+   An ideal 100 nA source into the timer capacitor on a supply ramp from 0 V stopped the
+   transient with "timestep too small" at ss_cold. The deck now starts at the corner's supply.
+
+Detector trip read at 0.34 V at ss_cold
+   Below 0.4 V the detector's output and half the supply differ by microvolts, and the first
+   crossing gave a rising trip of 0.34 V. The deck now takes the last crossing before the supply
+   reaches 1.8 V (1.354 V).
+
+Reset held falsely at wake in the model
+   The first model let the comparator decide only once ``vref`` was within 1% of its final
+   value, 17 us after ``en``, which is after the 11 us settle time, so the model would have
+   asserted reset at every wake. The transistors decide as soon as the comparator's bias is up
+   and ``vref`` rises from below, so ``T_REF_START`` is now the time to 90% of that bias
+   (4.1 us at tt). This was seen in the equations before a wake run.
+
+Wake records counted unknown outputs as releases
+   A first 500-cycle trial counted 44 false releases. Each was ``rst_n`` leaving 0 for unknown
+   as the supply fell below ``VDD_OUT_MIN``, which a ``posedge`` sees. The check now counts only
+   a change to 1. At ff_hot 169 dips while asleep between 0.67 and 0.9 V left ``rst_n`` high,
+   because the detector trips at 0.67 V there. While ``en`` is low only the detector guards,
+   so these are counted apart and given in the wake records.

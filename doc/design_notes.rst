@@ -500,3 +500,87 @@ OPEN), with the extracted core and the other blocks on the schematic:
 
 The early release on the 1 ms ramp at ff_hot is open (design failures, "Reset released at
 1.05 V on a 1 ms ramp at ff, 125 C") and stands in ``signoff/pending``.
+
+Real-number model
+-----------------
+
+``model/leoset.sv`` has the ports of ``leoset``, with ``vdd`` as a real. Its equations follow
+the blocks:
+
+- ``vref = VREF + VREF_LINE * (vdd - 1.46 V)`` once the comparator's bias is up, which takes
+  ``T_REF_START`` after ``en`` with the supply above ``VDD_REF_MIN``.
+- ``tap = K_FALL * vdd`` while released and ``K_RISE * vdd`` while asserted.
+- ``above`` follows ``tap - vref`` against ``OFFSET`` with a band of ``HYST``, after ``T_COMP``.
+- ``ok`` follows the supply against ``TRIP_RISE`` and ``TRIP_FALL``.
+- Each timer runs ``C_TIMER * V_SCHMITT / I`` after its clear falls, with ``I_SETTLE`` or
+  ``I_RELEASE``, and restarts on every clear.
+- The qualification latch is that of the schematic, and ``rst_n`` is unknown below
+  ``VDD_OUT_MIN``, the lowest supply at which the output stage holds it within 10% against
+  10 nA.
+
+The ``model`` bench (``tools/model_bench.py``) runs six block decks from ``benches/model/`` at
+each corner on the schematic leaves, writes ``leoset_params.svh`` into its run folder, runs the
+model in Icarus on the sweep of the ``threshold`` bench, and runs the extracted threshold core
+on the same sweep. No parameter comes from a threshold. The reference is read on a falling
+supply at 1.55 and 1.40 V, the divider at 1.46 V, and the comparator at 1.46 V with that
+corner's ``vref`` and bias current, on a tap ramp of 75 uV/us, the slope of the sweep.
+
+Run: ``signoff sim signoff/leoset.toml model`` on commit d626eb5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter or figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``VREF`` at 1.46 V
+     - 0.35727 V
+     - 0.35670 V
+     - 0.35539 V
+   * - ``K_FALL``, ``K_RISE``
+     - 0.24436, 0.23730
+     - 0.24437, 0.23729
+     - 0.24409, 0.23711
+   * - ``OFFSET``, ``HYST``
+     - -0.49 mV, 0.25 mV
+     - -0.51 mV, 0.24 mV
+     - -2.14 mV, 1.03 mV
+   * - ``T_COMP``
+     - 0.62 us
+     - 0.53 us
+     - 0.77 us
+   * - ``TRIP_RISE``, ``TRIP_FALL``
+     - 1.069 V, 1.028 V
+     - 1.354 V, 1.321 V
+     - 0.711 V, 0.667 V
+   * - Settle and release times
+     - 11.4 us, 27.8 us
+     - 13.4 us, 33.1 us
+     - 9.5 us, 22.8 us
+   * - ``VDD_REF_MIN``, ``VDD_OUT_MIN``
+     - 0.95 V, 0.42 V
+     - 1.15 V, 0.53 V
+     - 0.75 V, 0.29 V
+   * - Falling threshold, model
+     - 1.4594 V
+     - 1.4569 V
+     - 1.4448 V
+   * - Falling threshold, extracted core
+     - 1.4600 V
+     - 1.4577 V
+     - 1.4454 V
+   * - ``threshold_error_mv``
+     - 0.61
+     - 0.77
+     - 0.56
+   * - Hysteresis, model and extracted core
+     - 45.0 and 43.1 mV
+     - 45.0 and 42.5 mV
+     - 47.5 and 44.7 mV
+
+The model's hysteresis lies 2 to 3 mV above the core's, because the comparator's own band
+``HYST`` is read on its own and adds to the taps' difference. The model's falling threshold is
+held to the core's within 10 mV (``model_agreement``), and its hysteresis to the
+specification's 20 to 65 mV (``model_hysteresis``), which catches a slipped trim between the
+taps (fault ``hysteresis_trim_slip``: 6.3 mV at tt in a patched copy).
