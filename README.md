@@ -139,6 +139,21 @@ synthesised netlist, in Icarus (logs in `build/logic`):
 The testbench prints every failed check with what it expected and saw, and `failures` counts them.
 `unknown_outputs` counts the output bits left unknown after reset by either netlist.
 
+The real-number model of the monitor is `model/leoset.sv`, with the ports of `leoset` and
+`vdd` as a real. Its default parameters are those of the typical corner. The `model` bench
+characterises the blocks at each corner, writes the model's parameters into its run folder,
+and compares the model's falling threshold with the extracted threshold core's on the sweep of
+the `threshold` bench (`doc/design_notes.rst`, "Real-number model"). Run it at one corner with:
+
+    signoff sim signoff/leoset.toml model --corner tt
+
+Run the model through 10,000 duty-cycled sleep and wake cycles with supply sags, dips, slow
+and fast ramps and `en` edges from a fixed seed. This is not part of CI, and
+`doc/wake_records.rst` records what it gave. `PARAMS` can name the `leoset_params.svh` of a
+model run at another corner:
+
+    make wake-records
+
 Run each block's shortest bench once at the crossings of the specification's ranges (fast and
 hot at 1.62 V, slow transistors with low resistors, fast transistors with high resistors, and the
 detector's trip moved to either end of its spread at ss, -40 C). This is not part of CI, and
@@ -172,5 +187,6 @@ and prints the detailed-route violations and the worst slack at each corner:
 | `tools/` | Bench measurements, the model bench, the register's SPICE writer, the logic benches' counts, the reader of the flow's reports, the plot and the results table |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `crossings/` | Configuration of the crossing runs of `make crossings`, outside CI |
-| `doc/` | Design notes, the design review, design failures, the crossing runs |
+| `model/` | Real-number model of the monitor, its threshold sweep and its wake sequences |
+| `doc/` | Datasheet, design notes, the design review, design failures, the crossing runs and the wake records |
 | `tests/` | Tests of the scripts, their cases, and the planted faults |
