@@ -158,6 +158,13 @@ module wake_tb;
   integer cycle;
   real level, depth, width;
 
+  // Power down and back up to a new level
+  task automatic power_cycle;
+    power_down(chance(0.5));
+    level = uniform(SUPPLY_MIN, SUPPLY_MAX);
+    power_up(level, chance(0.5));
+  endtask
+
   initial begin
     if ($value$plusargs("cycles=%d", cycles)) ;
     if ($value$plusargs("seed=%d", seed)) ;
@@ -180,11 +187,7 @@ module wake_tb;
         move(level, uniform(1e3, 10e3));
         hold(uniform(10e3, 100e3));
       end
-      if (chance(0.03)) begin
-        power_down(chance(0.5));
-        level = uniform(SUPPLY_MIN, SUPPLY_MAX);
-        power_up(level, chance(0.5));
-      end
+      if (chance(0.03)) power_cycle();
 
       // Wake and stay up
       wake(level);
@@ -203,11 +206,7 @@ module wake_tb;
       end
 
       // Power cycles with en high, on slow and fast ramps
-      if (chance(0.03)) begin
-        power_down(chance(0.5));
-        level = uniform(SUPPLY_MIN, SUPPLY_MAX);
-        power_up(level, chance(0.5));
-      end
+      if (chance(0.03)) power_cycle();
       if (rst_n !== 1'b1) hold(150e3);
     end
 
