@@ -401,3 +401,144 @@ def test_command_line_prints_figures(tmp_path):
     assert done.returncode == 0, done.stderr
     name, _, value = done.stdout.strip().partition(" = ")
     assert name == "response_us" and float(value) == pytest.approx(2.0, abs=0.01)
+
+
+# Dip search
+
+def save_wave(path, wave):
+    names = list(wave)
+    np.savetxt(path, np.column_stack([wave[name] for name in names]), header=" ".join(names), comments="")
+
+
+def dipping(hold, assert_after=None, glitch=None):
+    """Dip from 1.8 V to 1.3 V at 10 us with 1 us edges; reset asserts assert_after the start, or dips to glitch (a share)."""
+    time = timeline(4e-5)
+    vdd = pwl(time, [(0, 1.8), (1e-5, 1.8), (1.1e-5, 1.3), (1.1e-5 + hold, 1.3), (1.2e-5 + hold, 1.8), (4e-5, 1.8)])
+    rst_n = logic(time, vdd, [1e-5 + assert_after] if assert_after else [], start_high=True)
+    if glitch is not None:
+        rst_n = np.where((time > 1.15e-5) & (time < 1.25e-5), glitch * vdd, rst_n)
+    return {"time": time, "vdd": vdd, "rst_n": rst_n, "imon": quiet(time)}
+
+
+def write_dip(folder, kind, hold, wave):
+    save_wave(folder / f"wave_{kind}.txt", wave)
+    (folder / f"checks_{kind}.txt").write_text(f"dip_start 1e-5\nhold {hold}\n")
+
+
+def test_dip_known_answer(tmp_path):
+    write_dip(tmp_path, "assert", 6e-7, dipping(6e-7, assert_after=1.4e-6))
+    write_dip(tmp_path, "clear", 5.8e-7, dipping(5.8e-7, glitch=0.4))
+    figures = measure.dip(str(tmp_path))
+    assert figures["assert_hold_us"] == pytest.approx(0.6)
+    assert figures["assert_response_us"] == pytest.approx(1.4, abs=0.02)
+    assert figures["clear_hold_us"] == pytest.approx(0.58)
+    assert figures["clear_low_pct"] == pytest.approx(40.0, abs=0.1)
+
+
+def test_dip_asserting_at_no_hold_needs_no_clear_run(tmp_path):
+    write_dip(tmp_path, "assert", 0, dipping(0, assert_after=0.9e-6))
+    figures = measure.dip(str(tmp_path))
+    assert figures["assert_hold_us"] == 0
+    assert "clear_hold_us" not in figures
+
+
+def test_dip_needs_the_clear_run(tmp_path):
+    write_dip(tmp_path, "assert", 6e-7, dipping(6e-7, assert_after=1.4e-6))
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.dip(str(tmp_path))
+
+
+@pytest.mark.parametrize("assert_run, clear_run", [
+    ((6e-7, None, None), (5.8e-7, None, 0.4)),
+    ((6e-7, 1.4e-6, None), (5.8e-7, 1.2e-6, None)),
+    ((6e-7, 1.4e-6, None), (6.2e-7, None, 0.4)),
+])
+def test_dip_refuses_runs_that_contradict_the_search(tmp_path, assert_run, clear_run):
+    for kind, (hold, after, glitch) in (("assert", assert_run), ("clear", clear_run)):
+        write_dip(tmp_path, kind, hold, dipping(hold, assert_after=after, glitch=glitch))
+    with pytest.raises(measure.MeasureError):
+        measure.dip(str(tmp_path))
+
+
+def test_dip_needs_a_release_before_the_dip(tmp_path):
+    wave = dipping(6e-7, assert_after=1.4e-6)
+    wave["rst_n"] = np.zeros(wave["time"].shape)
+    write_dip(tmp_path, "assert", 6e-7, wave)
+    with pytest.raises(measure.MeasureError, match="not released"):
+        measure.dip(str(tmp_path))
+
+
+# Supply current against the supply
+
+def staircase(currents, drift=0.0):
+    """Two levels of 100 us, en high for the first 60 us of each; currents[(level, en)] in A, drift in A/s."""
+    time = timeline(2e-4)
+    vdd = pwl(time, [(0, 1.0), (9.9e-5, 1.0), (1e-4, 1.8), (2e-4, 1.8)])
+    enabled = ((time % 1e-4) < 6e-5)
+    en = np.where(enabled, vdd, 0.0)
+    imon = np.zeros(time.shape)
+    for (level, state), current in currents.items():
+        chosen = (np.abs(vdd - level) < 1e-6) & (enabled == (state == "on"))
+        imon[chosen] = current + drift * time[chosen]
+    rst_n = np.where(time > 1.3e-4, vdd, 0.0)
+    checks = [["on", "1.00", "2e-5", "6e-5"], ["off", "1.00", "7e-5", "9.9e-5"],
+              ["on", "1.80", "1.2e-4", "1.6e-4"], ["off", "1.80", "1.7e-4", "1.99e-4"]]
+    return {"time": time, "vdd": vdd, "rst_n": rst_n, "en": en, "imon": imon}, checks
+
+
+CURRENTS = {(1.0, "on"): 3e-6, (1.0, "off"): 0.1e-6, (1.8, "on"): 8e-6, (1.8, "off"): 0.15e-6}
+
+
+def test_supply_points_known_answer():
+    points = measure.supply_points(*staircase(CURRENTS))
+    found = {(point["vdd_v"], point["en"]): point for point in points}
+    assert found[(1.8, "on")]["idd_ua"] == pytest.approx(8.0, rel=1e-3)
+    assert found[(1.8, "off")]["idd_ua"] == pytest.approx(0.15, rel=1e-3)
+    assert found[(1.0, "on")]["idd_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert found[(1.0, "on")]["rst_n"] == "asserted"
+    assert found[(1.8, "on")]["rst_n"] == "released"
+    assert measure.point_name(found[(1.8, "off")]) == "idd_off_1p80_ua"
+
+
+def test_average_weighs_by_time_not_by_sample():
+    time = np.concatenate([np.linspace(0, 1e-6, 1001), np.linspace(1.1e-6, 2e-6, 10)])
+    values = np.where(time < 1e-6 + 1e-12, 1.0, 3.0)
+    assert measure.average(time, values, 0, 2e-6) == pytest.approx(2.0, abs=0.06)
+
+
+def test_supply_points_refuse_an_unsettled_current():
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.supply_points(*staircase(CURRENTS, drift=0.01))
+
+
+def test_supply_points_check_en_and_the_level():
+    wave, checks = staircase(CURRENTS)
+    with pytest.raises(measure.MeasureError, match="en is at"):
+        measure.supply_points(wave, [["off", "1.00", "2e-5", "6e-5"]])
+    with pytest.raises(measure.MeasureError, match="supply averages"):
+        measure.supply_points(wave, [["on", "1.10", "2e-5", "6e-5"]])
+
+
+@pytest.mark.parametrize("line", [["on", "1.00", "2e-5"], ["up", "1.00", "2e-5", "6e-5"], ["on", "one", "2e-5", "6e-5"]])
+def test_supply_points_refuse_a_garbled_window(line):
+    wave, _ = staircase(CURRENTS)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_points(wave, [line])
+
+
+def test_supply_current_writes_its_table(tmp_path):
+    wave, checks = staircase(CURRENTS)
+    save_wave(tmp_path / "wave.txt", wave)
+    (tmp_path / "checks.txt").write_text("\n".join(" ".join(words) for words in checks) + "\n")
+    figures = measure.supply_current(str(tmp_path))
+    assert figures["idd_en_1p00_ua"] == pytest.approx(3.0, rel=1e-3)
+    lines = (tmp_path / "supply_current.csv").read_text().split()
+    assert lines[0] == "vdd_v,en,idd_ua,rst_n"
+    level, state, current, reset = lines[3].split(",")
+    assert (level, state, reset) == ("1.800", "on", "released")
+    assert float(current) == pytest.approx(8.0, rel=1e-3)
+
+
+def test_supply_current_fails_without_its_wave(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.supply_current(str(tmp_path))

@@ -115,6 +115,15 @@ def window(time, start, stop):
     return inside
 
 
+def average(time, values, start, stop):
+    """Time average over [start, stop] by trapezoids, since the samples are not evenly spaced."""
+    window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate([[start], time[inside], [stop]])
+    levels = np.concatenate([[value_at(time, values, start)], values[inside], [value_at(time, values, stop)]])
+    return float(np.sum(np.diff(moments) * 0.5 * (levels[1:] + levels[:-1])) / (stop - start))
+
+
 def last_moment(time, values, level, below, start, stop):
     """Last moment in [start, stop] at which values lie below level (or not below it), interpolated; start where never."""
     window(time, start, stop)
@@ -302,17 +311,118 @@ def power_cycle(wave, checks):
     return {"frame_errors": errors, "checks": checked}
 
 
+# Datasheet benches
+
+def dip_run(wave, checks):
+    """Hold, lowest reset level in % of the supply from the dip's start to the end, and the time to assertion (nan if none)."""
+    check_supply(wave)
+    time, vdd, rst_n = wave["time"], signal(wave, "vdd"), signal(wave, "rst_n")
+    start, hold = setting(checks, "dip_start"), setting(checks, "hold")
+    require_release(time, vdd, rst_n, start, "before the dip")
+    share = share_of_supply(rst_n, vdd)
+    inside = window(time, start, time[-1])
+    asserted = crossings(time, share, 10.0, "fall", start)
+    return hold, float(np.min(share[inside])), (asserted[0] - start if asserted else math.nan)
+
+
+def dip(folder):
+    """Check the dip search on the two runs its deck kept: the shortest hold that asserted reset and the longest that did not."""
+    hold, low, response = dip_run(read_wave(os.path.join(folder, "wave_assert.txt")),
+                                  read_checks(os.path.join(folder, "checks_assert.txt")))
+    if math.isnan(response):
+        raise MeasureError(f"the dip held {hold * US:.4g} us, kept as asserting, leaves rst_n at {low:.3g}% of the supply")
+    figures = {"assert_hold_us": hold * US, "assert_response_us": response * US}
+    clear_paths = [os.path.join(folder, name) for name in ("wave_clear.txt", "checks_clear.txt")]
+
+    # Expect no clear run where a dip with no hold already asserts
+    if hold == 0 and not any(os.path.exists(path) for path in clear_paths):
+        return figures
+    clear_hold, clear_low, clear_response = dip_run(read_wave(clear_paths[0]), read_checks(clear_paths[1]))
+    if not math.isnan(clear_response):
+        raise MeasureError(f"the dip held {clear_hold * US:.4g} us, kept as clear, takes rst_n below 10% of the supply")
+    if clear_hold >= hold:
+        raise MeasureError(f"the clear hold of {clear_hold * US:.4g} us is not shorter than the asserting one of {hold * US:.4g} us")
+    return figures | {"clear_hold_us": clear_hold * US, "clear_low_pct": clear_low}
+
+
+def reset_state(share):
+    if share > 90.0:
+        return "released"
+    return "asserted" if share < 10.0 else "between"
+
+
+def supply_points(wave, checks):
+    """Average supply current of the monitor over each window 'on|off LEVEL START STOP' of a staircase, en high or low."""
+    check_supply(wave)
+    time, vdd, rst_n, en, current = (signal(wave, name) for name in ("time", "vdd", "rst_n", "en", "imon"))
+    points, seen = [], set()
+    for words in checks:
+        if len(words) != 4 or words[0] not in ("on", "off"):
+            raise MeasureError(f"not a window 'on|off LEVEL START STOP': {' '.join(words)}")
+        try:
+            level, start, stop = (float(word) for word in words[1:])
+        except ValueError:
+            raise MeasureError(f"not a window of numbers: {' '.join(words)}") from None
+        if (words[0], level) in seen:
+            raise MeasureError(f"two windows {words[0]} at {level:g} V")
+        seen.add((words[0], level))
+        within_run(time, stop)
+
+        # Check the conditions of the window
+        supply = average(time, vdd, start, stop)
+        if abs(supply - level) > 0.005:
+            raise MeasureError(f"the supply averages {supply:.4g} V in the window of {level:g} V")
+        enabled = 100.0 * average(time, en, start, stop) / supply
+        if (words[0] == "on" and enabled < 90.0) or (words[0] == "off" and enabled > 10.0):
+            raise MeasureError(f"en is at {enabled:.3g}% of the supply in the window {words[0]} at {level:g} V")
+
+        # Average in two halves, which must agree
+        middle = 0.5 * (start + stop)
+        first, second = average(time, current, start, middle), average(time, current, middle, stop)
+        mean = 0.5 * (first + second)
+        if abs(first - second) > 0.02 * abs(mean) + 1e-9:
+            raise MeasureError(f"the current {words[0]} at {level:g} V moves from {first * US:.4g} to {second * US:.4g} uA "
+                               "within its window: not settled")
+        state = reset_state(value_at(time, share_of_supply(rst_n, vdd), stop))
+        points.append({"vdd_v": level, "en": words[0], "idd_ua": mean * US, "rst_n": state})
+    if not points:
+        raise MeasureError("the checks file holds no window")
+    return points
+
+
+def point_name(point):
+    return f"idd_{'en' if point['en'] == 'on' else 'off'}_{point['vdd_v']:.2f}_ua".replace(".", "p")
+
+
+def write_points(path, points):
+    with open(path, "w") as stream:
+        stream.write("vdd_v,en,idd_ua,rst_n\n")
+        for point in points:
+            stream.write(f"{point['vdd_v']:.3f},{point['en']},{point['idd_ua']:.6g},{point['rst_n']}\n")
+
+
+def supply_current(folder):
+    """Supply current at each level, en high and low, printed and written to supply_current.csv beside the run."""
+    points = supply_points(read_wave(os.path.join(folder, "wave.txt")), read_checks(os.path.join(folder, "checks.txt")))
+    write_points(os.path.join(folder, "supply_current.csv"), points)
+    return {point_name(point): point["idd_ua"] for point in points}
+
+
 FIGURES = {"threshold": threshold, "ramp": ramp, "held": held, "brownout": brownout, "supply_step": supply_step, "wake": wake, "power_cycle": power_cycle}
+RUN_FIGURES = {"dip": dip, "supply_current": supply_current}
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in FIGURES:
-        sys.exit(f"usage: measure.py {'|'.join(FIGURES)} [FOLDER]")
+    if len(argv) not in (2, 3) or argv[1] not in (*FIGURES, *RUN_FIGURES):
+        sys.exit(f"usage: measure.py {'|'.join([*FIGURES, *RUN_FIGURES])} [FOLDER]")
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        wave = read_wave(os.path.join(folder, "wave.txt"))
-        checks = read_checks(os.path.join(folder, "checks.txt"))
-        figures = FIGURES[argv[1]](wave, checks)
+        if argv[1] in RUN_FIGURES:
+            figures = RUN_FIGURES[argv[1]](folder)
+        else:
+            wave = read_wave(os.path.join(folder, "wave.txt"))
+            checks = read_checks(os.path.join(folder, "checks.txt"))
+            figures = FIGURES[argv[1]](wave, checks)
     except MeasureError as error:
         sys.exit(f"measure {argv[1]}: {error}")
     for name, value in figures.items():
