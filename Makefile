@@ -9,7 +9,7 @@ PYTHON ?= python3
 LEAVES := bandgap bandgap_amp bandgap_startup divider comparator supply_detector delay_timer qualify output_stage
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all deps netlists synth layout typical test results crossings clean
+.PHONY: all deps netlists synth layout typical test results crossings datasheet-benches datasheet-plots clean
 
 all: netlists synth layout build/benches/step_limit.spice
 
@@ -87,6 +87,31 @@ crossings: all build/crossings/supply_detector_top.spice build/crossings/supply_
 	  signoff sim crossings/crossings.toml $$bench --corner ss_cold --samples 0 \
 	    -D detector=build/crossings/supply_detector_$$trip.spice 2>&1 | tee -a build/crossings/detector_$$trip.txt; \
 	done; done
+
+# Datasheet benches, outside CI: each run's printed figures, cells and tables go to build/datasheet
+DATASHEET_RUNS := dip:tt dip:ss_cold dip:ff_hot current_supply:tt \
+  detector_sweep:tt detector_sweep:ss_cold detector_sweep:ff_hot
+
+datasheet-benches: all
+	@rm -rf build/datasheet
+	@mkdir -p build/datasheet
+	@for run in $(DATASHEET_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run#*:}; place=build/datasheet/$$bench/$$corner; \
+	  echo "== $$bench $$corner"; mkdir -p $$place; start=$$(date +%s); \
+	  signoff sim signoff/leoset.toml $$bench --corner $$corner --samples 0 > $$place/printed.txt 2>&1; \
+	  status=$$?; cat $$place/printed.txt; \
+	  echo "$$bench $$corner $$(( $$(date +%s) - start )) s" | tee -a build/datasheet/times.txt; \
+	  [ $$status -eq 0 ] || { echo "$$bench at $$corner failed"; exit 1; }; \
+	  folder=build/signoff/leoset.sim.$$bench/spec/$$bench/$$corner; \
+	  cp $$folder/cells.spice $$place/ || exit 1; \
+	  for file in $$folder/*.csv; do [ ! -e $$file ] || cp $$file $$place/ || exit 1; done; \
+	  grep "^$$bench $$corner: " $$place/printed.txt >> build/datasheet/figures.txt || exit 1; \
+	done
+
+# Datasheet plots from a whole sign-off run's spec folder and the datasheet benches
+datasheet-plots: deps
+	@test -n "$(RUN)" || { echo "datasheet-plots needs RUN=<spec folder of a whole sign-off run>"; exit 1; }
+	$(PYTHON) tools/datasheet_plots.py $(RUN) build/datasheet doc
 
 # Project tests
 test: deps all

@@ -138,6 +138,17 @@ detector's trip moved to either end of its spread at ss, -40 C). This is not par
 
     make crossings
 
+The datasheet's figures that no row of the specification holds come from benches run by hand,
+also outside CI: the shortest dip to 1.30 V that asserts reset (`dip`, at the three corners), the
+supply current from 0.6 V to 1.98 V with `en` high and low (`current_supply`, at tt), and the
+detector's trip points (`detector_sweep`, at the three corners). The first command runs them one
+after another and leaves their printed figures, run times and tables in `build/datasheet/`. The
+second draws the datasheet's plots into `doc/` from those runs and from the spec folder of a whole
+sign-off run:
+
+    make datasheet-benches
+    make datasheet-plots RUN=build/signoff/leoset/spec
+
 The threshold core is drawn by `layout/threshold_core.tcl` in Magic. `make layout` writes
 `build/layout/threshold_core.gds` and its picture (`doc/threshold_core_layout.png` is a copy), and
 `signoff run signoff/threshold_core.toml` checks the drawn core on its own: DRC, LVS, extraction
@@ -152,7 +163,7 @@ and its falling threshold at the three corners.
 | `layout/` | Magic script that draws the threshold core |
 | `rtl/`, `synth/` | Command register and its synthesis script |
 | `benches/` | ngspice decks of the specification's rows, and `blocks/` for the leaves |
-| `tools/` | Bench measurements, the register's SPICE writer, the plot and the results table |
+| `tools/` | Bench measurements, the register's SPICE writer, the plots and the results table |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `crossings/` | Configuration of the crossing runs of `make crossings`, outside CI |
 | `doc/` | Design notes, the design review, design failures, the crossing runs |
