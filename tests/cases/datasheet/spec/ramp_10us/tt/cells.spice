@@ -1,0 +1,7 @@
+* The cells of bench ramp_10us
+* threshold_core, extracted by Magic
+.subckt threshold_core vdd vss
+.ends
+* qualify
+.subckt qualify vdd vss
+.ends
