@@ -89,7 +89,7 @@ crossings: all build/crossings/supply_detector_top.spice build/crossings/supply_
 	done; done
 
 # Datasheet benches, outside CI: each run's printed figures, cells and tables go to build/datasheet
-DATASHEET_RUNS := dip:tt dip:ss_cold dip:ff_hot current_supply:tt \
+DATASHEET_RUNS := current_supply:tt dip:tt dip:ss_cold dip:ff_hot \
   detector_sweep:tt detector_sweep:ss_cold detector_sweep:ff_hot
 
 datasheet-benches: all
