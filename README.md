@@ -140,7 +140,7 @@ detector's trip moved to either end of its spread at ss, -40 C). This is not par
 
 The datasheet's figures that no row of the specification holds come from benches run by hand,
 also outside CI: the shortest dip to 1.30 V that asserts reset (`dip`, at the three corners), the
-supply current from 0.6 V to 1.98 V with `en` high and low (`current_supply`, at tt), and the
+supply current from 0.9 V to 1.98 V with `en` high and low (`current_supply`, at tt), and the
 detector's trip points (`detector_sweep`, at the three corners). The first command runs them one
 after another and leaves their printed figures, run times and tables in `build/datasheet/`. The
 second draws the datasheet's plots into `doc/` from those runs and from the spec folder of a whole
