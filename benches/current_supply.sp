@@ -2,8 +2,8 @@ Leoset supply current against the supply
 
 .include whole.spice
 
-* Staircase from 0.9 V to 1.98 V, each level held 400 us. Below 0.9 V the reference starts
-* over hundreds of microseconds, so the current there has no settled value.
+* Staircase from 0.9 V to 1.98 V, each level held 400 us. At 0.8 V the reference was still
+* starting 150 us after en, so the current there has no settled value.
 vsup sup 0 PWL(0 0 20u 0.9 419u 0.9 420u 1 819u 1 820u 1.1 1219u 1.1 1220u 1.2 1619u 1.2 1620u 1.3
 + 2019u 1.3 2020u 1.4 2419u 1.4 2420u 1.48 2819u 1.48 2820u 1.55 3219u 1.55 3220u 1.62 3619u 1.62 3620u 1.7 4019u 1.7 4020u 1.8
 + 4419u 1.8 4420u 1.9 4819u 1.9 4820u 1.98 5220u 1.98)
