@@ -93,7 +93,8 @@ def test_script_fails_on_a_missing_column(tmp_path):
     assert "no column rst_n" in done.stderr
 
 
-def test_script_fails_without_the_current_table(tmp_path):
+def test_script_fails_without_the_current_table_and_writes_nothing(tmp_path):
     done = run_script(SPEC, str(tmp_path), str(tmp_path))
     assert done.returncode != 0
     assert "supply_current.csv is missing" in done.stderr
+    assert not list(tmp_path.glob("*.png"))

@@ -110,13 +110,12 @@ def columns(wave, path, names):
 # Plots
 
 def save(figure, path):
-    figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
     print(f"wrote {path}")
 
 
-def threshold_fall(spec_path, image_path):
+def threshold_fall(spec_path):
     values = pick(os.path.join(spec_path, "values.csv"), "threshold_fall", CORNERS)
     low, high = limits("threshold_fall")
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
@@ -135,10 +134,11 @@ def threshold_fall(spec_path, image_path):
     axis.set_title(f"threshold, {'/'.join(map(str, counts))} mismatch samples per corner, "
                    f"{netlist(spec_path, 'threshold')}", fontsize=10)
     axis.grid(alpha=0.3)
-    save(figure, image_path)
+    figure.tight_layout()
+    return figure
 
 
-def power_up(spec_path, image_path):
+def power_up(spec_path):
     figure, axes = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
     for axis, bench in zip(axes, ("ramp_10us", "ramp_1ms")):
         folder = os.path.join(spec_path, bench, "tt")
@@ -153,10 +153,11 @@ def power_up(spec_path, image_path):
         axis.set_title(f"{bench}, tt, {netlist(spec_path, bench)}", fontsize=9)
         axis.grid(alpha=0.3)
         axis.legend(loc="center right", fontsize=8)
-    save(figure, image_path)
+    figure.tight_layout()
+    return figure
 
 
-def brownout(spec_path, image_path):
+def brownout(spec_path):
     wave_path = os.path.join(spec_path, "brownout", "tt", "wave.txt")
     time, vdd, rst_n = columns(read_wave(wave_path), wave_path, ("time", "vdd", "rst_n"))
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
@@ -167,10 +168,11 @@ def brownout(spec_path, image_path):
     axis.set_title(f"brownout, tt, {netlist(spec_path, 'brownout')}", fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(loc="center right")
-    save(figure, image_path)
+    figure.tight_layout()
+    return figure
 
 
-def supply_current(datasheet_path, image_path):
+def supply_current(datasheet_path):
     points = read_points(os.path.join(datasheet_path, "current_supply", "tt", "supply_current.csv"))
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     for state, label, color in (("on", "en high", "tab:blue"), ("off", "en low", "tab:green")):
@@ -182,7 +184,8 @@ def supply_current(datasheet_path, image_path):
     axis.set_title(f"current_supply, tt, 27 C, {netlist(datasheet_path, 'current_supply')}", fontsize=10)
     axis.grid(alpha=0.3, which="both")
     axis.legend(loc="center right")
-    save(figure, image_path)
+    figure.tight_layout()
+    return figure
 
 
 def main(argv):
@@ -192,12 +195,14 @@ def main(argv):
     try:
         if not os.path.isdir(output):
             raise PlotError(f"{output} is not a folder")
-        threshold_fall(spec_path, os.path.join(output, "threshold_fall.png"))
-        power_up(spec_path, os.path.join(output, "power_up.png"))
-        brownout(spec_path, os.path.join(output, "brownout.png"))
-        supply_current(datasheet_path, os.path.join(output, "supply_current.png"))
+
+        # Draw every plot before writing any, so a missing input leaves the old ones in place
+        figures = {"threshold_fall": threshold_fall(spec_path), "power_up": power_up(spec_path),
+                   "brownout": brownout(spec_path), "supply_current": supply_current(datasheet_path)}
     except (PlotError, MeasureError, TableError) as error:
         sys.exit(f"datasheet plots: {error}")
+    for name, figure in figures.items():
+        save(figure, os.path.join(output, f"{name}.png"))
 
 
 if __name__ == "__main__":
