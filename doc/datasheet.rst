@@ -1,12 +1,14 @@
 Leoset datasheet
 ================
 
-Leoset holds the 1.8 V logic domain in reset from power-up until the supply is above its
-rising threshold and the reference has had headroom and time to settle, and asserts reset again
-on a brown-out. Its active-low output ``rst_n`` loads the command register with the idle frame.
-Every figure here is untrimmed. The threshold core (reference, divider and comparator) is drawn,
-and the whole-circuit figures come from its extracted netlist with the other blocks as
-schematics. The run that made each figure is named beside it.
+Leoset holds the 1.8 V logic domain of the sensor-interface chip in reset from power-up until
+the supply is above its rising threshold and the reference has had headroom and time to settle,
+and asserts reset again on a brown-out. Its active-low output ``rst_n`` loads the chip's 32-bit
+command register with the idle frame. The falling threshold is 1.46 V within ±75 mV, untrimmed,
+for a supply of 1.62 to 1.98 V from -40 to 125 C. The threshold core (reference, divider and
+comparator) is drawn, and you receive it as a Magic script with its extracted netlist checked
+against the schematic. The supply detector, the timers, the qualification logic and the output
+stage are schematics.
 
 Pins
 ----
@@ -29,7 +31,7 @@ Pins
        timers. The detector and the output latch stay powered, so ``rst_n`` keeps its state.
    * - ``rst_n``
      - output
-     - Active-low reset to the command register's flip-flops
+     - Active-low reset to the command register's flip-flops, at ``vdd`` level when released
    * - ``vref``
      - output
      - Reference, for test only, loaded by at most 1 pF
@@ -37,59 +39,52 @@ Pins
 Operation
 ---------
 
-At power-up an LVT NMOS whose gate follows the supply holds ``rst_n`` low from about 0.5 V, so
-no logic has to work yet. When the supply detector reports headroom, the settle timer and the
-release timer start. Every raw "below" of the comparator restarts the release timer. Reset is
-released when headroom, the settle time and the release delay have all been reached and the
-comparator reads "above". While reset is asserted the divider's rising tap is selected, and
-while it is released the falling tap is selected, which gives the hysteresis and keeps a
-starting reference from causing a false reset at wake.
+At power-up an LVT NMOS whose gate follows the supply holds ``rst_n`` low, so no logic has to
+work yet. When the supply detector reports headroom, the settle timer and the release timer
+start. Every "below" of the comparator restarts the release timer, so the release delay counts
+from the last time the supply was seen below the rising threshold. Reset is released when
+headroom, the settle time and the release delay have all been reached and the comparator reads
+"above". While reset is asserted the divider's rising tap is selected, and while it is released
+the falling tap is selected, which gives the hysteresis.
 
-A "below" after the settle time asserts reset at once, and so does a loss of headroom in any
-mode. With ``en`` low the monitor draws only the detector's and the latch's current.
+Once the settle time has run, a "below" asserts reset at once. A loss of headroom asserts it in
+any mode. With ``en`` low the reference, divider, comparator and timers are off and only the
+detector guards the register, so a supply dip is seen only if it falls below the detector's
+falling trip (see below). At wake, ``rst_n`` keeps its state until the settle time has run,
+and from then on the comparator guards again.
 
-Characteristics
----------------
+::
 
-The measured characteristics, with their limits and the corners at which each was run, are in
-the results table of the README, which is written from one whole sign-off run and names it.
-Rows that are not met yet, with their best figures and reasons, are in ``signoff/pending``.
+   vdd     __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   en      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________/‾‾‾‾‾‾‾‾‾‾‾‾
+   rst_n   ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+             |<-tREL->|              |tBO|  |<-tREL->|             |<-tV->|
+           power-up               brown-out             sleep    wake (guarded again)
 
-.. list-table::
-   :header-rows: 1
+``tREL`` is the release delay after the supply crosses the rising threshold, ``tBO`` the
+brown-out response after it crosses the falling threshold, and ``tV`` the time after ``en``
+rises until the output is valid and the comparator guards again.
 
-   * - Condition
-     - Value
-   * - Supply in operation
-     - 1.62 to 1.98 V
-   * - Temperature
-     - -40 to 125 C
-   * - Falling threshold, specification
-     - 1.385 to 1.535 V, untrimmed
-   * - Hysteresis, specification
-     - 20 to 65 mV
-   * - Divider tap ratios, falling and rising
-     - 0.2443 and 0.2373 of the supply
-   * - Reference ``vref``, nominal
-     - 0.355 V
-   * - Release delay, specification
-     - 15 to 60 us after the rising crossing
-   * - Brown-out response, specification
-     - 3 us after the falling crossing of a 1 us step to 1.30 V
-   * - Output valid after ``en``, specification
-     - 25 us at 1.62 V
-   * - Enabled supply current, specification
-     - 12 uA at 1.8 V and 27 C
+.. image:: power_up.png
 
-Command register interface
---------------------------
+Supply and ``rst_n`` on the 10 us and 1 ms power-up ramps at tt, extracted threshold core, from
+the ``ramp_10us`` and ``ramp_1ms`` runs of the whole sign-off of commit 757f087.
+
+.. image:: brownout.png
+
+Supply and ``rst_n`` on a step from 1.8 V to 1.30 V with a 1 us edge at tt, extracted threshold
+core, from the ``brownout`` run of the whole sign-off of commit 757f087.
+
+Command register
+----------------
 
 ``sdin`` is sampled on the rising edge of ``sclk``, most significant bit first. After exactly 32
 data edges, the controller raises ``load`` for a separate 33rd rising edge of ``sclk``. That edge
 shifts and counts no bit, takes the frame if its parity is even and its chip ID matches, and
 clears the bit count. A load after any other number of bits sets ``parity_error`` and keeps the
-stored command. ``load`` must be low on every data edge. The benches clock the register at
-1 MHz, and the register is timed by its flow at 10 MHz.
+stored command. ``load`` must be low on every data edge. ``rst_n`` low loads the idle frame
+(``0xA0000000`` with the default ``CHIP_ID`` and ``CHANNEL_ID``) and clears the shift register
+and the count, also in the middle of a frame. The fields are listed in the README.
 
 ::
 
@@ -98,10 +93,242 @@ stored command. ``load`` must be low on every data edge. The benches clock the r
    load   ______________ ... ____|‾‾‾|__
                                  ^ 33rd edge: frame taken, count cleared
 
-Typical power cycle
--------------------
+The register runs at up to 10 MHz. Drive ``sdin``, ``load`` and the release of ``rst_n`` so
+that they change between 2 and 40 ns after a rising edge of ``sclk``. That is the budget with
+which its flow times it at the slow corner (ss, 1.35 V, -40 C) and the fast corner (ff, 1.95 V,
+-40 C) with a 5% derate.
 
-.. image:: power_cycle_tt.png
+Characteristics
+---------------
 
-Supply and ``rst_n`` at tt in the ``power_cycle`` bench: power-up, a frame written at 1 MHz, a
-step to 1.30 V and back.
+The minimum and maximum are taken over the three corners (tt at 1.8 V and 27 C, ss at 1.62 V
+and -40 C with high resistors and capacitors, ff at 1.98 V and 125 C with low ones) and, where
+named, over 20 mismatch samples at each. The typical figure is tt, the mean of its samples where
+there are samples. Unless another run is named, every figure comes from the whole sign-off of
+commit 757f087 run by CI, and its source is the extracted threshold core with the other blocks as
+schematics. No circuit has changed since that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Falling threshold
+     - 1.428
+     - 1.462
+     - 1.488
+     - V
+     - ``threshold``, 20 samples a corner
+   * - Hysteresis
+     - 41.9
+     - 43.2
+     - 45.9
+     - mV
+     - ``threshold``, 20 samples a corner
+   * - Release delay after the rising crossing, 10 us ramp
+     - 29.1
+     - 33.2
+     - 48.4
+     - us
+     - ``ramp_10us``
+   * - Release delay after the rising crossing, 1 ms ramp, tt and ss_cold
+     - 25.7
+     - 25.7
+     - 31.6
+     - us
+     - ``ramp_1ms``; at ff_hot reset is released early, see below
+   * - Highest reset level from 0.9 V until the release, 10 us ramp
+     -
+     - 0.005
+     - 0.012
+     - % of vdd
+     - ``ramp_10us``
+   * - Brown-out response, 1.8 V to 1.30 V in 1 us, from the 1.535 V crossing
+     - 0.60
+     - 0.75
+     - 1.18
+     - us
+     - ``brownout``
+   * - Hold at 1.30 V that a dip with 1 us edges needs to assert reset
+     - 0
+     - 0
+     - 0.16
+     - us
+     - ``dip`` (see below)
+   * - Output valid after ``en`` at 1.62 V
+     - 12.3
+     - 13.0
+     - 15.4
+     - us
+     - ``wake``
+   * - Supply current, ``en`` high, 1.8 V, 27 C
+     -
+     - 8.16
+     -
+     - uA
+     - ``current``
+   * - Supply current, ``en`` low, 1.8 V, 27 C
+     -
+     - 0.151
+     -
+     - uA
+     - ``current_supply`` (see below)
+   * - Reference ``vref`` after start-up at 1.62 V
+     - 0.352
+     - 0.357
+     - 0.361
+     - V
+     - ``startup``, 5 samples a corner, schematic
+   * - Reference start-up to 1% after ``en`` at 1.62 V
+     - 15.3
+     - 17.4
+     - 17.4
+     - us
+     - ``startup``, schematic
+   * - Phase margin of the reference loop
+     - 62.1
+     - 69.0
+     - 71.7
+     - deg
+     - ``bandgap_loop``, 20 samples a corner, schematic
+   * - Falling threshold of the model less that of the core
+     - 0.56
+     - 0.61
+     - 0.77
+     - mV
+     - ``model``, ``signoff sim`` on commit d626eb5, model against the extracted core
+   * - Register slack at 10 MHz, slow and fast corners
+     - 0.25
+     -
+     - 1.87
+     - ns
+     - ``flow``, ``signoff sim`` on commit 9b473fc, routed netlist
+
+On the 1 ms ramp at ff and 125 C the reference is still in a low-current state when the
+detector reports headroom, and reset is released at about 1.05 V, 247 us before the supply
+crosses the rising threshold. This row of the specification is not met and stands in
+``signoff/pending``. Every other row of the specification is met. Of the stretch figures, the
+threshold's ±40 mV is met and the 5 uA supply current is not.
+
+.. image:: threshold_fall.png
+
+Falling threshold at each corner over 20 mismatch samples, extracted threshold core, whole
+sign-off of commit 757f087.
+
+Guarding while ``en`` is low
+----------------------------
+
+While ``en`` is low the supply detector alone guards the register. It reports headroom above its
+rising trip and withdraws it below its falling trip, and a loss of headroom asserts reset in any
+mode. A supply dip that stays above the falling trip while ``en`` is low leaves ``rst_n`` as it
+was, so you must wake the monitor (and let its settle time run) before you rely on the register
+after a dip in sleep. The trips below come from the ``detector_sweep`` bench, run by ``make
+datasheet-benches`` on commit a19a3a4 at each corner on the detector's schematic alone, which
+ramps its supply from 0 to 1.8 V and back at 1 V/ms through 10 Ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising trip
+     - Falling trip
+     - Hysteresis
+   * - tt
+     - 1.069 V
+     - 1.028 V
+     - 40.7 mV
+   * - ss_cold
+     - 1.355 V
+     - 1.321 V
+     - 33.5 mV
+   * - ff_hot
+     - 0.711 V
+     - 0.667 V
+     - 43.5 mV
+
+At ff_hot the detector reports headroom already at 0.71 V, below the 0.9 V from which the
+specification holds reset asserted on power-up, and from there the comparator and the timers
+alone hold reset on a power-up ramp. On the 1 ms ramp this is where the early release at
+ff_hot comes from (see above).
+
+Brown-out dips
+--------------
+
+A dip of the supply from 1.8 V to 1.30 V with 1 us edges, the brown-out edge of the
+specification, asserts reset at tt and ss_cold even when the supply turns back as soon as it
+reaches 1.30 V. At ff_hot the supply must stay at 1.30 V for 0.16 us, and a hold of 0.14 us left
+``rst_n`` at 99.95% of the supply. The ``dip`` bench, run by hand at each corner on the whole
+circuit with the extracted threshold core, searches the hold by bisection with a fresh power-up
+for each run (``make datasheet-benches`` on commit a19a3a4). Reset counts as asserted once
+``rst_n`` is below 10% of the supply. Dips with faster edges were not searched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Shortest hold at 1.30 V that asserts reset
+     - Longest hold that does not
+     - Reset asserted after the start of the dip
+   * - tt
+     - none needed
+     - none
+     - 1.28 us
+   * - ss_cold
+     - none needed
+     - none
+     - 1.12 us
+   * - ff_hot
+     - 0.16 us
+     - 0.14 us
+     - 1.67 us
+
+Supply current
+--------------
+
+The supply current at 27 C comes from the ``current_supply`` bench, run by ``make
+datasheet-benches`` on commit a19a3a4 at tt on the whole circuit with the extracted threshold
+core. The supply steps from 0.9 V to 1.98 V. At each level ``en`` is high for 150 us and then
+low for 250 us, and the current is averaged over the last 50 us of each part. With ``en`` low,
+``rst_n`` keeps the state it had.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - ``en`` high
+     - ``en`` low
+   * - 1.62 V
+     - 7.87 uA
+     - 0.131 uA
+   * - 1.80 V
+     - 8.16 uA
+     - 0.151 uA
+   * - 1.98 V
+     - 8.48 uA
+     - 0.172 uA
+
+Below the rising threshold reset is asserted and the comparator reads "below", which draws about
+0.8 uA more (8.58 uA at 1.48 V against 7.76 uA at 1.55 V after release). While the timers run
+out at power-up, the slow ramps on their capacitors pass through the Schmitt triggers'
+switching region, which draws crossover current. In the ``brownout`` run at tt of the whole
+sign-off of commit 757f087 the current averages 10 to 13 uA over the 30 us before the release,
+with peaks of 20 to 55 uA. The supply current row of the specification is a settled figure and
+does not include this.
+
+.. image:: supply_current.png
+
+Supply current against the supply with ``en`` high and low, ``current_supply`` at tt.
+
+Layout
+------
+
+.. image:: threshold_core_layout.png
+
+The threshold core as drawn by ``layout/threshold_core.tcl``: the pnp array, the mirrors and
+the amplifier pair in common-centroid arrays, the divider interdigitated with dummies, and the
+comparator pair cross-coupled. ``signoff run signoff/threshold_core.toml`` checks its DRC, its
+LVS against the schematic and its falling threshold on the extracted netlist.

@@ -72,8 +72,11 @@ With the default parameters the idle frame is `0xA0000000`.
 Every figure below comes from the named run of `signoff run signoff/leoset.toml`. The threshold
 core (reference, divider and comparator) is drawn, and every bench that includes it runs on its
 extracted netlist: `threshold`, `ramp_10us`, `ramp_1ms`, `brownout`, `wake`, `current`,
-`power_cycle`, `supply_step` and `between`. The other blocks, and the benches of the reference
-alone (`bandgap_loop`, `startup`), run on the schematic. Each cell gives the worst value of its
+`power_cycle`, `supply_step` and `between`. The `model` bench compares the model, whose
+parameters come from block runs on the schematic leaves, with the extracted core. The other
+blocks, and the benches of the reference alone (`bandgap_loop`, `startup`), run on the
+schematic. The `logic` bench runs the command register in Icarus, and the `flow` bench takes it
+through the stock flow and times the routed netlist. Each cell gives the worst value of its
 corner, and for a row with mismatch samples the range over the samples and how many missed. The
 table is written by `make results RUN="..."` from that run's `build/signoff/leoset/spec/values.csv`.
 Rows that are not met, and parts not built yet, are listed with their reasons in
