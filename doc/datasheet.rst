@@ -75,6 +75,11 @@ the ``ramp_10us`` and ``ramp_1ms`` runs of the whole sign-off of commit 757f087.
 Supply and ``rst_n`` on a step from 1.8 V to 1.30 V with a 1 us edge at tt, extracted threshold
 core, from the ``brownout`` run of the whole sign-off of commit 757f087.
 
+.. image:: power_cycle_tt.png
+
+The whole circuit with the synthesised register at tt: power-up, a frame written at 1 MHz, a
+step to 1.30 V and back, from the ``power_cycle`` run of the whole sign-off of commit 757f087.
+
 Command register
 ----------------
 
