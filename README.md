@@ -76,14 +76,16 @@ extracted netlist: `threshold`, `ramp_10us`, `ramp_1ms`, `brownout`, `wake`, `cu
 parameters come from block runs on the schematic leaves, with the extracted core. The other
 blocks, and the benches of the reference alone (`bandgap_loop`, `startup`), run on the
 schematic. The `logic` bench runs the command register in Icarus, and the `flow` bench takes it
-through the stock flow and times the routed netlist. Each cell gives the worst value of its
+through the stock flow and times the routed netlist. The sign-off reports the netlist of these
+two commands as "configured", as they list no cell. They build their own: the RTL and the
+synthesised netlist in Icarus, and the flow's routed netlist. Each cell gives the worst value of its
 corner, and for a row with mismatch samples the range over the samples and how many missed. The
 table is written by `make results RUN="..."` from that run's `build/signoff/leoset/spec/values.csv`.
 Rows that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`.
 
 <!-- results begin -->
-Run: whole sign-off of commit 757f087 by `.ci/run` in a fresh clone with an empty HOME, 2026-12-21: SIGNOFF OPEN, sign-off 1733 s, CI 1788 s; the same figures as the run of commit ebec0fa that the design notes name. The Netlist column names the drawn cells that each row's bench ran from their extracted layout, as its cells.spice shows, and otherwise the netlist that the run reported. A sample that gave no figure is void and counts as a miss.
+Run: whole sign-off of commit caa6aa5 by `.ci/run` in a fresh clone with an empty HOME, 2026-12-21: SIGNOFF OPEN, sign-off 1841 s, CI 1917 s; every figure of the circuit equals that of the run of commit 757f087 that the datasheet names. The Netlist column names the drawn cells that each row's bench ran from their extracted layout, as its cells.spice shows, and otherwise the netlist that the run reported. A sample that gave no figure is void and counts as a miss.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -102,17 +104,18 @@ Run: whole sign-off of commit 757f087 by `.ci/run` in a fresh clone with an empt
 | function | <= 0 | 0 | 0 | 0 | extracted threshold_core, other blocks schematic | met |
 | bandgap_stability | >= 45 deg | 68.8 | 66.83 | 70.2 | schematic | met |
 | bandgap_startup | <= 20 us | 17.38 | 15.97 | 15.33 | schematic | met |
-| model_agreement | <= 10 mV |  |  |  |  | not measured |
-| logic_bench | <= 0 |  |  |  |  | not measured |
-| logic_reset | <= 0 |  |  |  |  | not measured |
-| logic_routing | <= 0 |  |  |  |  | not measured |
-| logic_slack_slow | >= 0 ns |  |  |  |  | not measured |
-| logic_slack_fast | >= 0 ns |  |  |  |  | not measured |
+| model_agreement | <= 10 mV | 0.6085 | 0.7723 | 0.5582 | extracted threshold_core, other blocks schematic | met |
+| logic_bench | <= 0 | 0 |  |  | configured | met |
+| logic_reset | <= 0 | 0 |  |  | configured | met |
+| logic_routing | <= 0 | 0 |  |  | configured | met |
+| logic_slack_slow | >= 0 ns | 1.867 |  |  | configured | met |
+| logic_slack_fast | >= 0 ns | 0.25 |  |  | configured | met |
 | startup_vref_window | 0.3 to 0.4 V | 0.3612 (0.3536 to 0.3612, 5 of 5 samples) | 0.3605 (0.3529 to 0.3605, 5 of 5 samples) | 0.3594 (0.3519 to 0.3594, 5 of 5 samples) | schematic | met |
 | bandgap_stability_samples | >= 45 deg | 65.72 (65.72 to 71.03, 20 of 20 samples) | 62.12 (62.12 to 70.3, 20 of 20 samples) | 68.13 (68.13 to 71.65, 20 of 20 samples) | schematic | met |
 | vref_swing | <= 5 mV | 0.9825 (0.9103 to 0.9825, 20 of 20 samples) | 1.245 (1.04 to 1.245, 20 of 20 samples) | 0.8124 (0.679 to 0.8124, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
 | supply_step_no_reset | >= 90 % | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
 | hold_between_thresholds | <= 10 % | 0.02328 |  |  | extracted threshold_core, other blocks schematic | met |
+| model_hysteresis | 20 to 65 mV | 44.97 | 45 | 47.46 | extracted threshold_core, other blocks schematic | met |
 <!-- results end -->
 
 ## Using it
