@@ -101,7 +101,7 @@ WAKE_CYCLES := 10000
 WAKE_SEED := 20261221
 
 wake-records:
-	$(PYTHON) tools/wake_records.py --cycles $(WAKE_CYCLES) --seed $(WAKE_SEED) $(if $(PARAMS),--params $(PARAMS) --out build/wake_records/$(notdir $(patsubst %/,%,$(dir $(PARAMS)))),)
+	$(PYTHON) tools/wake_records.py --cycles $(WAKE_CYCLES) --seed $(WAKE_SEED) $(if $(PARAMS),--params $(PARAMS))
 
 # Datasheet benches, outside CI: each run's printed figures, cells and tables go to build/datasheet
 DATASHEET_RUNS := current_supply:tt dip:tt dip:ss_cold dip:ff_hot \

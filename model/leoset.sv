@@ -17,7 +17,7 @@ module leoset #(
     // Comparator, referred to its input
     parameter real OFFSET      = -0.00049,    // V, tap less vref at the decision
     parameter real HYST        = 0.00025,     // V
-    parameter real T_COMP      = 623.0,       // ns
+    parameter real T_COMP      = 619.0,       // ns
 
     // Supply detector
     parameter real TRIP_RISE   = 1.069,       // V

@@ -109,3 +109,21 @@ def test_model_offset_sign_and_delay(tmp_path):
     # 10 us at 0.3 V/ms lowers the falling decision by 3 mV and raises the rising one by 3 mV
     assert figures["model_fall_v"] == pytest.approx(0.358 / 0.25 - 0.003, abs=1e-4)
     assert figures["model_rise_v"] == pytest.approx(0.358 / 0.24 + 0.003, abs=1e-4)
+
+
+def test_deck_that_sets_a_given_parameter_fails(tmp_path):
+    source = tmp_path / "block.sp"
+    source.write_text("Block title\n.param vref_char=0.357 ibias=0.8u\n.end\n")
+    with pytest.raises(MeasureError, match="sets vref_char itself"):
+        deck_text(str(source), "h.spice", "c.spice", {"vref_char": 0.355, "ibias": 8.7e-7})
+
+
+def test_comparator_deck_takes_the_bench_parameters():
+    text = deck_text(os.path.join(ROOT, "benches", "model", "comparator.sp"), "h.spice", "c.spice",
+                     {"vref_char": 0.355, "ibias": 8.7e-7})
+    assert [line for line in text.splitlines() if line.startswith(".param")] == [".param vref_char=0.355",
+                                                                                 ".param ibias=8.7e-07"]
+
+
+def test_false_operating_point_voids_the_run():
+    assert log_errors('Error: the divider draws 2345.6 uA, a false operating point\n')

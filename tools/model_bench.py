@@ -58,6 +58,9 @@ def deck_text(source, header, netlist, params):
     with open(source) as handle:
         lines = handle.read().splitlines()
     title, body = lines[0], lines[1:]
+    for name in params:
+        if any(re.match(rf"\.param\b.*\b{name}\s*=", line, re.IGNORECASE) for line in body):
+            raise MeasureError(f"{source} sets {name} itself, which would override the bench's value")
     head = [f"* {title}", f".include {header}", f".include {netlist}"]
     head += [f".param {name}={value:.9g}" for name, value in params.items()]
     return "\n".join(head + body) + "\n"
@@ -84,10 +87,15 @@ def simulate(folder, name, source, header, netlist, params=None):
     return log
 
 
+def reference_line(figures):
+    """vref at VDD_CHAR and its slope against the supply, from the falling ramp's two points."""
+    line = (figures["vref_1v55"] - figures["vref_1v40"]) / (1.55 - 1.40)
+    return figures["vref_1v40"] + line * (VDD_CHAR - 1.40), line
+
+
 def model_parameters(figures):
     """Parameters of the model from the block figures."""
-    line = (figures["vref_1v55"] - figures["vref_1v40"]) / (1.55 - 1.40)
-    vref = figures["vref_1v40"] + line * (VDD_CHAR - 1.40)
+    vref, line = reference_line(figures)
     for name in ("ibs_na", "ibr_na", "c_timer_pf", "v_schmitt", "start_us", "delay_ns", "k_fall", "k_rise"):
         if figures[name] <= 0:
             raise MeasureError(f"{name} must be positive: {figures[name]}")
@@ -145,7 +153,9 @@ def run_core(folder, header, netlist):
     source = os.path.join(ROOT, "benches", "threshold.sp")
     with open(source) as handle:
         text = handle.read()
-    text = re.sub(r"^\.include \$ROOT/spice/threshold_core\.spice$", "", text, count=1, flags=re.MULTILINE)
+    text, found = re.subn(r"^\.include \$ROOT/spice/threshold_core\.spice$", "", text, count=1, flags=re.MULTILINE)
+    if not found:
+        raise MeasureError(f"{source} no longer includes the threshold core as the model bench expects")
     core_deck = os.path.join(folder, "threshold.sp")
     with open(core_deck, "w") as handle:
         handle.write(text)
@@ -166,8 +176,7 @@ def main():
         for block, names in BLOCKS.items():
             params = {}
             if block == "comparator":
-                params = {"vref_char": figures["vref_1v40"] + (figures["vref_1v55"] - figures["vref_1v40"])
-                          * (VDD_CHAR - 1.40) / 0.15, "ibias": figures["ibc_na"] * 1e-9}
+                params = {"vref_char": reference_line(figures)[0], "ibias": figures["ibc_na"] * 1e-9}
             log = simulate(folder, block, os.path.join(ROOT, "benches", "model", f"{block}.sp"), header, netlist, params)
             figures.update(read_figures(log, names))
         params = model_parameters(figures)

@@ -52,10 +52,12 @@ def main():
     parser.add_argument("--cycles", type=int, default=10000)
     parser.add_argument("--seed", type=int, default=20261221)
     parser.add_argument("--params", help="leoset_params.svh of a model bench run; the model's defaults otherwise")
-    parser.add_argument("--out", default="build/wake_records")
+    parser.add_argument("--out", help="run folder; build/wake_records/ and the corner of --params otherwise")
     args = parser.parse_args()
     if args.params and os.path.basename(args.params) != "leoset_params.svh":
         sys.exit("wake_records: --params must name a leoset_params.svh")
+    corner = os.path.basename(os.path.dirname(os.path.abspath(args.params))) if args.params else "defaults"
+    args.out = args.out or os.path.join("build", "wake_records", corner)
     print(f"running {args.cycles} wake cycles with seed {args.seed}", flush=True)
     try:
         figures = counts(run(args.out, args.cycles, args.seed, args.params), args.cycles)

@@ -1,8 +1,6 @@
 Model: comparator offset, hysteresis and delay
 
-.param vref_char=0.357 ibias=0.8u
-
-* Supply at 1.46 V, bias from the reference's level
+* Supply at 1.46 V, bias at the reference's level; the model bench gives vref_char and ibias
 vsup vdd 0 pwl(0 0 1u 1.46)
 ven en 0 pwl(0 0 1u 1.46)
 iib vdd ib {ibias}
@@ -20,8 +18,16 @@ xload_p load above vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xload_n load above 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .control
-save above tap_src vref_src
+save above tap_src vref_src vsup#branch
 tran 20n 960u 0 0.5u
+
+* Refuse a false operating point: its poly resistors would draw milliamperes
+let isup = abs(vsup#branch)
+meas tran idd_peak max isup from=5u
+let idd_peak_ua = idd_peak * 1e6
+if idd_peak_ua > 100
+  echo "Error: the comparator draws $&idd_peak_ua uA, a false operating point"
+end
 
 * Switching levels of the tap source both ways
 meas tran vref_level find v(vref_src) at=1u

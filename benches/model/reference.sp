@@ -19,8 +19,16 @@ xlc lc lc 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 cref vref 0 1.2p
 
 .control
-save vdd vref en vmc#branch vms#branch vmr#branch
+save vdd vref en vsup#branch vmc#branch vms#branch vmr#branch
 tran 50n 6120u 0 1u
+
+* Refuse a false operating point: its poly resistors would draw milliamperes
+let isup = abs(vsup#branch)
+meas tran idd_peak max isup from=5u
+let idd_peak_ua = idd_peak * 1e6
+if idd_peak_ua > 100
+  echo "Error: the reference draws $&idd_peak_ua uA, a false operating point"
+end
 
 * Start-up: comparator bias at 90% of its value at 55 us
 meas tran t_en when v(en)=0.81 rise=1
