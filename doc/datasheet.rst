@@ -201,11 +201,11 @@ schematics. No circuit has changed since that run.
      - deg
      - ``bandgap_loop``, 20 samples a corner, schematic
    * - Falling threshold of the model less that of the core
-     - 0.56
      - 0.61
-     - 0.77
+     - 0.61
+     - 1.76
      - mV
-     - ``model``, ``signoff sim`` on commit d626eb5, model against the extracted core
+     - ``model``, ``signoff sim`` on commit 529c68e, model against the extracted core
    * - Register slack at 10 MHz, slow and fast corners
      - 0.25
      -

@@ -364,3 +364,15 @@ Wake records counted unknown outputs as releases
    a change to 1. At ff_hot 169 dips while asleep between 0.67 and 0.9 V left ``rst_n`` high,
    because the detector trips at 0.67 V there. While ``en`` is low only the detector guards,
    so these are counted apart and given in the wake records.
+
+Comparator deck ran at its own defaults
+   The comparator deck kept a ``.param`` line with default values below the one that the model
+   bench writes, and the later line wins in ngspice. The comparator was therefore read at
+   0.357 V and 0.8 uA at every corner, not at that corner's ``vref`` and bias, which put the
+   model 0.56 mV from the core at ff_hot where it is 1.76 mV with the right inputs. The deck now
+   has no defaults, and the model bench stops if a deck sets a parameter that it gives.
+
+Block decks without a check of their operating point
+   The model bench's decks of the reference, divider, comparator and detector, each with
+   res_xhigh_po, printed their figures from any operating point. Each now fails its run when its
+   supply current exceeds 100 uA, against 16 uA at most in a good run.

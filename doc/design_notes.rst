@@ -525,7 +525,7 @@ on the same sweep. No parameter comes from a threshold. The reference is read on
 supply at 1.55 and 1.40 V, the divider at 1.46 V, and the comparator at 1.46 V with that
 corner's ``vref`` and bias current, on a tap ramp of 75 uV/us, the slope of the sweep.
 
-Run: ``signoff sim signoff/leoset.toml model`` on commit d626eb5.
+Run: ``signoff sim signoff/leoset.toml model`` on commit 529c68e.
 
 .. list-table::
    :header-rows: 1
@@ -544,12 +544,12 @@ Run: ``signoff sim signoff/leoset.toml model`` on commit d626eb5.
      - 0.24409, 0.23711
    * - ``OFFSET``, ``HYST``
      - -0.49 mV, 0.25 mV
-     - -0.51 mV, 0.24 mV
-     - -2.14 mV, 1.03 mV
+     - -0.50 mV, 0.23 mV
+     - -2.38 mV, 1.13 mV
    * - ``T_COMP``
      - 0.62 us
-     - 0.53 us
-     - 0.77 us
+     - 0.54 us
+     - 0.74 us
    * - ``TRIP_RISE``, ``TRIP_FALL``
      - 1.069 V, 1.028 V
      - 1.354 V, 1.321 V
@@ -564,22 +564,22 @@ Run: ``signoff sim signoff/leoset.toml model`` on commit d626eb5.
      - 0.75 V, 0.29 V
    * - Falling threshold, model
      - 1.4594 V
-     - 1.4569 V
-     - 1.4448 V
+     - 1.4570 V
+     - 1.4436 V
    * - Falling threshold, extracted core
      - 1.4600 V
      - 1.4577 V
      - 1.4454 V
    * - ``threshold_error_mv``
      - 0.61
-     - 0.77
-     - 0.56
+     - 0.71
+     - 1.76
    * - Hysteresis, model and extracted core
      - 45.0 and 43.1 mV
      - 45.0 and 42.5 mV
-     - 47.5 and 44.7 mV
+     - 47.9 and 44.7 mV
 
-The model's hysteresis lies 2 to 3 mV above the core's, because the comparator's own band
+The model's hysteresis lies 1.9 to 3.2 mV above the core's, because the comparator's own band
 ``HYST`` is read on its own and adds to the taps' difference. The model's falling threshold is
 held to the core's within 10 mV (``model_agreement``), and its hysteresis to the
 specification's 20 to 65 mV (``model_hysteresis``), which catches a slipped trim between the

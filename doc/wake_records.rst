@@ -33,10 +33,10 @@ The checks hold the model to the specification's limits, not to its own threshol
 Records
 -------
 
-Seed 20261221, 10,000 cycles, commit e17879b. The typical run uses the model's default
+Seed 20261221, 10,000 cycles, commit 529c68e. The typical run uses the model's default
 parameters, which are those of the model bench at tt. The other two use the parameter files
 that the model bench wrote at ss_cold and ff_hot (``signoff sim signoff/leoset.toml model`` on
-commit d626eb5, whose model and block decks are those of e17879b). Each run took about 13 s and simulated about 4 s of operation.
+the same commit). Each run took about 13 s and simulated about 4 s of operation.
 
 .. list-table::
    :header-rows: 1
