@@ -85,7 +85,7 @@ Rows that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`.
 
 <!-- results begin -->
-Run: whole sign-off of commit caa6aa5 by `.ci/run` in a fresh clone with an empty HOME, 2026-12-21: SIGNOFF OPEN, sign-off 1841 s, CI 1917 s; every figure of the circuit equals that of the run of commit 757f087 that the datasheet names. The Netlist column names the drawn cells that each row's bench ran from their extracted layout, as its cells.spice shows, and otherwise the netlist that the run reported. A sample that gave no figure is void and counts as a miss.
+Run: whole sign-off of commit dc3a6be by `.ci/run` in a fresh clone with an empty HOME, 2026-12-21: SIGNOFF OPEN, sign-off 1874 s, CI 1947 s; every figure of the circuit equals that of the run of commit 757f087 that the datasheet names. The Netlist column names the drawn cells that each row's bench ran from their extracted layout, as its cells.spice shows, and otherwise the netlist that the run reported. A sample that gave no figure is void and counts as a miss.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ Run: whole sign-off of commit caa6aa5 by `.ci/run` in a fresh clone with an empt
 | function | <= 0 | 0 | 0 | 0 | extracted threshold_core, other blocks schematic | met |
 | bandgap_stability | >= 45 deg | 68.8 | 66.83 | 70.2 | schematic | met |
 | bandgap_startup | <= 20 us | 17.38 | 15.97 | 15.33 | schematic | met |
-| model_agreement | <= 10 mV | 0.6085 | 0.7723 | 0.5582 | extracted threshold_core, other blocks schematic | met |
+| model_agreement | <= 10 mV | 0.6085 | 0.7123 | 1.758 | extracted threshold_core, other blocks schematic | met |
 | logic_bench | <= 0 | 0 |  |  | configured | met |
 | logic_reset | <= 0 | 0 |  |  | configured | met |
 | logic_routing | <= 0 | 0 |  |  | configured | met |
@@ -115,7 +115,7 @@ Run: whole sign-off of commit caa6aa5 by `.ci/run` in a fresh clone with an empt
 | vref_swing | <= 5 mV | 0.9825 (0.9103 to 0.9825, 20 of 20 samples) | 1.245 (1.04 to 1.245, 20 of 20 samples) | 0.8124 (0.679 to 0.8124, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
 | supply_step_no_reset | >= 90 % | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
 | hold_between_thresholds | <= 10 % | 0.02328 |  |  | extracted threshold_core, other blocks schematic | met |
-| model_hysteresis | 20 to 65 mV | 44.97 | 45 | 47.46 | extracted threshold_core, other blocks schematic | met |
+| model_hysteresis | 20 to 65 mV | 44.97 | 44.97 | 47.88 | extracted threshold_core, other blocks schematic | met |
 <!-- results end -->
 
 ## Using it
