@@ -6,7 +6,7 @@ LIB_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_0
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 PYTHON ?= python3
 
-LEAVES := bandgap bandgap_amp bandgap_startup divider comparator supply_detector delay_timer qualify output_stage
+LEAVES := bandgap bandgap_amp bandgap_startup reference_check divider comparator supply_detector delay_timer qualify output_stage
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all deps netlists synth logic flow layout typical test results crossings wake-records datasheet-benches datasheet-plots clean
