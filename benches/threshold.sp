@@ -11,11 +11,11 @@ ren vdd en 10k
 vmon vdd vdd_core 0
 
 * Tap select on the comparator, so the hysteresis is the taps' alone
-xcore vdd_core 0 en above vref above ibs ibr threshold_core
+xcore vdd_core 0 en above vref above ibs ibr refok threshold_core
 cvref vref 0 1p
 
 * Next stages: qualification logic, and both timers held clear
-xqual vdd 0 en vdd 0 0 above sclr rclr fall hold qualify
+xqual vdd 0 en vdd 0 0 above refok sclr rclr fall hold qualify
 xsettle vdd 0 ibs vdd sdone delay_timer
 xrelease vdd 0 ibr vdd rdone delay_timer
 

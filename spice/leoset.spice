@@ -9,7 +9,7 @@
 .subckt leoset vdd vss en rst_n vref
 
 * Reference, divider and comparator
-xcore vdd vss en fall vref above ibs ibr threshold_core
+xcore vdd vss en fall vref above ibs ibr refok threshold_core
 
 * Headroom
 xdetector vdd vss ok supply_detector
@@ -19,7 +19,7 @@ xsettle vdd vss ibs sclr sdone delay_timer
 xrelease vdd vss ibr rclr rdone delay_timer
 
 * Qualification and output latch
-xqualify vdd vss en ok sdone rdone above sclr rclr fall hold qualify
+xqualify vdd vss en ok sdone rdone above refok sclr rclr fall hold qualify
 
 * Reset driver
 xoutput vdd vss hold rst_n output_stage

@@ -12,7 +12,7 @@
 * Banba reference with its amplifier and start-up
 xcore vdd vss vg va vb vq ta tb vref ibc ibs ibr ibn bandgap
 xamp vdd vss ta tb vg ibn bandgap_amp
-xstart vdd vss en refok vg bandgap_startup
+xstart vdd vss en refok va vg bandgap_startup
 
 * Reference check on the drop across R1, tail from the amplifier's bias
 xcheck vdd vss en vb vq ibn refok reference_check

@@ -244,15 +244,18 @@ def test_brownout_needs_a_release_first():
 
 # Supply step inside the range
 
-def stepping(dip=None, depth=0.0):
-    """1.98 V to 1.62 V in 1 us at 20 us; above at the supply, less depth (a share) for 2 us from dip."""
+def stepping(dip=None, depth=0.0, refok_dip=None, refok_depth=0.0):
+    """1.98 V to 1.62 V in 1 us at 20 us; above and refok at the supply, less depth (a share) for 2 us from a dip."""
     time = timeline(8e-5)
     vdd = pwl(time, [(0, 1.98), (2e-5, 1.98), (2.1e-5, 1.62), (8e-5, 1.62)])
     above = vdd.copy()
     if dip is not None:
         above = np.where((time >= dip) & (time < dip + 2e-6), (1.0 - depth) * vdd, above)
+    refok = vdd.copy()
+    if refok_dip is not None:
+        refok = np.where((time >= refok_dip) & (time < refok_dip + 2e-6), (1.0 - refok_depth) * vdd, refok)
     checks = [["step_start", "1.9e-5"], ["hold_end", "7.9e-5"]]
-    return {"time": time, "vdd": vdd, "above": above, "imon": quiet(time)}, checks
+    return {"time": time, "vdd": vdd, "above": above, "refok": refok, "imon": quiet(time)}, checks
 
 
 def test_supply_step_quiet_reset():
@@ -266,6 +269,30 @@ def test_supply_step_reads_a_dip_after_the_step():
 
 def test_supply_step_ignores_a_dip_before_the_step():
     assert measure.supply_step(*stepping(1e-5, 0.5))["low_pct"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_supply_step_reads_refok_apart_from_above():
+    figures = measure.supply_step(*stepping(3e-5, 0.2, refok_dip=4e-5, refok_depth=0.6))
+    assert figures["low_pct"] == pytest.approx(80.0, abs=0.01)
+    assert figures["refok_low_pct"] == pytest.approx(40.0, abs=0.01)
+    figures = measure.supply_step(*stepping(3e-5, 0.6, refok_dip=4e-5, refok_depth=0.2))
+    assert figures["low_pct"] == pytest.approx(40.0, abs=0.01)
+    assert figures["refok_low_pct"] == pytest.approx(80.0, abs=0.01)
+
+
+def test_supply_step_ignores_a_refok_dip_before_the_step():
+    assert measure.supply_step(*stepping(refok_dip=1e-5, refok_depth=0.9))["refok_low_pct"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_supply_step_needs_refok():
+    wave, checks = stepping()
+    del wave["refok"]
+    with pytest.raises(measure.MeasureError):
+        measure.supply_step(wave, checks)
+    wave, checks = stepping()
+    wave["refok"] = np.zeros(wave["time"].shape)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_step(wave, checks)
 
 
 def test_supply_step_needs_above_first():
@@ -283,9 +310,73 @@ def test_supply_step_needs_its_window():
         measure.supply_step(wave, [["step_start", "1.9e-5"], ["hold_end", "2e-4"]])
 
 
+# Reference check on a slow ramp
+
+def ramping(above_between, refok_from, refok_until=None):
+    """0 to 1.62 V in 900 us and held; above high between pairs of supply levels, refok high from a level."""
+    time = timeline(1e-3)
+    vdd = pwl(time, [(0, 0.0), (9e-4, 1.62), (1e-3, 1.62)])
+    at = lambda level: level / 1.62 * 9e-4
+    edges = []
+    for low, high in above_between:
+        edges += [at(low), at(high)]
+    above = logic(time, vdd, edges)
+    refok_edges = [at(refok_from)] + ([at(refok_until)] if refok_until else [])
+    refok = logic(time, vdd, refok_edges)
+    checks = [["hold_end", "9.9e-4"]]
+    return {"time": time, "vdd": vdd, "above": above, "refok": refok, "imon": quiet(time)}, checks
+
+
+def test_refok_ramp_known_answer():
+    # both high from 1.0 V to 1.1 V: 0.1 V at 1.8 V/ms is 55.6 us
+    figures = measure.refok_ramp(*ramping([(0.7, 1.1)], 1.0))
+    assert figures["rise_v"] == pytest.approx(1.0, abs=0.002)
+    assert figures["both_high_us"] == pytest.approx(55.56, abs=0.1)
+
+
+def test_refok_ramp_quiet_when_above_waits():
+    figures = measure.refok_ramp(*ramping([(0.7, 0.9), (1.5, 1.6)], 1.2))
+    assert figures["rise_v"] == pytest.approx(1.2, abs=0.002)
+    assert figures["both_high_us"] == 0.0
+
+
+def test_refok_ramp_takes_the_longest_overlap_in_either_order():
+    # overlaps of 0.02 V (11.1 us) and 0.05 V (27.8 us)
+    first_short = measure.refok_ramp(*ramping([(1.0, 1.02), (1.1, 1.15)], 0.9))
+    first_long = measure.refok_ramp(*ramping([(1.0, 1.05), (1.1, 1.12)], 0.9))
+    assert first_short["both_high_us"] == pytest.approx(27.78, abs=0.1)
+    assert first_long["both_high_us"] == pytest.approx(27.78, abs=0.1)
+
+
+def test_refok_ramp_counts_only_below_1v385():
+    figures = measure.refok_ramp(*ramping([(1.3, 1.5)], 0.9))
+    assert figures["both_high_us"] == pytest.approx(0.085 / 1.62 * 900, abs=0.1)
+
+
+def test_refok_ramp_takes_the_last_rise():
+    wave, checks = ramping([], 0.5, refok_until=0.8)
+    with pytest.raises(measure.MeasureError):
+        measure.refok_ramp(wave, checks)
+    wave["refok"] = logic(wave["time"], wave["vdd"], [0.5 / 1.62 * 9e-4, 0.8 / 1.62 * 9e-4, 1.25 / 1.62 * 9e-4])
+    assert measure.refok_ramp(wave, checks)["rise_v"] == pytest.approx(1.25, abs=0.002)
+
+
+def test_refok_ramp_needs_its_inputs():
+    wave, checks = ramping([], 1.0)
+    del wave["refok"]
+    with pytest.raises(measure.MeasureError):
+        measure.refok_ramp(wave, checks)
+    wave, checks = ramping([], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.refok_ramp(wave, [["hold_end", "2e-3"]])
+    with pytest.raises(measure.MeasureError):
+        measure.refok_ramp(wave, [])
+
+
 # Wake
 
-def waking(settle, late_dip=None):
+def waking(settle, late_dip=None, tau=2e-6, overshoot=0.0):
+    """Wake at 50 us, vref off in sleep and rising with time constant tau, or falling back from a share of overshoot."""
     time = timeline(1.2e-4)
     vdd = pwl(time, [(0, 1.62), (8e-5, 1.62), (8.1e-5, 1.3), (1.2e-4, 1.3)])
     en = logic(time, vdd, [1e-5, 5e-5], start_high=True)
@@ -295,7 +386,10 @@ def waking(settle, late_dip=None):
         edges = [late_dip, late_dip + 1e-6] + edges
     rst_n = logic(time, vdd, edges, start_high=True)
     checks = [["sleep_start", "1e-5"], ["sleep_end", "5e-5"], ["step_start", "7.9e-5"], ["hold_end", "1.15e-4"]]
-    return {"time": time, "vdd": vdd, "en": en, "sdone": sdone, "rst_n": rst_n, "imon": quiet(time)}, checks
+    since = np.maximum(time - 5e-5, 0.0)
+    start = overshoot if overshoot else -1.0
+    vref = np.where(time < 5e-5, 0.0, 0.357 * (1.0 + start * np.exp(-since / tau)))
+    return {"time": time, "vdd": vdd, "en": en, "sdone": sdone, "rst_n": rst_n, "vref": vref, "imon": quiet(time)}, checks
 
 
 def test_wake_valid_is_the_settle_time_when_quiet():
@@ -307,6 +401,40 @@ def test_wake_valid_is_the_settle_time_when_quiet():
 def test_wake_valid_sees_a_false_reset():
     figures = measure.wake(*waking(12e-6, late_dip=7e-5))
     assert figures["valid_us"] == pytest.approx(21.0, abs=0.05)
+
+
+def test_wake_valid_waits_for_the_reference():
+    # 1 % of the final value is reached after tau * ln(100)
+    figures = measure.wake(*waking(12e-6, tau=3e-6))
+    assert figures["vref_us"] == pytest.approx(3.0 * math.log(100.0), abs=0.05)
+    assert figures["valid_us"] == pytest.approx(3.0 * math.log(100.0), abs=0.05)
+    assert figures["settle_us"] == pytest.approx(12.0, abs=0.05)
+
+
+def test_wake_valid_takes_the_later_of_settle_and_reference():
+    early = measure.wake(*waking(16e-6, tau=2e-6))
+    assert early["valid_us"] == pytest.approx(16.0, abs=0.05)
+    assert early["vref_us"] == pytest.approx(2.0 * math.log(100.0), abs=0.05)
+    late = measure.wake(*waking(8e-6, tau=3e-6))
+    assert late["valid_us"] == pytest.approx(3.0 * math.log(100.0), abs=0.05)
+
+
+def test_wake_reference_settling_from_above():
+    # from 5 % above, 1 % is reached after tau * ln(5)
+    figures = measure.wake(*waking(4e-6, tau=4e-6, overshoot=0.05))
+    assert figures["vref_us"] == pytest.approx(4.0 * math.log(5.0), abs=0.05)
+    assert figures["valid_us"] == pytest.approx(4.0 * math.log(5.0), abs=0.05)
+
+
+def test_wake_needs_a_reference():
+    wave, checks = waking(12e-6)
+    del wave["vref"]
+    with pytest.raises(measure.MeasureError):
+        measure.wake(wave, checks)
+    wave, checks = waking(12e-6)
+    wave["vref"] = np.zeros(wave["time"].shape)
+    with pytest.raises(measure.MeasureError):
+        measure.wake(wave, checks)
 
 
 # Power cycle

@@ -239,29 +239,64 @@ def brownout(wave, checks):
 
 
 def supply_step(wave, checks):
-    """Lowest level of the comparator's output, in % of the supply, through a step that stays inside the range."""
+    """Lowest level of the comparator's output and of refok, in % of the supply, through a step that stays inside the range."""
     check_supply(wave)
     time, vdd, above = wave["time"], signal(wave, "vdd"), signal(wave, "above")
+    refok = signal(wave, "refok")
     step, hold_end = setting(checks, "step_start"), setting(checks, "hold_end")
     if value_at(time, share_of_supply(above, vdd), step) < 90.0:
         raise MeasureError("the comparator did not read above before the step")
+    if value_at(time, share_of_supply(refok, vdd), step) < 90.0:
+        raise MeasureError("refok was not high before the step")
     within_run(time, hold_end)
     inside = window(time, step, hold_end)
-    return {"low_pct": float(np.min(share_of_supply(above, vdd)[inside]))}
+    return {"low_pct": float(np.min(share_of_supply(above, vdd)[inside])),
+            "refok_low_pct": float(np.min(share_of_supply(refok, vdd)[inside]))}
+
+
+def refok_ramp(wave, checks):
+    """Supply at which refok last rises, and the longest time that above and refok are both high below 1.385 V."""
+    check_supply(wave)
+    time, vdd = wave["time"], signal(wave, "vdd")
+    above, refok = share_of_supply(signal(wave, "above"), vdd), share_of_supply(signal(wave, "refok"), vdd)
+    hold_end = setting(checks, "hold_end")
+    within_run(time, hold_end)
+    start = first(crossings(time, vdd, 0.3, "rise"), "rise of the supply through 0.3 V")
+    low_end = first(crossings(time, vdd, 1.385, "rise"), "rise of the supply through 1.385 V")
+    if value_at(time, refok, hold_end) < 90.0:
+        raise MeasureError("refok is not high at the end of the hold")
+    rise = last_moment(time, refok, 50.0, True, start, hold_end)
+    both = np.minimum(above, refok) - 50.0
+    longest, since = 0.0, None
+    inside = window(time, start, low_end)
+    for moment, level in zip(time[inside], both[inside]):
+        if level >= 0.0 and since is None:
+            since = moment
+        elif level < 0.0 and since is not None:
+            longest, since = max(longest, moment - since), None
+    if since is not None:
+        longest = max(longest, low_end - since)
+    return {"rise_v": value_at(time, vdd, rise), "both_high_us": longest * US}
 
 
 def wake(wave, checks):
-    """Valid time after enable: the later of the settle time and the last moment reset was not released."""
+    """Valid time after enable: the latest of the settle time, the last moment reset was not released and vref within 1%."""
     check_supply(wave)
     time, vdd, rst_n = wave["time"], signal(wave, "vdd"), signal(wave, "rst_n")
-    en, settled = signal(wave, "en"), signal(wave, "sdone")
+    en, settled, vref = signal(wave, "en"), signal(wave, "sdone"), signal(wave, "vref")
     sleep_start, sleep_end, step, hold_end = (setting(checks, name) for name in ("sleep_start", "sleep_end", "step_start", "hold_end"))
     require_release(time, vdd, rst_n, sleep_start, "before sleep")
     enable = first(crossings(time, en, 0.5 * vdd, "rise", sleep_end - 5e-6, step), "rise of en")
     settle = first(crossings(time, settled, 0.5 * vdd, "rise", enable, step), "end of the settle time")
     last = last_moment(time, share_of_supply(rst_n, vdd), 90.0, True, enable, step)
+    final = value_at(time, vref, step)
+    if not 0.2 < final < 0.6:
+        raise MeasureError(f"vref reads {final:g} V before the step, no reference")
+    error = np.abs(vref - final) - 0.01 * final
+    reference = last_moment(time, error, 0.0, False, enable, step)
     crossing = first(crossings(time, vdd, 1.535, "fall", step, hold_end), "falling crossing of 1.535 V")
-    return {"valid_us": (max(settle, last) - enable) * US, "settle_us": (settle - enable) * US,
+    return {"valid_us": (max(settle, last, reference) - enable) * US, "settle_us": (settle - enable) * US,
+            "vref_us": (reference - enable) * US,
             "armed_response_us": assertion_time(time, vdd, rst_n, crossing, hold_end) * US}
 
 
@@ -408,7 +443,7 @@ def supply_current(folder):
     return {point_name(point): point["idd_ua"] for point in points}
 
 
-FIGURES = {"threshold": threshold, "ramp": ramp, "held": held, "brownout": brownout, "supply_step": supply_step, "wake": wake, "power_cycle": power_cycle}
+FIGURES = {"threshold": threshold, "ramp": ramp, "held": held, "brownout": brownout, "supply_step": supply_step, "refok_ramp": refok_ramp, "wake": wake, "power_cycle": power_cycle}
 RUN_FIGURES = {"dip": dip, "supply_current": supply_current}
 
 

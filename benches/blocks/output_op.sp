@@ -18,7 +18,8 @@ ren en_src en 10k
 rabove above_src above 10k
 rsdone sdone_src sdone 10k
 rrdone rdone_src rdone 10k
-xlogic sup 0 en ok sdone rdone above sclr rclr fall hold qualify
+* refok follows en, as from a running reference
+xlogic sup 0 en ok sdone rdone above en sclr rclr fall hold qualify
 
 * Load the stage with the reset pins and their wiring
 xdut vdd_out 0 hold rst_n output_stage

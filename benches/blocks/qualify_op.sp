@@ -19,7 +19,8 @@ rsdone sdone_src sdone 10k
 rrdone rdone_src rdone 10k
 
 * Load the block with the clear gates and the output stage
-xdut vdd 0 en ok sdone rdone above sclr rclr fall hold qualify
+* refok follows en, as from a running reference
+xdut vdd 0 en ok sdone rdone above en sclr rclr fall hold qualify
 csclr sclr 0 5f
 crclr rclr 0 5f
 cfall fall 0 10f
