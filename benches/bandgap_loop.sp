@@ -8,7 +8,8 @@ ren enin en 10k
 * reference, loop broken between the amplifier output and the mirror gates
 xcore vdd 0 vg va vb vq ta tb vref ibc ibs ibr ibn bandgap
 xamp vdd 0 ta tb ao ibn bandgap_amp
-xstart vdd 0 en va vg bandgap_startup
+xstart vdd 0 en refok vg bandgap_startup
+xcheck vdd 0 en vb vq ibn refok reference_check
 vinj ao vg dc 0 ac 0
 iinj 0 vg dc 0 ac 0
 

@@ -9,7 +9,8 @@ ren enin en 10k
 * reference
 xcore vdd 0 vg va vb vq ta tb vref ibc ibs ibr ibn bandgap
 xamp vdd 0 ta tb vg ibn bandgap_amp
-xstart vdd 0 en va vg bandgap_startup
+xstart vdd 0 en refok vg bandgap_startup
+xcheck vdd 0 en vb vq ibn refok reference_check
 
 * loads: comparator tail diode, timer stand-ins, vref pad and gate
 xlc ibc ibc 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

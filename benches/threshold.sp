@@ -11,8 +11,12 @@ ren vdd en 10k
 vmon vdd vdd_core 0
 
 * Tap select on the comparator, so the hysteresis is the taps' alone
-xcore vdd_core 0 en above vref above ibs ibr threshold_core
+xcore vdd_core 0 en above vref above ibs ibr refok threshold_core
 cvref vref 0 1p
+
+* refok into one gate input of the next stage
+xrefok_p refok_load refok vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrefok_n refok_load refok 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Next stages: qualification logic, and both timers held clear
 xqual vdd 0 en vdd 0 0 above sclr rclr fall hold qualify

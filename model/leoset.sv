@@ -7,8 +7,10 @@ module leoset #(
     parameter real VREF        = 0.35727,     // V, at VDD_CHAR
     parameter real VREF_LINE   = 0.00069,     // V/V
     parameter real VDD_CHAR    = 1.46,        // V, supply of the block runs
-    parameter real VDD_REF_MIN = 0.951,       // V, lowest supply at which vref regulates
-    parameter real T_REF_START = 4089.0,      // ns, from en to the comparator's bias
+    parameter real VDD_REF_MIN = 0.920,       // V, vref within 10% on a slow ramp, near zero below
+    parameter real VDD_REFOK   = 0.915,       // V, refok on a slow ramp
+    parameter real VDD_BIAS_MIN = 0.892,      // V, comparator bias at 10% on a slow ramp
+    parameter real T_REF_START = 4051.0,      // ns, from en to the comparator's bias and refok
 
     // Divider taps
     parameter real K_FALL      = 0.244363,
@@ -48,34 +50,38 @@ module leoset #(
   // Supply detector with hysteresis
   always @(vdd) ok = ok ? (vdd > TRIP_FALL) : (vdd > TRIP_RISE);
 
-  // Reference: comparator biased T_REF_START after en with headroom, and vref rises from below
-  wire headroom = (vdd > VDD_REF_MIN);
-  wire reference_on = en && headroom;
-  wire reference_ready;
-  leoset_delay #(.DELAY(T_REF_START)) reference_start (.run(reference_on), .done(reference_ready));
+  // Comparator bias and refok, each T_REF_START after en with its own headroom
+  wire bias_on = en && (vdd > VDD_BIAS_MIN);
+  wire refok_on = en && (vdd > VDD_REFOK);
+  wire bias_ready, refok;
+  leoset_delay #(.DELAY(T_REF_START)) bias_start (.run(bias_on), .done(bias_ready));
+  leoset_delay #(.DELAY(T_REF_START)) refok_start (.run(refok_on), .done(refok));
 
-  // Divider and comparator
+  // Reference, near zero without headroom as in the core's low-current state
+  always @(vdd) vref = (vdd > VDD_REF_MIN) ? VREF + VREF_LINE * (vdd - VDD_CHAR) : 0.0;
+
+  // Divider and comparator, which reads below while its bias is starved
   wire fall = released;
-  always @(vdd, fall, reference_ready) begin
-    vref = VREF + VREF_LINE * (vdd - VDD_CHAR);
-    tap  = (fall ? K_FALL : K_RISE) * vdd;
-    if (!reference_ready) decision = 1'b0;
+  always @(vdd, vref, fall, bias_ready) begin
+    tap = (fall ? K_FALL : K_RISE) * vdd;
+    if (!bias_ready) decision = 1'b0;
     else if (tap - vref > OFFSET + HYST / 2) decision = 1'b1;
     else if (tap - vref < OFFSET - HYST / 2) decision = 1'b0;
   end
   wire above;
   assign #(T_COMP) above = decision;
 
-  // Settle and release timers, cleared at once, done after their delay
+  // Settle and release timers
   wire settle_clear  = !(en && ok);
-  wire release_clear = !(en && ok && above);
+  wire release_clear = !(en && ok && refok && above);
   wire settle_done, release_done;
   leoset_delay #(.DELAY(T_SETTLE)) settle_timer (.run(!settle_clear), .done(settle_done));
   leoset_delay #(.DELAY(T_RELEASE)) release_timer (.run(!release_clear), .done(release_done));
 
-  // Qualification latch
-  wire set  = en && ok && above && settle_done && release_done;
-  wire trip = en && settle_done && !above;
+  // Qualification latch. Once the settle time has run, a below or a low refok asserts reset at once.
+  // en stays in the trip term because refok and settle_done clear in the same step as en, in either order.
+  wire set  = en && ok && refok && above && settle_done && release_done;
+  wire trip = en && settle_done && (!above || !refok);
   always @(ok, trip, set)
     if (!ok || trip) released = 1'b0;
     else if (set) released = 1'b1;

@@ -58,3 +58,10 @@ def test_short_run_fails():
                                                   "simulated_ms"])
     with pytest.raises(MeasureError, match="1 wakes for 150 cycles"):
         counts(log + "\nwake records finished\n", CYCLES)
+
+
+def test_late_refok_resets_at_wake(tmp_path):
+    # refok 20 us after en, later than the settle time of 11.4 us, so a wake asserts reset
+    figures = records(tmp_path, ".T_REF_START(20000.0)")
+    assert figures["false_assertions"] > 0
+    assert figures["missed_assertions"] == 0

@@ -11,11 +11,13 @@ from measure import MeasureError, read_checks, read_wave, threshold
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD_CHAR = 1.46
+SUPPLY_RAMP_END = 1.62
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 # Figures that each block deck must print
 BLOCKS = {
-    "reference": ["start_us", "ibc_na", "ibs_na", "ibr_na", "vref_1v55", "vref_1v40", "vdd_ref_min"],
+    "reference": ["start_us", "refok_us", "ibc_na", "ibs_na", "ibr_na", "vref_1v55", "vref_1v40"],
+    "reference_ramp": ["vdd_ref_min", "vdd_refok", "vdd_bias_min"],
     "divider": ["k_fall", "k_rise"],
     "comparator": ["offset_mv", "hyst_mv", "delay_ns"],
     "detector": ["trip_rise_v", "trip_fall_v"],
@@ -99,6 +101,9 @@ def model_parameters(figures):
     for name in ("ibs_na", "ibr_na", "c_timer_pf", "v_schmitt", "start_us", "delay_ns", "k_fall", "k_rise"):
         if figures[name] <= 0:
             raise MeasureError(f"{name} must be positive: {figures[name]}")
+    for name in ("vdd_ref_min", "vdd_refok", "vdd_bias_min"):
+        if not 0 < figures[name] <= SUPPLY_RAMP_END:
+            raise MeasureError(f"{name} must lie on the ramp from 0 to {SUPPLY_RAMP_END} V: {figures[name]}")
     if not 0 < figures["trip_fall_v"] < figures["trip_rise_v"]:
         raise MeasureError(f"the detector trips fall at {figures['trip_fall_v']} V and rise at {figures['trip_rise_v']} V")
     return {
@@ -106,6 +111,8 @@ def model_parameters(figures):
         "VREF_LINE": line,
         "VDD_CHAR": VDD_CHAR,
         "VDD_REF_MIN": figures["vdd_ref_min"],
+        "VDD_REFOK": figures["vdd_refok"],
+        "VDD_BIAS_MIN": figures["vdd_bias_min"],
         "T_REF_START": figures["start_us"] * 1e3,
         "K_FALL": figures["k_fall"],
         "K_RISE": figures["k_rise"],
@@ -130,22 +137,33 @@ def write_parameters(folder, params):
         handle.write(f"`define LEOSET_PARAMETERS {items}\n")
 
 
-def run_model(folder):
-    """The model's thresholds on the threshold bench's sweep, in Icarus."""
-    binary = os.path.join(folder, "threshold_tb.vvp")
-    sources = [os.path.join(ROOT, "model", "threshold_tb.sv"), os.path.join(ROOT, "model", "leoset.sv")]
-    print("running the model", flush=True)
+def run_icarus(folder, bench, names, arguments=()):
+    """Compile one testbench of the model with this corner's parameters, run it and read its figures."""
+    binary = os.path.join(folder, f"{bench}.vvp")
+    sources = [os.path.join(ROOT, "model", f"{bench}.sv"), os.path.join(ROOT, "model", "leoset.sv")]
+    print(f"running the model's {bench}", flush=True)
     compile_run = subprocess.run(["iverilog", "-g2012", "-DLEOSET_PARAMS_FILE", "-I", folder, "-o", binary] + sources,
                                  capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise MeasureError(f"iverilog: {compile_run.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", binary], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", binary] + list(arguments), cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    with open(os.path.join(folder, "model.log"), "w") as handle:
+    with open(os.path.join(folder, f"{bench}.log"), "w") as handle:
         handle.write(log)
     if result.returncode != 0 or "error" in log.lower():
-        raise MeasureError("the model's sweep failed, see model.log")
-    return read_figures(log, ["model_fall_v", "model_rise_v", "model_hysteresis_mv"])
+        raise MeasureError(f"the model's {bench} failed, see {bench}.log")
+    return read_figures(log, names)
+
+
+def run_model(folder):
+    """The model's thresholds on the threshold bench's sweep."""
+    return run_icarus(folder, "threshold_tb", ["model_fall_v", "model_rise_v", "model_hysteresis_mv"])
+
+
+def run_ramp(folder, supply):
+    """The model's release after its own rising threshold on a 1 ms ramp to the corner's supply."""
+    return run_icarus(folder, "ramp_tb", ["model_rising_v", "model_release_1ms_us", "model_above_refok_us"],
+                      [f"+vdd={supply:.6g}"])
 
 
 def run_core(folder, header, netlist):
@@ -168,8 +186,11 @@ def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        supply = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         sys.exit(f"model_bench: {missing} is not set")
+    except ValueError:
+        sys.exit(f"model_bench: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']}")
     try:
         # Characterise each block at this corner
         figures = {}
@@ -187,6 +208,9 @@ def main():
         # Compare the model with the transistors on the same sweep
         model = run_model(folder)
         core = run_core(folder, header, netlist)
+
+        # Power the model up on the 1 ms ramp
+        ramp = run_ramp(folder, supply)
     except (MeasureError, OSError) as error:
         sys.exit(f"model_bench: {error}")
     print(f"model_fall_v = {model['model_fall_v']:.6g}")
@@ -194,6 +218,10 @@ def main():
     print(f"model_hysteresis_mv = {model['model_hysteresis_mv']:.6g}")
     print(f"core_hysteresis_mv = {core['hysteresis_mv']:.6g}")
     print(f"threshold_error_mv = {1000 * abs(model['model_fall_v'] - core['fall_v']):.6g}")
+    print(f"refok_us = {figures['refok_us']:.6g}")
+    print(f"model_rising_v = {ramp['model_rising_v']:.6g}")
+    print(f"model_release_1ms_us = {ramp['model_release_1ms_us']:.6g}")
+    print(f"model_above_refok_us = {ramp['model_above_refok_us']:.6g}")
 
 
 if __name__ == "__main__":

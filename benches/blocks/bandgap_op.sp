@@ -8,7 +8,8 @@ ren enin en 10k
 * reference
 xcore vdd 0 vg va vb vq ta tb vref ibc ibs ibr ibn bandgap
 xamp vdd 0 ta tb vg ibn bandgap_amp
-xstart vdd 0 en va vg bandgap_startup
+xstart vdd 0 en refok vg bandgap_startup
+xcheck vdd 0 en vb vq ibn refok reference_check
 
 * loads: comparator tail diode, timer stand-ins, vref pad and gate
 vmc ibc lc 0

@@ -5,7 +5,8 @@ vsup vdd 0 1.46
 ven en 0 1.46
 xcore vdd 0 vg va vb vq ta tb vref ibc ibs ibr ibn bandgap
 xamp vdd 0 ta tb vg ibn bandgap_amp
-xstart vdd 0 en va vg bandgap_startup
+xstart vdd 0 en refok vg bandgap_startup
+xcheck vdd 0 en vb vq ibn refok reference_check
 cref vref 0 1p
 
 * Comparator at its decision, tap held at vref; settle and release timer bias legs loaded by diodes

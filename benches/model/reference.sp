@@ -1,15 +1,16 @@
-Model: reference start-up, line and headroom
+Model: reference start-up and line
 
-* Supply at 1.62 V, down to 0.62 V and back at 0.33 V/ms
-vsup sup 0 pwl(0 0 1u 1.62 60u 1.62 3090u 0.62 6120u 1.62)
+* Supply at 1.62 V, then down at 0.33 V/ms past 1.40 V
+vsup sup 0 pwl(0 0 1u 1.62 60u 1.62 3090u 0.62)
 rsup sup vdd 10
 ven enin 0 pwl(0 0 5u 0 5.1u 1.62)
 ren enin en 10k
 
-* Reference
+* Reference and its check
 xcore vdd 0 vg va vb vq ta tb vref ibc ibs ibr ibn bandgap
 xamp vdd 0 ta tb vg ibn bandgap_amp
-xstart vdd 0 en va vg bandgap_startup
+xstart vdd 0 en refok vg bandgap_startup
+xcheck vdd 0 en vb vq ibn refok reference_check
 
 * Loads: comparator tail diode, timer stand-ins at their mid charge, vref pad
 vmc ibc lc 0
@@ -19,8 +20,8 @@ xlc lc lc 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 cref vref 0 1.2p
 
 .control
-save vdd vref en vsup#branch vmc#branch vms#branch vmr#branch
-tran 50n 6120u 0 1u
+save vdd vref en refok vsup#branch vmc#branch vms#branch vmr#branch
+tran 50n 800u 0 1u
 
 * Refuse a false operating point: its poly resistors would draw milliamperes
 let isup = abs(vsup#branch)
@@ -37,6 +38,15 @@ let bias_on = 0.9 * ibc_start
 meas tran t_bias when vmc#branch=$&bias_on rise=1 from=5u
 let start_us = (t_bias - t_en) * 1e6
 echo "start_us = $&start_us"
+
+* refok after en, checked because a failed meas keeps its old value
+let t_refok = -1
+meas tran t_refok when v(refok)=0.81 rise=1 from=5u
+if t_refok < 0
+  echo "Error: refok did not rise at 1.62 V"
+end
+let refok_us = (t_refok - t_en) * 1e6
+echo "refok_us = $&refok_us"
 
 * Bias currents at 1.62 V
 meas tran ibc_avg avg vmc#branch from=45u to=55u
@@ -56,11 +66,5 @@ meas tran vref_hi find v(vref) at=$&t_hi
 meas tran vref_lo find v(vref) at=$&t_lo
 echo "vref_1v55 = $&vref_hi"
 echo "vref_1v40 = $&vref_lo"
-
-* Headroom on the way up: first entry into 1% of the value at 1.55 V
-let low_band = 0.99 * vref_hi
-meas tran t_ok when v(vref)=$&low_band rise=1 from=3090u
-meas tran vdd_ok find v(vdd) at=$&t_ok
-echo "vdd_ref_min = $&vdd_ok"
 .endc
 .end

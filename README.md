@@ -148,8 +148,9 @@ The testbench prints every failed check with what it expected and saw, and `fail
 The real-number model of the monitor is `model/leoset.sv`, with the ports of `leoset` and
 `vdd` as a real. Its default parameters are those of the typical corner. The `model` bench
 characterises the blocks at each corner, writes the model's parameters into its run folder,
-and compares the model's falling threshold with the extracted threshold core's on the sweep of
-the `threshold` bench (`doc/design_notes.rst`, "Real-number model"). Run it at one corner with:
+compares the model's falling threshold with the extracted threshold core's on the sweep of
+the `threshold` bench, and powers the model up on a 1 ms ramp to time its release
+(`doc/design_notes.rst`, "Real-number model"). Run it at one corner with:
 
     signoff sim signoff/leoset.toml model --corner tt
 
@@ -204,6 +205,6 @@ and prints the detailed-route violations and the worst slack at each corner:
 | `tools/` | Bench measurements, the model bench and wake records, the register's SPICE writer, the logic benches' counts, the reader of the flow's reports, the plots and the results table |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `crossings/` | Configuration of the crossing runs of `make crossings`, outside CI |
-| `model/` | Real-number model of the monitor, its threshold sweep and its wake sequences |
+| `model/` | Real-number model of the monitor, its threshold sweep, its 1 ms ramp and its wake sequences |
 | `doc/` | Datasheet, design notes, the design review, design failures, the crossing runs and the wake records |
 | `tests/` | Tests of the scripts, their cases, and the planted faults |
