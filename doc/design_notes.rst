@@ -507,25 +507,67 @@ Real-number model
 ``model/leoset.sv`` has the ports of ``leoset``, with ``vdd`` as a real. Its equations follow
 the blocks:
 
-- ``vref = VREF + VREF_LINE * (vdd - 1.46 V)`` once the comparator's bias is up, which takes
-  ``T_REF_START`` after ``en`` with the supply above ``VDD_REF_MIN``.
+- ``vref = VREF + VREF_LINE * (vdd - 1.46 V)`` with the supply above ``VDD_REF_MIN``, and 0 V
+  below it, as the core gives it while it is off or in its low-current state.
+- The comparator's bias is up ``T_REF_START`` after ``en`` with the supply above
+  ``VDD_BIAS_MIN``. Without it ``above`` reads low.
+- ``refok`` rises ``T_REF_START`` after ``en`` with the supply above ``VDD_REFOK``, and falls at
+  once when either is lost.
 - ``tap = K_FALL * vdd`` while released and ``K_RISE * vdd`` while asserted.
 - ``above`` follows ``tap - vref`` against ``OFFSET`` with a band of ``HYST``, after ``T_COMP``.
+  Below ``VDD_REF_MIN`` it therefore reads high once the comparator is biased, as on
+  transistors.
 - ``ok`` follows the supply against ``TRIP_RISE`` and ``TRIP_FALL``.
-- Each timer runs ``C_TIMER * V_SCHMITT / I`` after its clear falls, with ``I_SETTLE`` or
-  ``I_RELEASE``, and restarts on every clear.
-- The qualification latch is that of the schematic, and ``rst_n`` is unknown below
-  ``VDD_OUT_MIN``, the lowest supply at which the output stage holds it within 10% against
-  10 nA.
+- The settle timer runs while ``en`` and ``ok`` are high. The release timer runs only while
+  ``en``, ``ok``, ``refok`` and ``above`` are all high. Each is done ``C_TIMER * V_SCHMITT / I``
+  after its start, with ``I_SETTLE`` or ``I_RELEASE``, and restarts whenever its condition
+  falls.
+- Reset is released once both times have run with ``refok`` and ``above`` high. After the settle
+  time a low ``above`` or a low ``refok`` asserts reset at once, and a loss of ``ok`` asserts it
+  in every mode.
+- ``rst_n`` is unknown below ``VDD_OUT_MIN``, the lowest supply at which the output stage holds
+  it within 10% against 10 nA.
 
-The ``model`` bench (``tools/model_bench.py``) runs six block decks from ``benches/model/`` at
-each corner on the schematic leaves, writes ``leoset_params.svh`` into its run folder, runs the
-model in Icarus on the sweep of the ``threshold`` bench, and runs the extracted threshold core
-on the same sweep. No parameter comes from a threshold. The reference is read on a falling
-supply at 1.55 and 1.40 V, the divider at 1.46 V, and the comparator at 1.46 V with that
-corner's ``vref`` and bias current, on a tap ramp of 75 uV/us, the slope of the sweep.
+The ``model`` bench (``tools/model_bench.py``) runs seven block decks from ``benches/model/`` at
+each corner on the schematic leaves and writes ``leoset_params.svh`` into its run folder. No
+parameter comes from a threshold. The reference is read on a falling supply at 1.55 and 1.40 V,
+the divider at 1.46 V, and the comparator at 1.46 V with that corner's ``vref`` and bias current,
+on a tap ramp of 75 uV/us, the slope of the threshold sweep.
 
-Run: ``signoff sim signoff/leoset.toml model`` on commit 529c68e.
+``reference_ramp.sp`` gives the three supplies of the reference's start. It ramps the core, its
+amplifier, start-up and reference check from 0 to 1.62 V in 0.9 ms with ``en`` tied to the supply
+through 10 kOhm, with the loads of ``reference.sp``, and reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Supply on the ramp at which
+   * - ``VDD_REF_MIN``
+     - ``vref`` first comes within 10% of its value at 1.62 V
+   * - ``VDD_REFOK``
+     - ``refok`` crosses half the supply for the last time, rising
+   * - ``VDD_BIAS_MIN``
+     - the comparator's bias leg first carries 10% of its current at 1.62 V
+
+The band for ``VDD_REF_MIN`` is 10%, not 1%, because at ss, -40 C ``vref`` stays 1 to 3% low from
+1.05 to 1.15 V while ``refok`` is already high. The comparator reads that ``vref`` far above the
+tap, so a 1% band would make the model read "above" where the transistors read "below". The timer
+stand-ins follow half the supply below 1 V, so that they cannot feed the core through the
+mirrors' drains. Every measure is preset and checked, because a failed ``meas`` keeps its old
+value, and a supply current above 100 uA voids the run as a false operating point.
+
+The bench then runs the model in Icarus on the sweep of the ``threshold`` bench
+(``model/threshold_tb.sv``), the threshold core on the same sweep, and the model on the supply of
+the ``ramp_1ms`` bench up to the corner's supply (``model/ramp_tb.sv``). On that ramp
+``model_release_1ms_us`` is the time from the crossing of the model's own rising threshold to the
+release of ``rst_n``, and ``model_above_refok_us`` is the longest time with ``refok`` and
+``above`` both high below 1.385 V.
+
+Run: ``signoff sim signoff/leoset.toml model --corner C --schematic`` on commit 733fde2, with tt
+and ss_cold from copies of the configuration under their own names. The drawn threshold core does
+not carry ``refok`` yet and cannot be extracted, so these runs simulate its schematic. The figures
+come from the model, with its parameters from block runs on the schematic leaves.
 
 .. list-table::
    :header-rows: 1
@@ -545,7 +587,7 @@ Run: ``signoff sim signoff/leoset.toml model`` on commit 529c68e.
    * - ``OFFSET``, ``HYST``
      - -0.49 mV, 0.25 mV
      - -0.50 mV, 0.23 mV
-     - -2.38 mV, 1.13 mV
+     - -2.39 mV, 1.16 mV
    * - ``T_COMP``
      - 0.62 us
      - 0.54 us
@@ -558,28 +600,57 @@ Run: ``signoff sim signoff/leoset.toml model`` on commit 529c68e.
      - 11.4 us, 27.8 us
      - 13.4 us, 33.1 us
      - 9.5 us, 22.8 us
-   * - ``VDD_REF_MIN``, ``VDD_OUT_MIN``
-     - 0.95 V, 0.42 V
-     - 1.15 V, 0.53 V
-     - 0.75 V, 0.29 V
+   * - ``VDD_BIAS_MIN``, ``VDD_REFOK``, ``VDD_REF_MIN``
+     - 0.892, 0.915, 0.920 V
+     - 1.007, 1.038, 1.032 V
+     - 0.698, 0.740, 0.752 V
+   * - ``T_REF_START``, and ``refok`` after ``en`` at 1.62 V on transistors
+     - 4.05 us, 5.20 us
+     - 4.52 us, 6.13 us
+     - 3.69 us, 4.29 us
+   * - ``VDD_OUT_MIN``
+     - 0.42 V
+     - 0.53 V
+     - 0.29 V
    * - Falling threshold, model
      - 1.4594 V
      - 1.4570 V
-     - 1.4436 V
-   * - Falling threshold, extracted core
-     - 1.4600 V
+     - 1.4435 V
+   * - Falling threshold, schematic core
+     - 1.4598 V
      - 1.4577 V
-     - 1.4454 V
+     - 1.4436 V
    * - ``threshold_error_mv``
-     - 0.61
-     - 0.71
-     - 1.76
-   * - Hysteresis, model and extracted core
-     - 45.0 and 43.1 mV
-     - 45.0 and 42.5 mV
-     - 47.9 and 44.7 mV
+     - 0.46
+     - 0.75
+     - 0.07
+   * - Hysteresis, model and schematic core
+     - 45.0 and 42.6 mV
+     - 45.0 and 41.8 mV
+     - 48.0 and 46.3 mV
+   * - Rising threshold of the model on the slow ramp
+     - 1.5048 V
+     - 1.5023 V
+     - 1.4920 V
+   * - ``model_release_1ms_us``
+     - 28.1
+     - 33.4
+     - 23.1
+   * - ``model_above_refok_us``
+     - 0
+     - 0
+     - 3.0
 
-The model's hysteresis lies 1.9 to 3.2 mV above the core's, because the comparator's own band
+With the start-up that ends on ``refok``, the core starts on the slow ramp between 0.75 and
+1.03 V at every corner, and ``refok`` rises within 12 mV of ``VDD_REF_MIN``. The model's window
+with ``refok`` and ``above`` both high below 1.385 V is 3.0 us at ff_hot and none elsewhere,
+against 22.8 us of release delay, so its release on the 1 ms ramp comes close to one release delay
+after the rising crossing at every corner (``model_release_1ms``, 15 to 60 us). If the core stays off while
+``refok`` rises, that window grows and the model releases early, as the transistors did. The
+model's ``refok`` comes ``T_REF_START`` after ``en``, 0.6 to 1.6 us before the transistors'. The
+transistors' own ``refok`` still comes 5.2 us or more before the settle time ends.
+
+The model's hysteresis lies 1.7 to 3.2 mV above the core's, because the comparator's own band
 ``HYST`` is read on its own and adds to the taps' difference. The model's falling threshold is
 held to the core's within 10 mV (``model_agreement``), and its hysteresis to the
 specification's 20 to 65 mV (``model_hysteresis``), which catches a slipped trim between the

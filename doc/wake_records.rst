@@ -33,10 +33,13 @@ The checks hold the model to the specification's limits, not to its own threshol
 Records
 -------
 
-Seed 20261221, 10,000 cycles, commit 529c68e. The typical run uses the model's default
-parameters, which are those of the model bench at tt. The other two use the parameter files
-that the model bench wrote at ss_cold and ff_hot (``signoff sim signoff/leoset.toml model`` on
-the same commit). Each run took about 13 s and simulated about 4 s of operation.
+Seed 20261221, 10,000 cycles, commit 733fde2. The records come from the model, with its
+parameters from block runs on the schematic leaves. The typical run (``make wake-records``) uses
+the model's default parameters, which are those of the model bench at tt. The other two use the
+parameter files that the model bench wrote at ss_cold and ff_hot
+(``signoff sim signoff/leoset.toml model --corner C --schematic`` on the same commit, see the
+design notes, "Real-number model"), passed as ``PARAMS``. Each run took about 9 s and simulated
+about 4 s of operation.
 
 .. list-table::
    :header-rows: 1
@@ -93,9 +96,12 @@ reached between 0.67 and 0.9 V left ``rst_n`` high. That is the documented behav
 What the model leaves out
 -------------------------
 
-The model holds the reference's start-up as a delay and its headroom as a supply level, so it
-does not show the transistors' early release on the 1 ms ramp at ff_hot (``signoff/pending``).
-Its valid time is the settle timer alone, 1 to 3 us shorter than the ``wake`` bench's figure on
-transistors, which also holds the logic and the comparator's first decision. The records above
-say that the qualification logic and its timers handle every sequence drawn, on the thresholds
-and delays of the blocks at each corner, and not more.
+The model holds the reference's start-up as a delay, and its headroom, ``refok`` and the
+comparator's bias as supply levels read on a slow ramp. Below ``VDD_REF_MIN`` its ``vref`` is
+0 V, so its comparator reads "above" there as the transistors' does while the core is off, and
+only ``refok`` holds reset. It does not show how far ``vref`` has come between the core's start
+and ``VDD_REF_MIN``, and its ``refok`` comes 0.6 to 1.6 us earlier after ``en`` than the
+transistors'. Its valid time is the settle timer alone, 1 to 3 us shorter than the ``wake``
+bench's figure on transistors, which also holds the logic and the comparator's first decision.
+The records above say that the qualification logic and its timers handle every sequence drawn,
+on the thresholds and delays of the blocks at each corner, and not more.
