@@ -6,16 +6,18 @@ rsup sup vdd 10
 ren vdd en 10k
 
 * Tap select on the comparator
-xcore vdd 0 en above vref above ibs ibr threshold_core
+xcore vdd 0 en above vref above ibs ibr refok threshold_core
 
 * Test load on the reference pin, about 1 pF
 xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1 m=1
 
-* Next stage: the inputs of the qualification logic that above drives
+* Next stage: the inputs of the qualification logic that above and refok drive
 xload_p1 below above vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_n1 below above 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_p2 clear above vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload_n2 clear above 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_p3 refok_n refok vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_n3 refok_n refok 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bias legs of the two timers, each into a diode of kit devices
 xsettle ibs ibs 0 0 sky130_fd_pr__nfet_01v8_lvt l=4 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -613,11 +613,13 @@ mos amp_pair $pfet 25 20 {tail tail nt tail nu tail nu tail nt tail tail} \
 close_row amp_pair 3
 
 # Diodes MNT (T), MNU (U) and copies MNT2 (V), MNU2 (W) as two 10/10 units
-# each, interdigitated in shared rings with a dummy at both ends
-next_row amp_n $stack_x 11
+# each, interdigitated in shared rings with a dummy at both ends. The tail of
+# the reference check stands on the other side of the bias diode it copies.
+next_row amp_n $stack_x 12
 units amp_MN $nfet 10 10 vss {Z T U V W W V U T Z} {
     T {{nt snt} nt} U {{nu snu} nu} V {{pc snt2} nt} W {{vg snu2} nu} Z {{vss vss} vss}
 }
+mos check_MT $nfet 1 5 {check_tail vss} {ibn} vss
 mos amp_MNB $nfet 1 5 {ibn vss} {ibn} vss
 mos amp_MNB2 $nfet 1 5 {pt vss} {ibn} vss
 close_row amp_n 3
@@ -659,6 +661,56 @@ foreach net {snt snu snt2 snu2} { lane $net {ref.s amp_n.s} }
 foreach net {sfc sfd} { lane $net {ref.s amp_p.s} }
 
 # ---------------------------------------------------------------------------
+# Reference check
+# ---------------------------------------------------------------------------
+
+# Pair MB (B) and MQ (Q) as 2/2 units in common centroid, MQ in four, with a
+# dummy at both ends. The tail MT is drawn in the amplifier's row.
+next_row check_n $stack_x 7
+units check_M $nfet 2 2 vss {Z Q Q B Q Q Z} {
+    B {{mir check_tail} vb} Q {{sense check_tail} vq} Z {{vss vss} vss}
+}
+
+# Leaker MLK in two single fingers, because the kit's generator moves every
+# other gate contact of a 0.15 um finger to the bottom
+units check_MLK $nfet 4 0.15 vss {K K} {K {{sense vss} vss}}
+mos check_MOFF $nfet_svt 0.42 0.5 {sense vss} {check_enb} vss
+mos check_MEN $nfet_svt 0.42 0.5 {check_enb vss} {en} vss
+mos check_MI1N $nfet_svt 0.42 2 {senseb vss} {sense} vss
+mos check_MI2N $nfet_svt 0.42 0.5 {refok vss} {senseb} vss
+close_row check_n 7
+
+# Mirror load MLD (D) and MLO (O) side by side, with a dummy at both ends
+next_row check_p $stack_x 6
+units check_ML $pfet 2 4 vdd {Z D O Z} {
+    D {{mir vdd} mir} O {{sense vdd} mir} Z {{vdd vdd} vdd}
+}
+mos check_MEP $pfet_svt 0.42 0.5 {check_enb vdd} {en} vdd
+mos check_MI1P $pfet 0.42 2 {senseb vdd} {sense} vdd
+mos check_MI2P $pfet 0.42 1 {refok vdd} {senseb} vdd
+close_row check_p 4
+
+# Reference check wiring
+tracks amp_n.s {check_tail}
+tracks check_n.s {vss check_tail mir sense check_enb senseb refok}
+tracks check_n.g {vb vq vss en check_enb sense senseb}
+tracks check_p.s {vdd mir sense check_enb senseb refok}
+tracks check_p.g {mir en sense senseb}
+trunk check_tail [expr {[pin_x amp_n.s check_tail] + 1.0}] {amp_n.s check_n.s}
+local_trunks {check_n check_p} {
+    mir {check_n.s check_p.s check_p.g}
+    sense {check_n.s check_n.g check_p.s check_p.g}
+    check_enb {check_n.s check_n.g check_p.s}
+    senseb {check_n.s check_n.g check_p.s check_p.g}
+}
+
+lane vdd {check_p.s}
+lane vss {check_n.s check_n.g}
+lane vb {check_n.g}
+lane vq {ref.s check_n.g}
+lane en {check_n.g check_p.g}
+
+# ---------------------------------------------------------------------------
 # Start-up
 # ---------------------------------------------------------------------------
 
@@ -666,7 +718,7 @@ foreach net {sfc sfd} { lane $net {ref.s amp_p.s} }
 # one diffusion each
 next_row start_n $stack_x 4
 mos start_MEN $nfet_svt 0.42 0.5 {enb vss} {en} vss
-mos start_MV $nfet 6 1 {vss det vss} {va va} vss
+mos start_MV $nfet_svt 1 0.5 {det vss} {refok} vss
 mos start_MDOFF $nfet_svt 0.42 0.5 {det vss} {enb} vss
 mos start_MK $nfet_svt 0.42 8 {vg - - vss} {det det det} vss
 close_row start_n 4
@@ -680,17 +732,17 @@ close_row start_p 3
 
 # Start-up wiring
 tracks start_n.s {vss enb det vg}
-tracks start_n.g {en va enb det}
+tracks start_n.g {en refok enb det}
 tracks start_p.s {vdd enb vg up det}
 tracks start_p.g {en enb vss}
 local_trunks {start_n start_p} {
     enb {start_n.s start_n.g start_p.s start_p.g}
     det {start_n.s start_n.g start_p.s}
 }
+trunk refok [expr {[pin_x check_p.s refok] + 1.0}] {check_n.s check_p.s start_n.g}
 
 lane vdd {start_p.s}
 lane vss {start_n.s start_p.g}
-lane va {start_n.g}
 lane vg {start_n.s start_p.s}
 lane en {start_n.g start_p.g}
 
@@ -869,6 +921,7 @@ label_port vref 5 ref.s
 label_port above 6 compare_n.s
 label_port ibs 7 mirror_c.s
 label_port ibr 8 mirror_c.s
+label_port refok 9 check_n.s
 
 select top cell
 lassign [lmap value [box values] {magic::i2u $value}] x0 y0 x1 y1
