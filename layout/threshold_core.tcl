@@ -391,7 +391,7 @@ proc local_trunks {rows nets} {
 # the tracks below its row
 proc capacitor_trunks {bounds side channel top bottom} {
     lassign $bounds x y
-    trunk $top [expr {$x + 10.0}] [list $channel] [expr {$y + 2.0}]
+    trunk $top [expr {$x + min(10.0, $side / 2.0)}] [list $channel] [expr {$y + 2.0}]
     trunk $bottom [expr {$x + $side + 1.6}] [list $channel] [expr {$y + 2.0}]
 }
 
@@ -678,6 +678,9 @@ mos check_MOFF $nfet_svt 0.42 0.5 {sense vss} {check_enb} vss
 mos check_MEN $nfet_svt 0.42 0.5 {check_enb vss} {en} vss
 mos check_MI1N $nfet_svt 0.42 2 {senseb vss} {sense} vss
 mos check_MI2N $nfet_svt 0.42 0.5 {refok vss} {senseb} vss
+
+# Capacitor CS from sense to ground at the end of the row
+set cap_s [capacitor check_CS 8]
 close_row check_n 7
 
 # Mirror load MLD (D) and MLO (O) side by side, with a dummy at both ends
@@ -697,6 +700,7 @@ tracks check_n.g {vb vq vss en check_enb sense senseb}
 tracks check_p.s {vdd mir sense check_enb senseb refok}
 tracks check_p.g {mir en sense senseb}
 trunk check_tail [expr {[pin_x amp_n.s check_tail] + 1.0}] {amp_n.s check_n.s}
+capacitor_trunks $cap_s 8 check_n.s sense vss
 local_trunks {check_n check_p} {
     mir {check_n.s check_p.s check_p.g}
     sense {check_n.s check_n.g check_p.s check_p.g}
@@ -714,35 +718,37 @@ lane en {check_n.g check_p.g}
 # Start-up
 # ---------------------------------------------------------------------------
 
-# The pull-up (MPU1 to MPU4) and the kick (MK1 to MK3) are series stacks in
-# one diffusion each
+# The pull-up (MPU1 to MPU4), its switches MPE and MPR, and the kick (MK1 to
+# MK3) are series stacks in one diffusion each
 next_row start_n $stack_x 4
 mos start_MEN $nfet_svt 0.42 0.5 {enb vss} {en} vss
-mos start_MV $nfet_svt 1 0.5 {det vss} {refok} vss
+mos start_MR $nfet_svt 1 0.5 {det vss} {refok} vss
+mos start_MV $nfet 1.5 1 {vss det vss} {va va} vss
 mos start_MDOFF $nfet_svt 0.42 0.5 {det vss} {enb} vss
 mos start_MK $nfet_svt 0.42 8 {vg - - vss} {det det det} vss
-close_row start_n 4
+close_row start_n 5
 
 next_row start_p $stack_x 5
 mos start_MEP $pfet_svt 0.42 0.5 {enb vdd} {en} vdd
 mos start_MOFF $pfet_svt 0.42 0.5 {vg vdd} {en} vdd
-mos start_MPE $pfet_svt 0.42 0.5 {vdd up} {enb} vdd
-mos start_MPU $pfet_svt 0.42 8 {up - - - det} {vss vss vss vss} vdd
-close_row start_p 3
+mos start_MPE $pfet_svt 0.42 0.5 {vdd - up} {enb refok} vdd
+mos start_MPU $pfet 0.42 8 {up - - - det} {vss vss vss vss} vdd
+close_row start_p 4
 
 # Start-up wiring
 tracks start_n.s {vss enb det vg}
-tracks start_n.g {en refok enb det}
+tracks start_n.g {en va refok enb det}
 tracks start_p.s {vdd enb vg up det}
-tracks start_p.g {en enb vss}
+tracks start_p.g {en enb refok vss}
 local_trunks {start_n start_p} {
     enb {start_n.s start_n.g start_p.s start_p.g}
     det {start_n.s start_n.g start_p.s}
 }
-trunk refok [expr {[pin_x check_p.s refok] + 1.0}] {check_n.s check_p.s start_n.g}
+trunk refok [expr {[pin_x check_p.s refok] + 1.0}] {check_n.s check_p.s start_n.g start_p.g}
 
 lane vdd {start_p.s}
 lane vss {start_n.s start_p.g}
+lane va {start_n.g}
 lane vg {start_n.s start_p.s}
 lane en {start_n.g start_p.g}
 
