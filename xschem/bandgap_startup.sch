@@ -8,49 +8,49 @@ N 40 0 220 0 {}
 N 220 0 320 0 {}
 N 320 0 540 0 {}
 N 540 0 640 0 {}
-N 640 0 1320 0 {}
-N 1320 0 1420 0 {}
-N 40 1080 220 1080 {}
-N 220 1080 470 1080 {}
-N 470 1080 720 1080 {}
-N 720 1080 820 1080 {}
-N 820 1080 1040 1080 {}
-N 1040 1080 1140 1080 {}
-N 1140 1080 1320 1080 {}
-N 1320 1080 1420 1080 {}
+N 640 0 1960 0 {}
+N 1960 0 2060 0 {}
+N 40 1000 220 1000 {}
+N 220 1000 470 1000 {}
+N 470 1000 720 1000 {}
+N 720 1000 820 1000 {}
+N 820 1000 1160 1000 {}
+N 1160 1000 1260 1000 {}
+N 1260 1000 1580 1000 {}
+N 1580 1000 1680 1000 {}
+N 1680 1000 1960 1000 {}
+N 1960 1000 2060 1000 {}
 N 220 0 220 70 {}
 N 220 100 320 100 {}
 N 320 0 320 100 {}
-N 220 130 220 170 {}
-N 220 170 220 210 {}
-N 220 270 220 290 {}
-N 220 290 220 1080 {}
-N 220 240 260 240 {}
-N 260 240 260 290 {}
-N 260 290 220 290 {}
+N 220 130 220 250 {}
+N 220 250 220 290 {}
+N 220 350 220 370 {}
+N 220 370 220 1000 {}
+N 220 320 260 320 {}
+N 260 320 260 370 {}
+N 260 370 220 370 {}
 N 160 40 160 100 {}
 N 160 100 180 100 {}
-N 160 100 160 170 {}
-N 160 170 160 240 {}
-N 160 240 180 240 {}
-N 40 170 160 170 {}
-N 160 40 1260 40 {}
-N 1260 40 1260 100 {}
-N 1260 100 1280 100 {}
-N 220 170 340 170 {}
-N 340 170 420 170 {}
-N 420 100 420 170 {}
-N 420 170 420 840 {}
-N 420 840 980 840 {}
-N 980 840 980 900 {}
-N 980 900 1000 900 {}
+N 160 100 160 250 {}
+N 160 250 160 320 {}
+N 160 320 180 320 {}
+N 40 250 160 250 {}
+N 160 40 1900 40 {}
+N 1900 40 1900 100 {}
+N 1900 100 1920 100 {}
+N 220 250 340 250 {}
+N 340 250 420 250 {}
+N 420 100 420 250 {}
+N 420 250 420 720 {}
+N 420 720 1520 720 {}
+N 1520 720 1520 820 {}
+N 1520 820 1540 820 {}
 N 540 0 540 70 {}
 N 420 100 500 100 {}
 N 540 100 640 100 {}
 N 640 0 640 100 {}
 N 540 130 540 150 {}
-N 470 180 500 180 {}
-N 540 180 640 180 {}
 N 540 210 540 230 {}
 N 470 260 500 260 {}
 N 540 260 640 260 {}
@@ -60,85 +60,118 @@ N 540 340 640 340 {}
 N 540 370 540 390 {}
 N 470 420 500 420 {}
 N 540 420 640 420 {}
+N 540 450 540 470 {}
+N 470 500 500 500 {}
+N 540 500 640 500 {}
 N 640 100 640 180 {}
 N 640 180 640 260 {}
 N 640 260 640 340 {}
 N 640 340 640 420 {}
-N 470 180 470 260 {}
+N 640 420 640 500 {}
 N 470 260 470 340 {}
 N 470 340 470 420 {}
-N 540 820 620 820 {}
-N 620 820 720 820 {}
-N 720 820 1040 820 {}
-N 1040 820 1260 820 {}
-N 1260 820 1260 880 {}
-N 1260 880 1260 960 {}
-N 720 820 720 870 {}
-N 720 930 720 1080 {}
-N 40 900 680 900 {}
-N 720 900 820 900 {}
-N 820 900 820 1080 {}
-N 1040 820 1040 870 {}
-N 1040 930 1040 1080 {}
-N 1040 900 1140 900 {}
-N 1140 900 1140 1080 {}
-N 1320 0 1320 70 {}
-N 1320 100 1420 100 {}
-N 1420 0 1420 100 {}
-N 1320 130 1320 450 {}
-N 1320 450 1320 850 {}
-N 1320 450 1760 450 {}
-N 1320 880 1420 880 {}
-N 1260 880 1280 880 {}
-N 540 450 540 820 {}
-N 470 420 470 1080 {}
-N 1320 910 1320 930 {}
-N 1320 990 1320 1010 {}
-N 1320 1070 1320 1080 {}
-N 1260 960 1280 960 {}
-N 1260 960 1260 1040 {}
-N 1260 1040 1280 1040 {}
-N 1320 960 1420 960 {}
-N 1320 1040 1420 1040 {}
-N 1420 880 1420 960 {}
-N 1420 960 1420 1040 {}
-N 1420 1040 1420 1080 {}
+N 470 420 470 500 {}
+N 540 700 620 700 {}
+N 620 700 720 700 {}
+N 720 700 1160 700 {}
+N 1160 700 1580 700 {}
+N 1580 700 1900 700 {}
+N 1900 700 1900 800 {}
+N 1900 800 1900 880 {}
+N 720 700 720 790 {}
+N 720 850 720 1000 {}
+N 40 820 680 820 {}
+N 720 820 820 820 {}
+N 820 820 820 1000 {}
+N 1580 700 1580 790 {}
+N 1580 850 1580 1000 {}
+N 1580 820 1680 820 {}
+N 1680 820 1680 1000 {}
+N 1960 0 1960 70 {}
+N 1960 100 2060 100 {}
+N 2060 0 2060 100 {}
+N 1960 130 1960 530 {}
+N 1960 530 1960 770 {}
+N 1960 530 2400 530 {}
+N 1960 800 2060 800 {}
+N 1900 800 1920 800 {}
+N 540 530 540 700 {}
+N 470 500 470 1000 {}
+N 1960 830 1960 850 {}
+N 1960 910 1960 930 {}
+N 1960 990 1960 1000 {}
+N 1900 880 1920 880 {}
+N 1900 880 1900 960 {}
+N 1900 960 1920 960 {}
+N 1960 880 2060 880 {}
+N 1960 960 2060 960 {}
+N 2060 800 2060 880 {}
+N 2060 880 2060 960 {}
+N 2060 960 2060 1000 {}
+N 540 180 640 180 {}
+N 450 180 500 180 {}
+N 40 760 450 760 {}
+N 450 180 450 760 {}
+N 450 760 1100 760 {}
+N 1100 760 1100 820 {}
+N 1100 820 1120 820 {}
+N 1160 700 1160 790 {}
+N 1160 850 1160 1000 {}
+N 1160 820 1260 820 {}
+N 1260 820 1260 1000 {}
 T {Bandgap start-up} 40 -160 0 0 0.6 0.6 {}
 T {MEN, MEP
-enable inverter} 240 310 0 0 0.25 0.25 {}
+enable inverter} 240 390 0 0 0.25 0.25 {}
 T {MPE: turns the pull-up
 off while en is low} 700 70 0 0 0.25 0.25 {}
-T {MPU1-MPU4: weak pull-up
-4 x 0.42/8 in series, 0.2 to 0.5 uA
-(L of 20 um fails the kit ss model)} 700 420 0 0 0.25 0.25 {}
-T {MV: 1/0.5, ends the kick
+T {MPU1-MPU4 0.42/8 LVT: weak pull-up,
+four in series (L of 20 um fails
+the kit ss model). LVT so that the
+kick fires at the low supply where
+the core can sit in its low-current
+state at ff, 125 C} 700 500 0 0 0.25 0.25 {}
+T {MV 3/1 LVT, nf 2: ends the kick
+when va nears VBE, before the drop
+across R1 has built, to limit the
+overshoot. Small enough that va
+of 0.1 to 0.34 V in the low-current
+state at ff, 125 C does not hold
+det low} 840 870 0 0 0.25 0.25 {}
+T {MPR 0.42/0.5: opens once refok is
+high, so the pull-up then draws no
+current. Minimum size, in series
+with a far weaker chain} 700 170 0 0 0.25 0.25 {}
+T {MR 1/0.5: ends the kick
 once refok reports
-a running core} 740 950 0 0 0.25 0.25 {}
+a running core} 1280 870 0 0 0.25 0.25 {}
 T {MDOFF: holds det
-low while en is low} 1060 950 0 0 0.25 0.25 {}
+low while en is low} 1700 870 0 0 0.25 0.25 {}
 T {MOFF: holds vg at
-vdd while en is low} 1460 70 0 0 0.25 0.25 {}
+vdd while en is low} 2100 70 0 0 0.25 0.25 {}
 T {MK1-MK3: kick
 3 x 0.42/8 in series
 pulls vg down
-while det is high} 1480 880 0 0 0.25 0.25 {}
+while det is high} 2120 800 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 40 0 0 1 {name=p1 lab=vdd}
-C {devices/iopin.sym} 40 1080 0 1 {name=p2 lab=vss}
-C {devices/ipin.sym} 40 170 0 0 {name=p3 lab=en}
-C {devices/ipin.sym} 40 900 0 0 {name=p4 lab=refok}
-C {devices/iopin.sym} 1760 450 0 0 {name=p5 lab=vg}
-C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MEN W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/iopin.sym} 40 1000 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 40 250 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} 40 760 0 0 {name=p4 lab=refok}
+C {devices/ipin.sym} 40 820 0 0 {name=p5 lab=va}
+C {devices/iopin.sym} 2400 530 0 0 {name=p6 lab=vg}
+C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MEN W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MEP W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MOFF W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 100 0 0 {name=MOFF W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 520 100 0 0 {name=MPE W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 520 180 0 0 {name=MPU1 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=MPU2 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 520 340 0 0 {name=MPU3 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 520 420 0 0 {name=MPU4 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=MV W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 900 0 0 {name=MDOFF W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 880 0 0 {name=MK1 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 960 0 0 {name=MK2 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1040 0 0 {name=MK3 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_wire.sym} 300 170 0 0 {name=lw1 lab=enb}
-C {devices/lab_wire.sym} 620 820 0 0 {name=lw2 lab=det}
+C {sky130_fd_pr/pfet_01v8.sym} 520 180 0 0 {name=MPR W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 260 0 0 {name=MPU1 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 340 0 0 {name=MPU2 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 420 0 0 {name=MPU3 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 500 0 0 {name=MPU4 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 820 0 0 {name=MV W=3 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 820 0 0 {name=MR W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 820 0 0 {name=MDOFF W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 800 0 0 {name=MK1 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 880 0 0 {name=MK2 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 960 0 0 {name=MK3 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} 300 250 0 0 {name=lw1 lab=enb}
+C {devices/lab_wire.sym} 620 700 0 0 {name=lw2 lab=det}
