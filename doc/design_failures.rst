@@ -376,3 +376,66 @@ Block decks without a check of their operating point
    The model bench's decks of the reference, divider, comparator and detector, each with
    res_xhigh_po, printed their figures from any operating point. Each now fails its run when its
    supply current exceeds 100 uA, against 16 uA at most in a good run.
+
+Reference check and start-up
+----------------------------
+
+These runs were made on the schematic with hand netlists of the check and the start-up while
+their sizes were chosen, before the leaves were drawn. They were scratch runs and are not
+benches.
+
+Check read "valid" with the core off at ff, 125 C
+   With the tail missing, the pair carries no current and ``sense`` is set by leakage. The LVT
+   PMOS load leaks about 2.6 nA at ff, 125 C against 0.1 nA for the pair, so ``refok`` was high
+   from 0.5 V, the kick never fired and the core stayed off up to 1.62 V on the 0.9 ms ramp.
+   A leaker on ``sense`` (MLK, an 8/0.15 LVT NMOS with its gate on ``vss``) now outpulls the
+   load's off current, and ``refok`` reads low until the core runs.
+
+Long load lost headroom at ss, -40 C
+   A 0.84/16 load cut the leakage but needed about 0.75 V of gate drive at ss, -40 C, so
+   ``refok`` rose at 1.11 V while the core already ran at 1.05 V. The kick stayed on, pulled the
+   mirrors' gate to 17 mV and lifted ``vref`` to 0.41 V. The load is 2/4 again and the leaker
+   takes care of the leakage.
+
+Reference check fell on the supply step
+   On the step from 1.98 V to 1.62 V in 1 us the drop across R1 collapsed from 84 to 19 mV for
+   about 1 us. The supply pulls the amplifier's input pair's gates through their capacitance to
+   the pair's well, which is on ``vdd``, the taps fall by 0.14 V, and the tap capacitor CB
+   drags ``vb`` with them. ``refok`` fell, the kick fired on a running core, ``vref`` rose to
+   0.46 V, and the comparator latched "below" for the rest of the run, so
+   ``supply_step_no_reset`` failed at tt. An 8 x 8 um MIM capacitor on ``sense`` (XCS) now rides
+   through the dip. With it ``sense`` stays above 79% of the supply at every corner.
+
+Slow pull-up on the check's output held refok high
+   A first deglitch used a weak pull-up on ``senseb`` with a capacitor to ``vdd``. On the 10 us
+   ramp the pull-up's gate capacitance lifted ``sense`` with the supply, ``senseb`` was held
+   low, and ``refok`` stayed high with the core off. That cut was dropped for the capacitor on
+   ``sense``.
+
+Operating point failed at ss, -40 C with 20 um NMOS stacks
+   Stacks of nfet_01v8 0.42/20 (an asymmetric deglitch on ``refok``) made the transient's
+   operating point fail at ss, -40 C with "timestep too small", in the nominal run and in
+   every sample. The same device alone solves. Stacks of 8 um devices solve, and the design
+   uses neither.
+
+Kick over-drove the core when it ended on refok alone
+   The drop across R1 builds only once both pnp branches conduct, about 0.8 us after ``va``
+   reaches 0.5 V, and ``refok`` follows after ``sense`` charges. By then the kick had pulled
+   the mirrors' gate to 0.36 V against 0.79 V, ``vref`` overshot to 0.62 V, and the amplifier
+   took 16 us to pull the gate back through about 20 pF, so start-up took 21 to 24 us at tt.
+   Three cuts were tried before the one built:
+
+   * Ending the kick on the amplifier's bias leg (an LVT NMOS on ``ibn``) gave 17.6 to 18.1 us
+     at tt, but at ff, 125 C the leg's current in the low-current state held ``det`` half-way
+     and the core started only at 1.22 V on the slow ramp.
+   * A replica PMOS that clamps the mirrors' gate during the kick gave 16.6 to 17.0 us at tt,
+     but at low supply it limited the core's current so far that the drop stayed below the
+     check's trip. ``refok`` rose only above 1.2 V at ss, -40 C.
+   * A small NMOS on ``va`` with the old pull-up gave 15.9 us at tt and 16.2 us at ff, 125 C,
+     but 20.3 to 21.1 us at ss, -40 C, because it ended the kick only when ``va`` was near VBE.
+
+   The start-up now has an LVT pull-up, which starts only while ``refok`` is low (MPR), and ends
+   the kick on either ``refok`` (MR) or ``va`` (MV, a 3/1 LVT NMOS). MV is small enough that
+   the low-current state's ``va`` cannot hold ``det`` low, because at ff, 125 C the kick fires at
+   0.6 to 0.7 V before that state forms. Start-up takes 16.8 us at tt, 15.5 us at ss, -40 C and
+   16.1 us at ff, 125 C on the schematic.
