@@ -376,7 +376,7 @@ def test_refok_ramp_needs_its_inputs():
 # Wake
 
 def waking(settle, late_dip=None, tau=2e-6, overshoot=0.0):
-    """Wake at 50 us, vref off in sleep and rising with time constant tau, or falling back from a share of overshoot."""
+    """Sleep from 10 us, wake at 50 us; vref off in sleep and rising with time constant tau, or falling back from a share of overshoot."""
     time = timeline(1.2e-4)
     vdd = pwl(time, [(0, 1.62), (8e-5, 1.62), (8.1e-5, 1.3), (1.2e-4, 1.3)])
     en = logic(time, vdd, [1e-5, 5e-5], start_high=True)
@@ -389,6 +389,7 @@ def waking(settle, late_dip=None, tau=2e-6, overshoot=0.0):
     since = np.maximum(time - 5e-5, 0.0)
     start = overshoot if overshoot else -1.0
     vref = np.where(time < 5e-5, 0.0, 0.357 * (1.0 + start * np.exp(-since / tau)))
+    vref = np.where(time < 1.1e-5, 0.357, vref)
     return {"time": time, "vdd": vdd, "en": en, "sdone": sdone, "rst_n": rst_n, "vref": vref, "imon": quiet(time)}, checks
 
 
@@ -424,6 +425,14 @@ def test_wake_reference_settling_from_above():
     figures = measure.wake(*waking(4e-6, tau=4e-6, overshoot=0.05))
     assert figures["vref_us"] == pytest.approx(4.0 * math.log(5.0), abs=0.05)
     assert figures["valid_us"] == pytest.approx(4.0 * math.log(5.0), abs=0.05)
+
+
+def test_wake_reference_judged_against_its_value_before_sleep():
+    # 1 % below the value before sleep, still there at the step: valid only at the step
+    wave, checks = waking(4e-6, tau=1e-6)
+    wave["vref"] = np.where(wave["time"] >= 5.5e-5, 0.98 * 0.357, wave["vref"])
+    figures = measure.wake(wave, checks)
+    assert figures["vref_us"] == pytest.approx(29.0, abs=0.05)
 
 
 def test_wake_needs_a_reference():

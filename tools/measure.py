@@ -280,7 +280,7 @@ def refok_ramp(wave, checks):
 
 
 def wake(wave, checks):
-    """Valid time after enable: the latest of the settle time, the last moment reset was not released and vref within 1%."""
+    """Valid time after enable: the latest of the settle time, the last moment reset was not released, and vref back within 1% of its value before sleep."""
     check_supply(wave)
     time, vdd, rst_n = wave["time"], signal(wave, "vdd"), signal(wave, "rst_n")
     en, settled, vref = signal(wave, "en"), signal(wave, "sdone"), signal(wave, "vref")
@@ -289,9 +289,9 @@ def wake(wave, checks):
     enable = first(crossings(time, en, 0.5 * vdd, "rise", sleep_end - 5e-6, step), "rise of en")
     settle = first(crossings(time, settled, 0.5 * vdd, "rise", enable, step), "end of the settle time")
     last = last_moment(time, share_of_supply(rst_n, vdd), 90.0, True, enable, step)
-    final = value_at(time, vref, step)
+    final = value_at(time, vref, sleep_start)
     if not 0.2 < final < 0.6:
-        raise MeasureError(f"vref reads {final:g} V before the step, no reference")
+        raise MeasureError(f"vref reads {final:g} V before sleep, no reference")
     error = np.abs(vref - final) - 0.01 * final
     reference = last_moment(time, error, 0.0, False, enable, step)
     crossing = first(crossings(time, vdd, 1.535, "fall", step, hold_end), "falling crossing of 1.535 V")
