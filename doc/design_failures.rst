@@ -439,3 +439,14 @@ Kick over-drove the core when it ended on refok alone
    the low-current state's ``va`` cannot hold ``det`` low, because at ff, 125 C the kick fires at
    0.6 to 0.7 V before that state forms. Start-up takes 16.8 us at tt, 15.5 us at ss, -40 C and
    16.1 us at ff, 125 C on the schematic.
+
+Timers dragged the reference after every timer event
+   With the wake figure counting to ``vref`` within 1%, the whole monitor at tt gave 24 us:
+   ``vref`` fell to 0.350 V, 2% low, 20 to 25 us after ``en`` and recovered only over the next
+   20 us. The core alone did not do this, and with the two timers added it did. Once a timer
+   has tripped, its capacitor keeps charging until the reference's bias leg (M5 or M6, 5.4/20
+   and 2.1/20) leaves saturation. The leg's channel charge then moves, its gate is ``vg``, and
+   about 0.15 pC lands on that node's 20 pF, a step of 8 mV that the slow loop takes 20 us to
+   undo. The run of the design before the reference check, with ``vref`` saved, showed the
+   same dip (0.351 V at 24 us after ``en``). The legs are now 1.08/4 and 0.42/4, at the same
+   current density and with 25 times less gate, and ``vref`` settles without the dip.

@@ -30,11 +30,26 @@ The amplifier is a single-stage symmetric OTA: a pfet_01v8_lvt pair (100/20) wit
 dominant pole is that node's own capacitance to the supply (a 30 x 30 um MIM, CG). Its tail
 (1.0 uA) is mirrored from ``ibn``, so the crossover follows the core current across corners.
 
-The start-up pulls ``vg`` down through three 0.42/8 nfets in series while ``det`` is high. A
-weak pull-up (four 0.42/8 pfets) holds ``det`` high until MV (nfet_01v8_lvt 12/1), on ``va``,
-pulls it down. MV is small, so ``det`` falls only once ``va`` nears its running value, and an
-amplifier offset cannot leave the core in a low-current state (design failures, "Second stable
-state").
+The start-up pulls ``vg`` down through three 0.42/8 nfets in series while ``det`` is high. An
+LVT pull-up (four 0.42/8 pfets) raises ``det`` while ``en`` is high and ``refok`` is low, and
+MPR cuts it once ``refok`` rises, so the pull-up draws no current in operation. Two devices end
+the kick: MR on ``refok``, once the reference check reports a running core, and MV
+(nfet_01v8_lvt 3/1) on ``va``, once ``va`` nears VBE. MV ends the kick before the drop across R1
+has built, which keeps the overshoot of ``vref`` small. It is small enough that the
+low-current state cannot hold ``det`` low, because the LVT pull-up fires the kick at 0.6 to 0.7 V
+at ff, 125 C, before that state forms (design failures, "Kick over-drove the core when it ended
+on refok alone").
+
+The reference check tells whether the core runs. When the core regulates, the drop across R1
+(``vb`` to ``vq``) is VT ln 24, 64 mV at -40 C to 108 mV at 125 C, and in the low-current state it
+is a few millivolts. An nfet_01v8_lvt pair in weak inversion, 2/2 on ``vb`` and 8/2 on ``vq``,
+balances at n VT ln 4, near 57% of the running drop at every temperature, because both scale
+with absolute temperature. Its tail (1/5) copies the amplifier's bias diode, about 0.1 uA, and
+its load is a 2/4 LVT PMOS mirror. A leaker (8/0.15 LVT NMOS, gate on ``vss``) outpulls the
+load's off current at ff, 125 C, so ``sense`` reads low whenever the tail is missing, and an
+8 x 8 um MIM capacitor on ``sense`` rides through the 1 us dip of the drop that the largest
+supply step inside the range causes. Two inverters drive ``refok``, and ``en`` low holds
+``sense`` low. The pair's gates add about 20 um2 of gate to ``vb`` and ``vq`` and no DC load.
 
 Run: ``bandgap_op`` at tt (the three leaves, with loads like their real neighbours).
 
@@ -418,9 +433,11 @@ At the trip the charging PMOS of the reference keeps 0.86 V of source-drain volt
 Qualification and output
 ------------------------
 
-``qualify`` is static CMOS: ``sclr`` = NAND(en, ok), ``rclr`` = NAND(en, ok, above), a
+``qualify`` is static CMOS: ``sclr`` = NAND(en, ok), ``rclr`` = NAND(en, ok, above, refok), a
 set-reset latch in which ``ok`` low pulls ``hold`` high through its own PMOS, and the
-comparator's reset term NAND(en, sdone, NOT above). ``fall`` is the inverse of ``hold``. The
+comparator's reset term NAND(en, sdone, below) with ``below`` = NAND(above, refok). Once the
+settle time has run, a low ``refok`` therefore asserts reset like a "below", and the release
+timer runs only while ``refok`` and "above" are both high. ``fall`` is the inverse of ``hold``. The
 output stage drives ``rst_n`` with an LVT NMOS (3/0.5) and an LVT PMOS (3/1). A weak PMOS keeper
 (0.42/20) whose gate is ``rst_n`` and a 0.2 pF MIM capacitor from ``hold`` to the supply make
 ``hold`` follow a supply ramp before any logic works, and the keeper is off once ``rst_n`` is

@@ -263,3 +263,83 @@ larger comparator) was reviewed against the specification alone.
        early end of the settle time is safe. ``wake`` measures the valid time as the later of
        the settle time and the last moment reset was not released.
      - ``wake_valid`` at every corner.
+
+Review of the reference-valid change
+------------------------------------
+
+The change that gives the qualification a flag from the reference itself (``refok``) was
+reviewed by hand calculation with only the specification and the changed plan at hand (Q1 to
+Q3). The landed design before that change was then read from the whole sign-off of commit
+8ce1444 and from these notes (W1 to W4). The figures in the last column come from the whole
+sign-off of commit RUN_COMMIT, on the extracted threshold core, unless the column names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A check whose pair hangs from a PMOS mirror leg has its gates at full VBE and needs about
+       1.6 V at ss, -40 C. On a slow fall the armed monitor would lose ``refok`` near 1.58 V,
+       above the 1.535 V limit, and at 1.62 V its tail would keep about 40 mV.
+     - high
+     - An nfet_01v8_lvt pair (2/2 on ``vb``, 8/2 on ``vq``) with an NMOS tail copied from the
+       amplifier's bias diode and a PMOS mirror load. ``refok`` rises at 0.88 to 1.1 V on the
+       schematic's slow ramp, below the core's own need.
+     - Own rows ``refok_rise`` (``refok_ramp``, 5 samples at every corner), ``threshold``,
+       ``wake`` and ``supply_step_refok`` at every corner.
+   * - Q2
+     - With the settle time counted from ``refok``, a core that never starts never arms the
+       monitor, and ``rst_n`` stays released after a wake, guarded only by the detector.
+     - medium
+     - The settle timer runs from ``en`` and ``ok`` as built. Once it has run, a low ``refok``
+       asserts reset like a "below" (``below`` = NAND(above, refok) in ``qualify``).
+     - ``wake_valid`` at every corner and ``ramp_1ms`` at ff_hot.
+   * - Q3
+     - The drop across R1 lags the core's current at start-up, so a trip near 60% of the running
+       drop rises with ``vref`` 15 to 30% low, and a row asking ``refok`` to wait for ``vref``
+       within 5% cannot be met.
+     - low
+     - ``refok`` says that the core runs, not that ``vref`` has settled. The wake figure counts
+       to the latest of the settle time, the last moment reset was not released, and ``vref``
+       within 1%.
+     - ``refok_above_low_supply`` (``refok_ramp``) and ``wake_valid``.
+   * - W1
+     - ``ramp_1ms`` at ff_hot released reset at about 1.05 V, 247 us before the rising crossing,
+       because the core sat in its low-current state up to 1.23 V with ``vref`` at 0.03 to
+       0.10 V, so the comparator read "above". The kick's release device on ``va`` conducted in
+       that state.
+     - high
+     - The reference check and the qualification above. The kick now starts while ``refok`` is
+       low from an LVT pull-up, which fires at 0.6 to 0.7 V at ff, 125 C before the low-current
+       state forms, and the core regulates on the slow ramp from W1_START.
+     - ``hold_ramp_1ms`` and ``release_delay_1ms`` at every corner (W1_FIGURES), and the own
+       rows of ``refok_ramp``.
+   * - W2
+     - The model could not show W1: a reference without headroom forced "below", and
+       ``VDD_REF_MIN`` came from a block run with ``en`` stepping at full supply.
+     - medium
+     - The model carries ``refok`` and gives 0 V for ``vref`` below ``VDD_REF_MIN``, so its
+       comparator reads "above" there, and both supplies come from a block run on a slow ramp
+       (``reference_ramp``).
+     - Own row ``model_release_1ms`` (W2_FIGURES) and the wake records.
+   * - W3
+     - ``wake_valid`` stopped at the end of the settle time, 12.3 to 15.4 us, while ``vref``
+       was within 1% only 15.3 to 17.4 us after ``en``.
+     - medium
+     - ``valid_us`` counts to the latest of the end of the settle time, the last moment
+       ``rst_n`` was not released, and ``vref`` back within 1% of its value before sleep.
+     - ``wake_valid`` at every corner (W3_FIGURES).
+   * - W4
+     - At the crossing of ff transistors with high resistors at 125 C, ``vref`` was within 1%
+       only 20.7 us after ``en``, against 20 us.
+     - medium
+     - Not mended. Three start-up cuts were tried at that crossing (design failures, "Kick
+       over-drove the core when it ended on refok alone"). The tail is the loop's own recovery
+       after an 8% overshoot.
+     - ``startup`` at ff_hot_high_res in ``make crossings`` (W4_FIGURE). It stands in
+       ``signoff/pending``.
