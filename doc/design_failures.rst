@@ -450,3 +450,14 @@ Timers dragged the reference after every timer event
    undo. The run of the design before the reference check, with ``vref`` saved, showed the
    same dip (0.351 V at 24 us after ``en``). The legs are now 1.08/4 and 0.42/4, at the same
    current density and with 25 times less gate, and ``vref`` settles without the dip.
+
+Output latch changed state in one time step
+   In a whole sign-off run during this work, ``ramp_10us`` at tt released reset 2.6 us after
+   the rising crossing, at the top of the ramp and before the comparator read "above". Rerun
+   with the latch's nodes saved, ``hold`` fell from 1.80 to 0.14 V and ``released`` rose to
+   1.62 V within one step of 9.5 ns while ``setb`` stayed at 1.80 V, so neither input of the
+   latch had changed. Both latch nodes carried only a few femtofarads, and at steps of 10 ns
+   their capacitance hardly ties the solver to the last state, so it found the latch's other
+   state. A 1 pF MIM capacitor from ``released`` to ground (XCR) and one from ``vdd`` to
+   ``hold`` (XCH) now hold the state, and the same rerun releases reset 37 us after the
+   crossing. They add about 0.1 us to a change of the latch's state.

@@ -437,7 +437,7 @@ Qualification and output
 set-reset latch in which ``ok`` low pulls ``hold`` high through its own PMOS, and the
 comparator's reset term NAND(en, sdone, below) with ``below`` = NAND(above, refok). Once the
 settle time has run, a low ``refok`` therefore asserts reset like a "below", and the release
-timer runs only while ``refok`` and "above" are both high. ``fall`` is the inverse of ``hold``. The
+timer runs only while ``refok`` and "above" are both high. Two 1 pF MIM capacitors, from ``released`` to ground and from ``vdd`` to ``hold``, hold the latch's state and start it asserted at power-up (design failures, "Output latch changed state in one time step"). ``fall`` is the inverse of ``hold``. The
 output stage drives ``rst_n`` with an LVT NMOS (3/0.5) and an LVT PMOS (3/1). A weak PMOS keeper
 (0.42/20) whose gate is ``rst_n`` and a 0.2 pF MIM capacitor from ``hold`` to the supply make
 ``hold`` follow a supply ramp before any logic works, and the keeper is off once ``rst_n`` is
