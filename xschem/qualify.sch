@@ -44,8 +44,9 @@ N 4400 0 4580 0 {}
 N 4580 0 4680 0 {}
 N 4680 0 4780 0 {}
 N 4780 0 4880 0 {}
-N 4880 0 5060 0 {}
-N 5060 0 5160 0 {}
+N 4880 0 5000 0 {}
+N 5000 0 5300 0 {}
+N 5300 0 5400 0 {}
 N 40 1130 460 1130 {}
 N 460 1130 560 1130 {}
 N 560 1130 1340 1130 {}
@@ -62,8 +63,9 @@ N 3720 1130 4300 1130 {}
 N 4300 1130 4400 1130 {}
 N 4400 1130 4780 1130 {}
 N 4780 1130 4880 1130 {}
-N 4880 1130 5060 1130 {}
-N 5060 1130 5160 1130 {}
+N 4880 1130 5100 1130 {}
+N 5100 1130 5300 1130 {}
+N 5300 1130 5400 1130 {}
 N 40 280 420 280 {}
 N 420 280 1300 280 {}
 N 1300 280 3580 280 {}
@@ -75,18 +77,19 @@ N 900 340 2820 340 {}
 N 40 370 2140 370 {}
 N 2140 370 3380 370 {}
 N 40 400 1940 400 {}
-N 460 520 5400 520 {}
+N 460 520 5640 520 {}
 N 1340 550 1580 550 {}
-N 1580 550 5400 550 {}
+N 1580 550 5640 550 {}
 N 1620 460 2340 460 {}
 N 2380 490 4740 490 {}
 N 2860 400 3180 400 {}
 N 3620 460 4060 460 {}
 N 4300 280 4540 280 {}
-N 4540 280 5020 280 {}
-N 5020 280 5400 280 {}
+N 4540 280 5000 280 {}
+N 5000 280 5260 280 {}
+N 5260 280 5640 280 {}
 N 3860 340 4780 340 {}
-N 5060 310 5400 310 {}
+N 5300 310 5640 310 {}
 N 260 130 260 0 {}
 N 460 130 460 0 {}
 N 260 160 360 160 {}
@@ -276,7 +279,8 @@ N 4580 190 4580 230 {}
 N 4580 230 4780 230 {}
 N 4780 190 4780 230 {}
 N 4780 230 4780 340 {}
-N 4780 340 4780 640 {}
+N 4780 340 4780 400 {}
+N 4780 400 4780 640 {}
 N 4540 160 4540 280 {}
 N 4540 280 4540 770 {}
 N 4540 770 4740 770 {}
@@ -288,16 +292,21 @@ N 4780 670 4880 670 {}
 N 4780 770 4880 770 {}
 N 4880 670 4880 770 {}
 N 4880 770 4880 1130 {}
-N 5060 130 5060 0 {}
-N 5060 160 5160 160 {}
-N 5160 160 5160 0 {}
-N 5020 160 5020 280 {}
-N 5020 280 5020 670 {}
-N 5060 190 5060 310 {}
-N 5060 310 5060 640 {}
-N 5060 700 5060 1130 {}
-N 5060 670 5160 670 {}
-N 5160 670 5160 1130 {}
+N 5000 0 5000 130 {}
+N 5000 190 5000 280 {}
+N 4780 400 5100 400 {}
+N 5100 400 5100 640 {}
+N 5100 700 5100 1130 {}
+N 5300 130 5300 0 {}
+N 5300 160 5400 160 {}
+N 5400 160 5400 0 {}
+N 5260 160 5260 280 {}
+N 5260 280 5260 670 {}
+N 5300 190 5300 310 {}
+N 5300 310 5300 640 {}
+N 5300 700 5300 1130 {}
+N 5300 670 5400 670 {}
+N 5400 670 5400 1130 {}
 N 40 430 700 430 {}
 N 700 430 2620 430 {}
 N 740 130 740 0 {}
@@ -359,10 +368,19 @@ MHN1, MHN2 1/0.5:
 two in series} 4550 820 0 0 0.25 0.25 {}
 T {MIP1 0.42/1 LVT:
 works near 1.0 V,
-L 1 for leakage} 5180 40 0 0 0.25 0.25 {}
+L 1 for leakage} 5420 40 0 0 0.25 0.25 {}
 T {MIN1 0.42/0.5:
 min W, L 0.5
-for low leakage} 5180 730 0 0 0.25 0.25 {}
+for low leakage} 5420 730 0 0 0.25 0.25 {}
+T {CH, CR 22/22 MIM,
+about 1 pF each:
+hold follows a
+supply ramp,
+released starts low,
+and the latch holds
+its state through a
+glitch shorter than
+about 0.1 us} 4920 800 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 40 0 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 1130 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 280 0 0 {name=p3 lab=en}
@@ -371,10 +389,10 @@ C {devices/ipin.sym} 40 370 0 0 {name=p5 lab=sdone}
 C {devices/ipin.sym} 40 400 0 0 {name=p6 lab=rdone}
 C {devices/ipin.sym} 40 340 0 0 {name=p7 lab=above}
 C {devices/ipin.sym} 40 430 0 0 {name=p8 lab=refok}
-C {devices/opin.sym} 5400 520 0 0 {name=p9 lab=sclr}
-C {devices/opin.sym} 5400 550 0 0 {name=p10 lab=rclr}
-C {devices/opin.sym} 5400 310 0 0 {name=p11 lab=fall}
-C {devices/opin.sym} 5400 280 0 0 {name=p12 lab=hold}
+C {devices/opin.sym} 5640 520 0 0 {name=p9 lab=sclr}
+C {devices/opin.sym} 5640 550 0 0 {name=p10 lab=rclr}
+C {devices/opin.sym} 5640 310 0 0 {name=p11 lab=fall}
+C {devices/opin.sym} 5640 280 0 0 {name=p12 lab=hold}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 160 0 0 {name=MAP1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 160 0 0 {name=MAP2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 440 670 0 0 {name=MAN1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -415,8 +433,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 4760 160 0 0 {name=MHP1 W=0.42 L=1 nf=1 mult=
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4560 160 0 0 {name=MHP2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4760 670 0 0 {name=MHN1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4760 770 0 0 {name=MHN2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5040 160 0 0 {name=MIP1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 5040 670 0 0 {name=MIN1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 160 0 0 {name=MIP1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5280 670 0 0 {name=MIN1 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5100 670 0 0 {name=CR model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 160 0 0 {name=CH model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_wire.sym} 460 720 0 0 {name=lw1 lab=ma_1}
 C {devices/lab_wire.sym} 1340 720 0 0 {name=lw2 lab=mb_1}
 C {devices/lab_wire.sym} 1340 820 0 0 {name=lw3 lab=mb_2}
