@@ -11,13 +11,14 @@ vsdin sdin_drive 0 0
 vload load_drive 0 0
 
 .control
-save vdd rst_n vref i(vmon) en xdut.sdone
+save vdd rst_n vref i(vmon) en xdut.sdone xdut.refok
 tran 10n 395u 0 200n
 set wr_singlescale
 set wr_vecnames
 let sdone = v(xdut.sdone)
+let refok = v(xdut.refok)
 let imon = i(vmon)
-wrdata wave.txt vdd rst_n vref imon en sdone
+wrdata wave.txt vdd rst_n vref imon en sdone refok
 echo sleep_start 119e-6 > checks.txt
 echo sleep_end 320e-6 >> checks.txt
 echo step_start 344e-6 >> checks.txt

@@ -6,9 +6,9 @@ the supply is above its rising threshold and the reference has had headroom and 
 and asserts reset again on a brown-out. Its active-low output ``rst_n`` loads the chip's 32-bit
 command register with the idle frame. The falling threshold is 1.46 V within ±75 mV, untrimmed,
 for a supply of 1.62 to 1.98 V from -40 to 125 C. The threshold core (reference, divider and
-comparator) is drawn, and you receive it as a Magic script with its extracted netlist checked
-against the schematic. The supply detector, the timers, the qualification logic and the output
-stage are schematics.
+comparator, with the reference check) is drawn, and you receive it as a Magic script with its
+extracted netlist checked against the schematic. The supply detector, the timers, the
+qualification logic and the output stage are schematics.
 
 Pins
 ----
@@ -40,18 +40,21 @@ Operation
 ---------
 
 At power-up an LVT NMOS whose gate follows the supply holds ``rst_n`` low, so no logic has to
-work yet. When the supply detector reports headroom, the settle timer and the release timer
-start. Every "below" of the comparator restarts the release timer, so the release delay counts
-from the last time the supply was seen below the rising threshold. Reset is released when
-headroom, the settle time and the release delay have all been reached and the comparator reads
-"above". While reset is asserted the divider's rising tap is selected, and while it is released
-the falling tap is selected, which gives the hysteresis.
+work yet. When the supply detector reports headroom, the settle timer starts. The release timer
+runs only while the comparator reads "above" and the reference check reports that the
+reference's core runs (``refok``), so every "below" and every moment without ``refok``
+restarts it, and the release delay counts from the last time the supply was seen below the
+rising threshold with a running reference. Reset is released when headroom, the settle time and
+the release delay have all been reached, ``refok`` is high and the comparator reads "above".
+While reset is asserted the divider's rising tap is selected, and while it is released the
+falling tap is selected, which gives the hysteresis.
 
-Once the settle time has run, a "below" asserts reset at once. A loss of headroom asserts it in
-any mode. With ``en`` low the reference, divider, comparator and timers are off and only the
-detector guards the register, so a supply dip is seen only if it falls below the detector's
-falling trip (see below). At wake, ``rst_n`` keeps its state until the settle time has run,
-and from then on the comparator guards again.
+Once the settle time has run, a "below" or a low ``refok`` asserts reset at once. A loss of
+headroom asserts it in any mode. With ``en`` low the reference, divider, comparator, reference
+check and timers are off and only the detector guards the register, so a supply dip is seen
+only if it falls below the detector's falling trip (see below). At wake, ``rst_n`` keeps its
+state until the settle time has run, and from then on the comparator and the reference check
+guard again.
 
 ::
 
@@ -256,9 +259,9 @@ ramps its supply from 0 to 1.8 V and back at 1 V/ms through 10 Ohm.
      - 43.5 mV
 
 At ff_hot the detector reports headroom already at 0.71 V, below the 0.9 V from which the
-specification holds reset asserted on power-up, and from there the comparator and the timers
-alone hold reset on a power-up ramp. On the 1 ms ramp this is where the early release at
-ff_hot comes from (see above).
+specification holds reset asserted on power-up. From there the comparator, the reference check
+and the timers hold reset on a power-up ramp, and the reference check keeps reset asserted
+while the reference's core has not started.
 
 Brown-out dips
 --------------

@@ -375,7 +375,7 @@ def test_refok_ramp_needs_its_inputs():
 
 # Wake
 
-def waking(settle, late_dip=None, tau=2e-6, overshoot=0.0):
+def waking(settle, late_dip=None, tau=2e-6, overshoot=0.0, refok_delay=4e-6):
     """Sleep from 10 us, wake at 50 us; vref off in sleep and rising with time constant tau, or falling back from a share of overshoot."""
     time = timeline(1.2e-4)
     vdd = pwl(time, [(0, 1.62), (8e-5, 1.62), (8.1e-5, 1.3), (1.2e-4, 1.3)])
@@ -390,7 +390,9 @@ def waking(settle, late_dip=None, tau=2e-6, overshoot=0.0):
     start = overshoot if overshoot else -1.0
     vref = np.where(time < 5e-5, 0.0, 0.357 * (1.0 + start * np.exp(-since / tau)))
     vref = np.where(time < 1.1e-5, 0.357, vref)
-    return {"time": time, "vdd": vdd, "en": en, "sdone": sdone, "rst_n": rst_n, "vref": vref, "imon": quiet(time)}, checks
+    refok = logic(time, vdd, [1e-5, 5e-5 + refok_delay], start_high=True)
+    return {"time": time, "vdd": vdd, "en": en, "sdone": sdone, "rst_n": rst_n, "vref": vref, "refok": refok,
+            "imon": quiet(time)}, checks
 
 
 def test_wake_valid_is_the_settle_time_when_quiet():
@@ -433,6 +435,25 @@ def test_wake_reference_judged_against_its_value_before_sleep():
     wave["vref"] = np.where(wave["time"] >= 5.5e-5, 0.98 * 0.357, wave["vref"])
     figures = measure.wake(wave, checks)
     assert figures["vref_us"] == pytest.approx(29.0, abs=0.05)
+
+
+def test_wake_refok_margin_before_the_settle_time():
+    figures = measure.wake(*waking(12e-6, refok_delay=5e-6))
+    assert figures["refok_us"] == pytest.approx(5.0, abs=0.05)
+    assert figures["refok_margin_us"] == pytest.approx(7.0, abs=0.05)
+    late = measure.wake(*waking(8e-6, refok_delay=10e-6))
+    assert late["refok_margin_us"] == pytest.approx(-2.0, abs=0.05)
+
+
+def test_wake_needs_refok():
+    wave, checks = waking(12e-6)
+    del wave["refok"]
+    with pytest.raises(measure.MeasureError):
+        measure.wake(wave, checks)
+    wave, checks = waking(12e-6)
+    wave["refok"] = np.where(wave["time"] < 1e-5, wave["vdd"], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.wake(wave, checks)
 
 
 def test_wake_needs_a_reference():

@@ -294,9 +294,11 @@ def wake(wave, checks):
         raise MeasureError(f"vref reads {final:g} V before sleep, no reference")
     error = np.abs(vref - final) - 0.01 * final
     reference = last_moment(time, error, 0.0, False, enable, step)
+    refok = first(crossings(time, signal(wave, "refok"), 0.5 * vdd, "rise", enable, step), "rise of refok")
     crossing = first(crossings(time, vdd, 1.535, "fall", step, hold_end), "falling crossing of 1.535 V")
     return {"valid_us": (max(settle, last, reference) - enable) * US, "settle_us": (settle - enable) * US,
-            "vref_us": (reference - enable) * US,
+            "vref_us": (reference - enable) * US, "refok_us": (refok - enable) * US,
+            "refok_margin_us": (settle - refok) * US,
             "armed_response_us": assertion_time(time, vdd, rst_n, crossing, hold_end) * US}
 
 

@@ -5,27 +5,30 @@ sensor-interface chip, built in SKY130 from 1.8 V devices. Its active-low reset 
 the chip's 32-bit command register with an idle frame. The falling threshold is 1.46 V within
 ±75 mV, untrimmed, with 20 to 65 mV of hysteresis.
 
-Reset is released only after the reference has had both headroom and time to settle. A MOS-only
-supply detector reports headroom, a settle timer then runs, and the comparator of a supply
-divider against a Banba bandgap reference is trusted only after that. A release timer, restarted
-by every raw "below" of the comparator, sets the release delay. A loss of headroom, or a "below"
-after the settle time, asserts reset at once.
+Reset is released only after the reference has had both headroom and time to settle, and only
+while the reference itself reports that its core runs. A MOS-only supply detector reports
+headroom, a settle timer then runs, and the comparator of a supply divider against a Banba
+bandgap reference is trusted only after that and only while the reference check (`refok`) is
+high. A release timer, restarted by every raw "below" of the comparator and by every moment
+without `refok`, sets the release delay. A loss of headroom, or a "below" or a low `refok` after
+the settle time, asserts reset at once.
 
 ```
  vdd ──┬──────────────┬────────────────────┬─────────────────────────────────┐
  ┌─────┴─────┐  ┌─────┴───────┐  ┌─────────┴────────┐                        │
  │ supply    │  │ bandgap     │  │ divider          │◄─ fall (tap select)    │
  │ detector  │  │ 1:24 pnps,  │  │ res_xhigh_po,    │                        │
- │           │  │ amp, start  │  │ 0.244 / 0.237    │                        │
- └─────┬─────┘  └──┬──────┬───┘  └─────────┬────────┘                        │
-    ok │      vref │      │ bias      tap  │                                 │
-       │           └──────┼─────────►┌─────┴───────┐                         │
-       │                  │          │ comparator  ├── above                 │
-       │                  │          └─────────────┘     │                   │
-       │           ┌──────┴──────────────────────────────┴──┐   ┌───────────┴──┐
-       └──────────►│ qualify: settle and release timers,    ├──►│ output stage ├──► rst_n
-             en ──►│ gates and the output latch             │   │ LVT NMOS     │
-                   └────────────────────────────────────────┘   └──────────────┘
+ │           │  │ amp, start, │  │ 0.244 / 0.237    │                        │
+ │           │  │ check       │  │                  │                        │
+ └─────┬─────┘  └─┬────┬───┬──┘  └─────────┬────────┘                        │
+    ok │    refok │vref│   │ bias     tap  │                                 │
+       │          │    └───┼─────────►┌─────┴───────┐                        │
+       │          │        │          │ comparator  ├── above                │
+       │          │        │          └─────────────┘     │                  │
+       │   ┌──────┴────────┴────────────────────────────┴──┐   ┌───────────┴──┐
+       └──►│ qualify: settle and release timers,           ├──►│ output stage ├──► rst_n
+     en ──►│ gates and the output latch                    │   │ LVT NMOS     │
+           └───────────────────────────────────────────────┘   └──────────────┘
 ```
 
 The tap select follows the output latch: the falling tap while reset is released, the rising
