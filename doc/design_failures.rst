@@ -450,6 +450,12 @@ Timers dragged the reference after every timer event
    undo. The run of the design before the reference check, with ``vref`` saved, showed the
    same dip (0.351 V at 24 us after ``en``). The legs are now 1.08/4 and 0.42/4, at the same
    current density and with 25 times less gate, and ``vref`` settles without the dip.
+   The old legs' gate, about 0.85 pF from ``vg`` to the supply, had also been part of the
+   loop's compensation. Without it the reference undershot by 1.3% after its start-up
+   overshoot at ss_cold, and the start-up took 19.4 us on the schematic instead of 15.5 us.
+   CG is now 32 x 32 um instead of 30 x 30 um, which gives 16.7 / 15.5 / 16.2 us at tt /
+   ss_cold / ff_hot on the schematic with a phase margin of 62 to 71 degrees over 20 samples
+   at each corner (scratch runs of the schematic leaves).
 
 Output latch changed state in one time step
    In a whole sign-off run during this work, ``ramp_10us`` at tt released reset 2.6 us after

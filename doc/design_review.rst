@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second review of the plan followed. The
-schematic was then reviewed at every corner with mismatch, and the changed plan of the threshold
-core had its own review. Each finding below gives the failing case, its severity, the fix that
+schematic was then reviewed at every corner with mismatch, the changed plan of the threshold
+core had its own review, and so did the change that added the reference check. Each finding below gives the failing case, its severity, the fix that
 the design carries, and the bench or run that covers it. Where that bench belongs to a part that is not built yet, the
 table says so, and the part stands in ``signoff/pending``.
 

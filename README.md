@@ -73,9 +73,9 @@ With the default parameters the idle frame is `0xA0000000`.
 ## Results
 
 Every figure below comes from the named run of `signoff run signoff/leoset.toml`. The threshold
-core (reference, divider and comparator) is drawn, and every bench that includes it runs on its
+core (reference with its check, divider and comparator) is drawn, and every bench that includes it runs on its
 extracted netlist: `threshold`, `ramp_10us`, `ramp_1ms`, `brownout`, `wake`, `current`,
-`power_cycle`, `supply_step` and `between`. The `model` bench compares the model, whose
+`power_cycle`, `supply_step`, `refok_ramp` and `between`. The `model` bench compares the model, whose
 parameters come from block runs on the schematic leaves, with the extracted core. The other
 blocks, and the benches of the reference alone (`bandgap_loop`, `startup`), run on the
 schematic. The `logic` bench runs the command register in Icarus, and the `flow` bench takes it
