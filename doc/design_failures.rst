@@ -467,3 +467,12 @@ Output latch changed state in one time step
    state. A 1 pF MIM capacitor from ``released`` to ground (XCR) and one from ``vdd`` to
    ``hold`` (XCH) now hold the state, and the same rerun releases reset 37 us after the
    crossing. They add about 0.1 us to a change of the latch's state.
+
+Settle time shortened by the small timer leg
+   The 1.08/4 settle leg carried more current than the 5.4/20 leg at ff_hot, because the short
+   device has less threshold and more output conductance. The settle time at ff_hot fell from
+   10.9 to 9.7 us, and ``refok``, which rises 6.8 us after ``en`` there on the extracted core,
+   came only 2.87 us before the end of the settle time against the 3 us that the own row
+   ``wake_refok_margin`` asks (whole sign-off of commit 5ff6d46). A 0.98/4 leg gave back only
+   0.2 us, because the degeneration sets most of the leg's current, and a 0.42/4 leg gave a
+   margin of 5.7 us but a settle time of 18.6 us at ss_cold. The leg is now 0.6/4.

@@ -341,11 +341,11 @@ sets vref near
 T {M4, RLIBC
 comparator bias 0.8 uA
 density and drop of M1} 2230 -100 0 0 0.22 0.22 {}
-T {M5 1.08/4, RLIBS
-settle timer bias 0.17 uA
-density and drop of M1,
-short: a timer drives
-it into triode} 2430 -100 0 0 0.22 0.22 {}
+T {M5 0.6/4, RLIBS
+settle timer bias 0.14 uA,
+below M1's density so refok
+leads the settle time; short:
+a timer drives it into triode} 2430 -100 0 0 0.22 0.22 {}
 T {M6 0.42/4, RLIBR
 release timer bias 0.067 uA
 density and drop of M1,
@@ -376,7 +376,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 280 0 0 {name=M3 W=32 L=20 nf=4 mult=1 a
 C {sky130_fd_pr/res_high_po_0p35.sym} 2220 160 0 0 {name=RLIBC L=220 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 280 0 0 {name=M4 W=25.6 L=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2420 160 0 0 {name=RLIBS L=1056 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 280 0 0 {name=M5 W=1.08 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 280 0 0 {name=M5 W=0.6 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2620 160 0 0 {name=RLIBR L=2640 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 280 0 0 {name=M6 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2820 160 0 0 {name=RLIBN L=1760 model=res_high_po_0p35 spiceprefix=X mult=1}
