@@ -145,7 +145,35 @@ With ff transistors and high resistors at 125 C the reference's currents are 17%
 18 us against 0.356 V) and then settles with the loop's slow tail: ``vg`` creeps from 0.994 V to
 1.020 V over 20 us. ``vref`` comes within 1% at 20.7 us after ``en``, 0.7 us over the limit.
 This was read from the waveform of the run's deck (``vref``, ``vg`` and the start-up's ``det``);
-no fix has been tried. It stands in ``signoff/pending`` as ``crossing-ff-high-res-startup``.
+It stands in ``signoff/pending`` as ``crossing-ff-high-res-startup``.
+
+Start-up with the reference check
+---------------------------------
+
+The reference check changed the start-up (the kick now ends on ``refok`` or on ``va``), the
+timers' bias legs and the compensation capacitor CG. ``startup`` was run again at the four
+crossings on commit 05c3824 with ``signoff sim crossings/crossings.toml startup --corner C
+--samples 0``. The other rows of the table above were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure (limit)
+     - ss_cold
+     - ff_hot_low_supply
+     - ss_cold_low_res
+     - ff_hot_high_res
+   * - ``startup``, ``vref`` within 1% (at most 20 us)
+     - 15.5 us
+     - 16.2 us
+     - 16.6 us
+     - **22.6 us, missed**
+
+At ff_hot_high_res ``vref`` overshoots by 8% after the kick and settles with the loop's slow
+tail. Three start-up cuts were run at this crossing while the check was designed: a replica
+clamp on ``vg`` (22.5 us), a stronger ``va`` sense (21.5 us) and the start-up that was built
+(22.7 us before the change of CG, 22.6 us after). None met 20 us (design failures, "Kick
+over-drove the core when it ended on refok alone").
 
 Detector trip at the ends of its spread
 ---------------------------------------

@@ -71,17 +71,17 @@ rises until the output is valid and the comparator guards again.
 .. image:: power_up.png
 
 Supply and ``rst_n`` on the 10 us and 1 ms power-up ramps at tt, extracted threshold core, from
-the ``ramp_10us`` and ``ramp_1ms`` runs of the whole sign-off of commit 757f087.
+the ``ramp_10us`` and ``ramp_1ms`` runs of the whole sign-off of commit 05c3824.
 
 .. image:: brownout.png
 
 Supply and ``rst_n`` on a step from 1.8 V to 1.30 V with a 1 us edge at tt, extracted threshold
-core, from the ``brownout`` run of the whole sign-off of commit 757f087.
+core, from the ``brownout`` run of the whole sign-off of commit 05c3824.
 
 .. image:: power_cycle_tt.png
 
 The whole circuit with the synthesised register at tt: power-up, a frame written at 1 MHz, a
-step to 1.30 V and back, from the ``power_cycle`` run of the whole sign-off of commit 757f087.
+step to 1.30 V and back, from the ``power_cycle`` run of the whole sign-off of commit 05c3824.
 
 Command register
 ----------------
@@ -113,8 +113,8 @@ The minimum and maximum are taken over the three corners (tt at 1.8 V and 27 C, 
 and -40 C with high resistors and capacitors, ff at 1.98 V and 125 C with low ones) and, where
 named, over 20 mismatch samples at each. The typical figure is tt, the mean of its samples where
 there are samples. Unless another run is named, every figure comes from the whole sign-off of
-commit 757f087 run by CI, and its source is the extracted threshold core with the other blocks as
-schematics. No circuit has changed since that run.
+commit 05c3824 run by CI (SIGNOFF PASS), and its source is the extracted threshold core with the
+other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -126,56 +126,68 @@ schematics. No circuit has changed since that run.
      - Unit
      - Source
    * - Falling threshold
-     - 1.428
-     - 1.462
-     - 1.488
+     - 1.421
+     - 1.459
+     - 1.483
      - V
      - ``threshold``, 20 samples a corner
    * - Hysteresis
-     - 41.9
-     - 43.2
-     - 45.9
+     - 41.6
+     - 43.3
+     - 47.1
      - mV
      - ``threshold``, 20 samples a corner
    * - Release delay after the rising crossing, 10 us ramp
-     - 29.1
-     - 33.2
-     - 48.4
+     - 29.3
+     - 32.2
+     - 38.2
      - us
      - ``ramp_10us``
-   * - Release delay after the rising crossing, 1 ms ramp, tt and ss_cold
-     - 25.7
-     - 25.7
-     - 31.6
+   * - Release delay after the rising crossing, 1 ms ramp
+     - 16.5
+     - 23.5
+     - 32.0
      - us
-     - ``ramp_1ms``; at ff_hot reset is released early, see below
-   * - Highest reset level from 0.9 V until the release, 10 us ramp
+     - ``ramp_1ms``
+   * - Highest reset level from 0.9 V until the release, 10 us and 1 ms ramps
      -
-     - 0.005
+     - 0.007
      - 0.012
      - % of vdd
-     - ``ramp_10us``
+     - ``ramp_10us``, ``ramp_1ms``
    * - Brown-out response, 1.8 V to 1.30 V in 1 us, from the 1.535 V crossing
-     - 0.60
-     - 0.75
-     - 1.18
+     - 0.68
+     - 0.79
+     - 1.14
      - us
      - ``brownout``
    * - Hold at 1.30 V that a dip with 1 us edges needs to assert reset
      - 0
      - 0
-     - 0.16
+     - 0.094
      - us
      - ``dip`` (see below)
-   * - Output valid after ``en`` at 1.62 V
-     - 12.3
-     - 13.0
-     - 15.4
+   * - Output valid after ``en`` at 1.62 V, ``vref`` back within 1%
+     - 16.2
+     - 17.4
+     - 17.9
      - us
      - ``wake``
+   * - ``refok`` before the end of the settle time at a wake at 1.62 V
+     - 4.4
+     - 6.3
+     - 8.6
+     - us
+     - ``wake``
+   * - Supply at which ``refok`` rises on a 0.9 ms ramp, core alone
+     - 0.75
+     - 0.88
+     - 1.08
+     - V
+     - ``refok_ramp``, 5 samples a corner
    * - Supply current, ``en`` high, 1.8 V, 27 C
      -
-     - 8.16
+     - 7.93
      -
      - uA
      - ``current``
@@ -192,40 +204,39 @@ schematics. No circuit has changed since that run.
      - V
      - ``startup``, 5 samples a corner, schematic
    * - Reference start-up to 1% after ``en`` at 1.62 V
-     - 15.3
-     - 17.4
-     - 17.4
+     - 15.5
+     - 16.6
+     - 16.6
      - us
      - ``startup``, schematic
    * - Phase margin of the reference loop
-     - 62.1
-     - 69.0
-     - 71.7
+     - 62.0
+     - 68.8
+     - 71.3
      - deg
      - ``bandgap_loop``, 20 samples a corner, schematic
    * - Falling threshold of the model less that of the core
-     - 0.61
-     - 0.61
-     - 1.76
+     - 0.46
+     - 0.46
+     - 0.70
      - mV
-     - ``model``, ``signoff sim`` on commit 529c68e, model against the extracted core
+     - ``model``, model against the extracted core
    * - Register slack at 10 MHz, slow and fast corners
      - 0.25
      -
      - 1.87
      - ns
-     - ``flow``, ``signoff sim`` on commit 9b473fc, routed netlist
+     - ``flow``, routed netlist
 
-On the 1 ms ramp at ff and 125 C the reference is still in a low-current state when the
-detector reports headroom, and reset is released at about 1.05 V, 247 us before the supply
-crosses the rising threshold. This row of the specification is not met and stands in
-``signoff/pending``. Every other row of the specification is met. Of the stretch figures, the
-threshold's ±40 mV is met and the 5 uA supply current is not.
+Every row of the specification is met. Of the stretch figures, the threshold's ±40 mV is met
+and the 5 uA supply current is not. Outside CI, the reference's start-up takes 22.6 us with ff
+transistors and high resistors at 125 C, over the 20 us of the specification (``make
+crossings``).
 
 .. image:: threshold_fall.png
 
 Falling threshold at each corner over 20 mismatch samples, extracted threshold core, whole
-sign-off of commit 757f087.
+sign-off of commit 05c3824.
 
 Guarding while ``en`` is low
 ----------------------------
@@ -235,7 +246,7 @@ rising trip and withdraws it below its falling trip, and a loss of headroom asse
 mode. A supply dip that stays above the falling trip while ``en`` is low leaves ``rst_n`` as it
 was, so you must wake the monitor (and let its settle time run) before you rely on the register
 after a dip in sleep. The trips below come from the ``detector_sweep`` bench, run by ``make
-datasheet-benches`` on commit a19a3a4 at each corner on the detector's schematic alone, which
+datasheet-benches`` on commit 05c3824 at each corner on the detector's schematic alone, which
 ramps its supply from 0 to 1.8 V and back at 1 V/ms through 10 Ohm.
 
 .. list-table::
@@ -268,11 +279,12 @@ Brown-out dips
 
 A dip of the supply from 1.8 V to 1.30 V with 1 us edges, the brown-out edge of the
 specification, asserts reset at tt and ss_cold even when the supply turns back as soon as it
-reaches 1.30 V. At ff_hot the supply must stay at 1.30 V for 0.16 us, and a hold of 0.14 us left
+reaches 1.30 V. At ff_hot the supply must stay at 1.30 V for 0.094 us, and a hold of 0.078 us left
 ``rst_n`` at 99.95% of the supply. The ``dip`` bench, run by hand at each corner on the whole
 circuit with the extracted threshold core, searches the hold by bisection with a fresh power-up
-for each run (``make datasheet-benches`` on commit a19a3a4). Reset counts as asserted once
-``rst_n`` is below 10% of the supply. Dips with faster edges were not searched.
+for each run (``signoff sim signoff/leoset.toml dip --corner C --samples 0`` on commit 05c3824,
+as ``make datasheet-benches`` runs it). Reset counts as asserted once ``rst_n`` is below 10% of the
+supply. Dips with faster edges were not searched.
 
 .. list-table::
    :header-rows: 1
@@ -284,21 +296,21 @@ for each run (``make datasheet-benches`` on commit a19a3a4). Reset counts as ass
    * - tt
      - none needed
      - none
-     - 1.28 us
+     - 1.29 us
    * - ss_cold
      - none needed
      - none
-     - 1.12 us
+     - 1.18 us
    * - ff_hot
-     - 0.16 us
-     - 0.14 us
-     - 1.67 us
+     - 0.094 us
+     - 0.078 us
+     - 1.66 us
 
 Supply current
 --------------
 
 The supply current at 27 C comes from the ``current_supply`` bench, run by ``make
-datasheet-benches`` on commit a19a3a4 at tt on the whole circuit with the extracted threshold
+datasheet-benches`` on commit 05c3824 at tt on the whole circuit with the extracted threshold
 core. The supply steps from 0.9 V to 1.98 V. At each level ``en`` is high for 150 us and then
 low for 250 us, and the current is averaged over the last 50 us of each part. With ``en`` low,
 ``rst_n`` keeps the state it had.
@@ -310,21 +322,22 @@ low for 250 us, and the current is averaged over the last 50 us of each part. Wi
      - ``en`` high
      - ``en`` low
    * - 1.62 V
-     - 7.87 uA
+     - 7.76 uA
      - 0.131 uA
    * - 1.80 V
-     - 8.16 uA
+     - 7.93 uA
      - 0.151 uA
    * - 1.98 V
-     - 8.48 uA
+     - 8.09 uA
      - 0.172 uA
 
 Below the rising threshold reset is asserted and the comparator reads "below", which draws about
-0.8 uA more (8.58 uA at 1.48 V against 7.76 uA at 1.55 V after release). While the timers run
+0.9 uA more (8.55 uA at 1.48 V against 7.69 uA at 1.55 V after release). While the timers run
 out at power-up, the slow ramps on their capacitors pass through the Schmitt triggers'
 switching region, which draws crossover current. In the ``brownout`` run at tt of the whole
-sign-off of commit 757f087 the current averages 10 to 13 uA over the 30 us before the release,
-with peaks of 20 to 55 uA. The supply current row of the specification is a settled figure and
+sign-off of commit 05c3824 the current averages 10.8 uA over the 30 us before the release (8 to
+16 uA over 5 us windows), with a peak of 0.23 mA for about 20 ns at the release itself, as the
+latch and ``rst_n`` switch. The supply current row of the specification is a settled figure and
 does not include this.
 
 .. image:: supply_current.png

@@ -476,3 +476,11 @@ Settle time shortened by the small timer leg
    ``wake_refok_margin`` asks (whole sign-off of commit 5ff6d46). A 0.98/4 leg gave back only
    0.2 us, because the degeneration sets most of the leg's current, and a 0.42/4 leg gave a
    margin of 5.7 us but a settle time of 18.6 us at ss_cold. The leg is now 0.6/4.
+
+Release delay shortened by the small release leg
+   The 0.42/4 release leg carried more current than the 2.1/20 leg, and on the 1 ms ramp at
+   ff_hot reset was released 16.5 us after the rising crossing, against the 15 us of the
+   specification and well under the 22 us that the release delay is sized for (whole sign-off of
+   commit 05c3824). A 0.42/10 leg overshot the other way (34.2 us at tt on the 1 ms ramp, and
+   39.7 us at ff_hot on the 10 us ramp). The release leg is now 0.42/6, with a sixth of the old
+   leg's gate.

@@ -21,13 +21,16 @@ RS1 is 2% shorter than RS2 and RS3, so the balance with the pnps nearly off is n
 equilibrium of the loop. Each branch resistor is split at f = 0.571, and the amplifier senses the
 two taps ``ta`` and ``tb``. Four smaller legs of the mirror, each degenerated, source the
 comparator's bias ``ibc`` (0.8 uA), the two timers' ``ibs`` and ``ibr``, and the amplifier's
-tail bias ``ibn``. A 50 x 50 um MIM capacitor (CV) holds ``vref`` against the comparator's
+tail bias ``ibn``. The timers' legs are small (0.6/4 and 0.42/6), because a timer that has
+tripped charges its capacitor until the leg leaves saturation, and a long leg's channel charge
+then lands on ``vg`` (design failures, "Timers dragged the reference after every timer
+event"). A 50 x 50 um MIM capacitor (CV) holds ``vref`` against the comparator's
 kickback on a fast supply step.
 
 The amplifier is a single-stage symmetric OTA: a pfet_01v8_lvt pair (100/20) with its body on
 ``vdd``, degenerated nfet_01v8_lvt mirrors (20/10, 0.1 V) and a degenerated PMOS mirror (10/10,
 0.25 V) that folds one side onto the output. Its output is ``vg``, the mirror gates, so the
-dominant pole is that node's own capacitance to the supply (a 30 x 30 um MIM, CG). Its tail
+dominant pole is that node's own capacitance to the supply (a 32 x 32 um MIM, CG). Its tail
 (1.0 uA) is mirrored from ``ibn``, so the crossover follows the core current across corners.
 
 The start-up pulls ``vg`` down through three 0.42/8 nfets in series while ``det`` is high. An
@@ -476,8 +479,8 @@ The benches load ``rst_n`` with the synthesised command register (71 flip-flops 
 sky130_fd_sc_hd) and about 90 fF of routing, and feed the supply through 10 Ohm. The
 register's ``sclk``, ``sdin`` and ``load`` come through kit buffers.
 
-Figures from the whole sign-off run of commit ebec0fa (``.ci/run`` in a fresh clone, SIGNOFF
-OPEN), with the extracted core and the other blocks on the schematic:
+Figures from the whole sign-off run of commit 05c3824 (``.ci/run`` in a fresh clone, SIGNOFF
+PASS), with the extracted core and the other blocks on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -489,34 +492,43 @@ OPEN), with the extracted core and the other blocks on the schematic:
    * - Static rising threshold on the 1 V/ms ramp of the ramp benches
      - 1.503 V
      - 1.499 V
-     - 1.490 V
+     - 1.491 V
    * - Release after the rising crossing, 10 us ramp
-     - 33.2 us
-     - 48.4 us
-     - 29.1 us
+     - 32.2 us
+     - 38.2 us
+     - 29.3 us
    * - Release after the rising crossing, 1 ms ramp
-     - 25.7 us
-     - 31.6 us
-     - -246.8 us (released at about 1.05 V; open)
+     - 23.5 us
+     - 32.0 us
+     - 16.5 us
    * - Brown-out response from the 1.535 V crossing
-     - 0.75 us
-     - 0.60 us
-     - 1.18 us
+     - 0.79 us
+     - 0.68 us
+     - 1.14 us
+   * - Settle time, ``refok`` and ``vref`` within 1%, after ``en`` at 1.62 V
+     - 12.9, 6.6, 17.4 us
+     - 16.1, 7.4, 16.1 us
+     - 11.2, 6.8, 17.9 us
    * - Output valid after ``en`` at 1.62 V
-     - 13.0 us
-     - 15.4 us
-     - 12.3 us
+     - 17.4 us
+     - 16.1 us
+     - 17.9 us
    * - Response to a brown-out 25 us after ``en``
-     - 1.01 us
-     - 0.82 us
-     - 1.39 us
+     - 0.99 us
+     - 0.91 us
+     - 1.25 us
+   * - Supply at which ``refok`` rises, 0.9 ms ramp, 5 samples
+     - 0.88 V
+     - 1.08 V
+     - 0.78 V
    * - Enabled and sleep supply current at 1.8 V
-     - 8.16 uA, 0.153 uA
+     - 7.93 uA, 0.153 uA
      -
      -
 
-The early release on the 1 ms ramp at ff_hot is open (design failures, "Reset released at
-1.05 V on a 1 ms ramp at ff, 125 C") and stands in ``signoff/pending``.
+On the 1 ms ramp at ff_hot the release comes 16.5 us after the crossing, 1.5 us above the
+specification's 15 us, where the 10 us ramp gives 29.3 us. Why the release timer starts earlier
+on that ramp has not been looked into.
 
 Real-number model
 -----------------
@@ -581,10 +593,10 @@ the ``ramp_1ms`` bench up to the corner's supply (``model/ramp_tb.sv``). On that
 release of ``rst_n``, and ``model_above_refok_us`` is the longest time with ``refok`` and
 ``above`` both high below 1.385 V.
 
-Run: ``signoff sim signoff/leoset.toml model --corner C --schematic`` on commit 733fde2, with tt
-and ss_cold from copies of the configuration under their own names. The drawn threshold core does
-not carry ``refok`` yet and cannot be extracted, so these runs simulate its schematic. The figures
-come from the model, with its parameters from block runs on the schematic leaves.
+Run: the ``model`` bench of the whole sign-off of commit 05c3824 (``.ci/run`` in a fresh clone,
+SIGNOFF PASS). The parameters and the model's figures come from the model, with its parameters
+from block runs on the schematic leaves. The core's figures come from the extracted threshold
+core.
 
 .. list-table::
    :header-rows: 1
@@ -604,7 +616,7 @@ come from the model, with its parameters from block runs on the schematic leaves
    * - ``OFFSET``, ``HYST``
      - -0.49 mV, 0.25 mV
      - -0.50 mV, 0.23 mV
-     - -2.39 mV, 1.16 mV
+     - -2.40 mV, 1.17 mV
    * - ``T_COMP``
      - 0.62 us
      - 0.54 us
@@ -613,59 +625,55 @@ come from the model, with its parameters from block runs on the schematic leaves
      - 1.069 V, 1.028 V
      - 1.354 V, 1.321 V
      - 0.711 V, 0.667 V
-   * - Settle and release times
-     - 11.4 us, 27.8 us
-     - 13.4 us, 33.1 us
-     - 9.5 us, 22.8 us
+   * - ``I_SETTLE``, ``I_RELEASE``
+     - 159, 76.1 nA
+     - 144, 65.4 nA
+     - 176, 88.4 nA
    * - ``VDD_BIAS_MIN``, ``VDD_REFOK``, ``VDD_REF_MIN``
-     - 0.892, 0.915, 0.920 V
-     - 1.007, 1.038, 1.032 V
-     - 0.698, 0.740, 0.752 V
-   * - ``T_REF_START``, and ``refok`` after ``en`` at 1.62 V on transistors
-     - 4.05 us, 5.20 us
-     - 4.52 us, 6.13 us
-     - 3.69 us, 4.29 us
+     - 0.768, 0.895, 0.893 V
+     - 0.909, 1.103, 1.071 V
+     - 0.612, 0.755, 0.765 V
+   * - ``T_REF_START``, and ``refok`` after ``en`` at 1.62 V on the leaves
+     - 3.82 us, 5.97 us
+     - 4.27 us, 6.62 us
+     - 4.53 us, 6.16 us
    * - ``VDD_OUT_MIN``
      - 0.42 V
      - 0.53 V
      - 0.29 V
-   * - Falling threshold, model
-     - 1.4594 V
-     - 1.4570 V
-     - 1.4435 V
-   * - Falling threshold, schematic core
-     - 1.4598 V
-     - 1.4577 V
-     - 1.4436 V
+   * - Falling threshold, model and extracted core
+     - 1.4594 and 1.4598 V
+     - 1.4570 and 1.4576 V
+     - 1.4435 and 1.4442 V
    * - ``threshold_error_mv``
      - 0.46
-     - 0.75
-     - 0.07
-   * - Hysteresis, model and schematic core
-     - 45.0 and 42.6 mV
-     - 45.0 and 41.8 mV
-     - 48.0 and 46.3 mV
+     - 0.59
+     - 0.70
+   * - Hysteresis, model and extracted core
+     - 45.0 and 43.3 mV
+     - 45.0 and 42.7 mV
+     - 48.0 and 46.1 mV
    * - Rising threshold of the model on the slow ramp
      - 1.5048 V
      - 1.5023 V
      - 1.4920 V
    * - ``model_release_1ms_us``
-     - 28.1
-     - 33.4
-     - 23.1
+     - 26.3
+     - 33.2
+     - 20.3
    * - ``model_above_refok_us``
      - 0
      - 0
-     - 3.0
+     - 0.97
 
-With the start-up that ends on ``refok``, the core starts on the slow ramp between 0.75 and
-1.03 V at every corner, and ``refok`` rises within 12 mV of ``VDD_REF_MIN``. The model's window
-with ``refok`` and ``above`` both high below 1.385 V is 3.0 us at ff_hot and none elsewhere,
-against 22.8 us of release delay, so its release on the 1 ms ramp comes close to one release delay
-after the rising crossing at every corner (``model_release_1ms``, 15 to 60 us). If the core stays off while
-``refok`` rises, that window grows and the model releases early, as the transistors did. The
-model's ``refok`` comes ``T_REF_START`` after ``en``, 0.6 to 1.6 us before the transistors'. The
-transistors' own ``refok`` still comes 5.2 us or more before the settle time ends.
+With the start-up that ends on ``refok`` or ``va``, the core starts on the slow ramp between 0.76
+and 1.07 V at every corner, and ``refok`` rises within 32 mV of ``VDD_REF_MIN``. The model's
+window with ``refok`` and ``above`` both high below 1.385 V is 0.97 us at ff_hot and none
+elsewhere, against about 22 us of release delay, so its release on the 1 ms ramp comes close to
+one release delay after the rising crossing at every corner (``model_release_1ms``, 15 to
+60 us). If the core stays off while ``refok`` rises, that window grows and the model releases
+early, as the transistors did. The model's ``refok`` comes ``T_REF_START`` after ``en``, 1.6 to
+2.4 us before the leaves' own. The model's default parameters are those of tt above.
 
 The model's hysteresis lies 1.7 to 3.2 mV above the core's, because the comparator's own band
 ``HYST`` is read on its own and adds to the taps' difference. The model's falling threshold is

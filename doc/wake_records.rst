@@ -33,13 +33,13 @@ The checks hold the model to the specification's limits, not to its own threshol
 Records
 -------
 
-Seed 20261221, 10,000 cycles, commit 733fde2. The records come from the model, with its
-parameters from block runs on the schematic leaves. The typical run (``make wake-records``) uses
-the model's default parameters, which are those of the model bench at tt. The other two use the
-parameter files that the model bench wrote at ss_cold and ff_hot
-(``signoff sim signoff/leoset.toml model --corner C --schematic`` on the same commit, see the
-design notes, "Real-number model"), passed as ``PARAMS``. Each run took about 9 s and simulated
-about 4 s of operation.
+Seed 20261221, 10,000 cycles, commit 05c3824 with the model's defaults updated to the tt
+parameters of that commit's sign-off. The records come from the model, with its parameters from
+block runs on the schematic leaves. The typical run (``make wake-records``) uses the model's
+default parameters, which are those of the model bench at tt. The other two use the parameter
+files that the model bench wrote at ss_cold and ff_hot in the whole sign-off of commit 05c3824
+(see the design notes, "Real-number model"), passed as ``PARAMS``. Each run took a few seconds
+and simulated about 4 s of operation.
 
 .. list-table::
    :header-rows: 1
@@ -85,9 +85,9 @@ about 4 s of operation.
      - 0
      - 169
    * - Worst valid time after ``en``
-     - 11.4 us
-     - 13.4 us
-     - 9.5 us
+     - 12.4 us
+     - 14.9 us
+     - 10.0 us
 
 At ff_hot the detector trips at 0.67 V on a falling supply, so 169 dips while asleep that
 reached between 0.67 and 0.9 V left ``rst_n`` high. That is the documented behaviour while

@@ -548,7 +548,7 @@ close_row mirror_b 1
 next_row mirror_c $stack_x 9
 mos core_M4 $pfet 6.4 20 {sc ibc sc ibc sc} {vg vg vg vg} vdd
 mos core_M5 $pfet 0.6 4 {ibs ss} {vg} vdd
-mos core_M6 $pfet 0.42 4 {ibr sr} {vg} vdd
+mos core_M6 $pfet 0.42 6 {ibr sr} {vg} vdd
 mos core_M7 $pfet 3.2 20 {ibn sn} {vg} vdd
 close_row mirror_c 1
 

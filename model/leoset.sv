@@ -7,10 +7,10 @@ module leoset #(
     parameter real VREF        = 0.35727,     // V, at VDD_CHAR
     parameter real VREF_LINE   = 0.00069,     // V/V
     parameter real VDD_CHAR    = 1.46,        // V, supply of the block runs
-    parameter real VDD_REF_MIN = 0.920,       // V, vref within 10% on a slow ramp, near zero below
-    parameter real VDD_REFOK   = 0.915,       // V, refok on a slow ramp
-    parameter real VDD_BIAS_MIN = 0.892,      // V, comparator bias at 10% on a slow ramp
-    parameter real T_REF_START = 4051.0,      // ns, from en to the comparator's bias and refok
+    parameter real VDD_REF_MIN = 0.893,       // V, vref within 10% on a slow ramp, near zero below
+    parameter real VDD_REFOK   = 0.895,       // V, refok on a slow ramp
+    parameter real VDD_BIAS_MIN = 0.768,      // V, comparator bias at 10% on a slow ramp
+    parameter real T_REF_START = 3825.0,      // ns, from en to the comparator's bias and refok
 
     // Divider taps
     parameter real K_FALL      = 0.244363,
@@ -28,8 +28,8 @@ module leoset #(
     // Timers: bias current into a MIM capacitor up to the Schmitt trigger
     parameter real C_TIMER     = 2.096e-12,   // F
     parameter real V_SCHMITT   = 0.943,       // V
-    parameter real I_SETTLE    = 173e-9,      // A
-    parameter real I_RELEASE   = 71.2e-9,     // A
+    parameter real I_SETTLE    = 159e-9,      // A
+    parameter real I_RELEASE   = 66.0e-9,     // A
 
     // Output stage
     parameter real VDD_OUT_MIN = 0.423        // V, lowest supply at which rst_n is held low against 10 nA

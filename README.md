@@ -88,37 +88,42 @@ Rows that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`.
 
 <!-- results begin -->
-Run: whole sign-off of commit dc3a6be by `.ci/run` in a fresh clone with an empty HOME, 2026-12-21: SIGNOFF OPEN, sign-off 1874 s, CI 1947 s; every figure of the circuit equals that of the run of commit 757f087 that the datasheet names. The Netlist column names the drawn cells that each row's bench ran from their extracted layout, as its cells.spice shows, and otherwise the netlist that the run reported. A sample that gave no figure is void and counts as a miss.
+Run: whole sign-off of commit 05c3824 by `.ci/run` in a fresh clone with an empty HOME, 2026-12-21: SIGNOFF PASS, sign-off 1158 s, CI 1204 s. The Netlist column names the drawn cells that each row's bench ran from their extracted layout, as its cells.spice shows, and otherwise the netlist that the run reported. A sample that gave no figure is void and counts as a miss.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| threshold_fall | 1.385 to 1.535 V | 1.488 (1.444 to 1.488, 20 of 20 samples) | 1.485 (1.442 to 1.485, 20 of 20 samples) | 1.428 (1.428 to 1.477, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
-| threshold_fall_stretch | 1.42 to 1.5 V | 1.488 (1.444 to 1.488, 20 of 20 samples) | 1.485 (1.442 to 1.485, 20 of 20 samples) | 1.428 (1.428 to 1.477, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met (stretch) |
-| hysteresis | 20 to 65 mV | 44.32 (42.54 to 44.32, 20 of 20 samples) | 43.65 (41.89 to 43.65, 20 of 20 samples) | 45.9 (43.86 to 45.9, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
-| hold_ramp_10us | <= 10 % | 0.004838 | 0.00317 | 0.01161 | extracted threshold_core, other blocks schematic | met |
-| hold_ramp_1ms | <= 10 % | 0.02358 | 0.01237 | 100.4 | extracted threshold_core, other blocks schematic | missed |
-| release_delay_10us | 15 to 60 us | 33.2 | 48.45 | 29.09 | extracted threshold_core, other blocks schematic | met |
-| release_delay_1ms | 15 to 60 us | 25.71 | 31.58 | -246.8 | extracted threshold_core, other blocks schematic | missed |
-| brownout_response | <= 3 us | 0.7544 | 0.6014 | 1.178 | extracted threshold_core, other blocks schematic | met |
-| wake_valid | <= 25 us | 13.02 | 15.43 | 12.3 | extracted threshold_core, other blocks schematic | met |
-| supply_current | <= 12 uA | 8.159 |  |  | extracted threshold_core, other blocks schematic | met |
-| supply_current_stretch | <= 5 uA | 8.159 |  |  | extracted threshold_core, other blocks schematic | missed (stretch) |
+| threshold_fall | 1.385 to 1.535 V | 1.483 (1.44 to 1.483, 20 of 20 samples) | 1.437 (1.437 to 1.48, 20 of 20 samples) | 1.421 (1.421 to 1.468, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
+| threshold_fall_stretch | 1.42 to 1.5 V | 1.483 (1.44 to 1.483, 20 of 20 samples) | 1.437 (1.437 to 1.48, 20 of 20 samples) | 1.421 (1.421 to 1.468, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met (stretch) |
+| hysteresis | 20 to 65 mV | 44.49 (42.19 to 44.49, 20 of 20 samples) | 43.85 (41.61 to 43.85, 20 of 20 samples) | 47.12 (44.2 to 47.12, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
+| hold_ramp_10us | <= 10 % | 0.004834 | 0.003046 | 0.01051 | extracted threshold_core, other blocks schematic | met |
+| hold_ramp_1ms | <= 10 % | 0.007076 | 0.003488 | 0.01202 | extracted threshold_core, other blocks schematic | met |
+| release_delay_10us | 15 to 60 us | 32.24 | 38.19 | 29.27 | extracted threshold_core, other blocks schematic | met |
+| release_delay_1ms | 15 to 60 us | 23.52 | 31.99 | 16.49 | extracted threshold_core, other blocks schematic | met |
+| brownout_response | <= 3 us | 0.7933 | 0.6849 | 1.143 | extracted threshold_core, other blocks schematic | met |
+| wake_valid | <= 25 us | 17.37 | 16.15 | 17.86 | extracted threshold_core, other blocks schematic | met |
+| supply_current | <= 12 uA | 7.926 |  |  | extracted threshold_core, other blocks schematic | met |
+| supply_current_stretch | <= 5 uA | 7.926 |  |  | extracted threshold_core, other blocks schematic | missed (stretch) |
 | function_typical | <= 0 | 0 |  |  | extracted threshold_core, other blocks schematic | met |
 | function | <= 0 | 0 | 0 | 0 | extracted threshold_core, other blocks schematic | met |
-| bandgap_stability | >= 45 deg | 68.8 | 66.83 | 70.2 | schematic | met |
-| bandgap_startup | <= 20 us | 17.38 | 15.97 | 15.33 | schematic | met |
-| model_agreement | <= 10 mV | 0.6085 | 0.7123 | 1.758 | extracted threshold_core, other blocks schematic | met |
+| bandgap_stability | >= 45 deg | 68.58 | 66.75 | 69.86 | schematic | met |
+| bandgap_startup | <= 20 us | 16.64 | 15.49 | 16.16 | schematic | met |
+| model_agreement | <= 10 mV | 0.4637 | 0.5869 | 0.7036 | extracted threshold_core, other blocks schematic | met |
 | logic_bench | <= 0 | 0 |  |  | configured | met |
 | logic_reset | <= 0 | 0 |  |  | configured | met |
 | logic_routing | <= 0 | 0 |  |  | configured | met |
 | logic_slack_slow | >= 0 ns | 1.867 |  |  | configured | met |
 | logic_slack_fast | >= 0 ns | 0.25 |  |  | configured | met |
 | startup_vref_window | 0.3 to 0.4 V | 0.3612 (0.3536 to 0.3612, 5 of 5 samples) | 0.3605 (0.3529 to 0.3605, 5 of 5 samples) | 0.3594 (0.3519 to 0.3594, 5 of 5 samples) | schematic | met |
-| bandgap_stability_samples | >= 45 deg | 65.72 (65.72 to 71.03, 20 of 20 samples) | 62.12 (62.12 to 70.3, 20 of 20 samples) | 68.13 (68.13 to 71.65, 20 of 20 samples) | schematic | met |
-| vref_swing | <= 5 mV | 0.9825 (0.9103 to 0.9825, 20 of 20 samples) | 1.245 (1.04 to 1.245, 20 of 20 samples) | 0.8124 (0.679 to 0.8124, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
+| bandgap_stability_samples | >= 45 deg | 65.47 (65.47 to 70.83, 20 of 20 samples) | 62.02 (62.02 to 70.24, 20 of 20 samples) | 67.77 (67.77 to 71.33, 20 of 20 samples) | schematic | met |
+| vref_swing | <= 5 mV | 0.7599 (0.6494 to 0.7599, 20 of 20 samples) | 1.145 (0.7614 to 1.145, 20 of 20 samples) | 0.7198 (0.435 to 0.7198, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
 | supply_step_no_reset | >= 90 % | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
-| hold_between_thresholds | <= 10 % | 0.02328 |  |  | extracted threshold_core, other blocks schematic | met |
-| model_hysteresis | 20 to 65 mV | 44.97 | 44.97 | 47.88 | extracted threshold_core, other blocks schematic | met |
+| supply_step_refok | >= 90 % | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
+| refok_rise | <= 1.3 V | 0.888 (0.8763 to 0.888, 5 of 5 samples) | 1.084 (1.071 to 1.084, 5 of 5 samples) | 0.7783 (0.752 to 0.7783, 5 of 5 samples) | extracted threshold_core, other blocks schematic | met |
+| refok_above_low_supply | <= 10 us | 0 (0 to 0, 5 of 5 samples) | 0 (0 to 0, 5 of 5 samples) | 0 (0 to 0, 5 of 5 samples) | extracted threshold_core, other blocks schematic | met |
+| wake_refok_margin | >= 3 us | 6.269 | 8.647 | 4.437 | extracted threshold_core, other blocks schematic | met |
+| hold_between_thresholds | <= 10 % | 0.003956 |  |  | extracted threshold_core, other blocks schematic | met |
+| model_hysteresis | 20 to 65 mV | 44.97 | 44.97 | 48.03 | extracted threshold_core, other blocks schematic | met |
+| model_release_1ms | 15 to 60 us | 26.29 | 33.18 | 20.3 | extracted threshold_core, other blocks schematic | met |
 <!-- results end -->
 
 ## Using it
