@@ -152,7 +152,7 @@ Start-up with the reference check
 
 The reference check changed the start-up (the kick now ends on ``refok`` or on ``va``), the
 timers' bias legs and the compensation capacitor CG. ``startup`` was run again at the four
-crossings on commit 05c3824 with ``signoff sim crossings/crossings.toml startup --corner C
+crossings on commit f36364f with ``signoff sim crossings/crossings.toml startup --corner C
 --samples 0``. The other rows of the table above were not run again.
 
 .. list-table::

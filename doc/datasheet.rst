@@ -71,17 +71,17 @@ rises until the output is valid and the comparator guards again.
 .. image:: power_up.png
 
 Supply and ``rst_n`` on the 10 us and 1 ms power-up ramps at tt, extracted threshold core, from
-the ``ramp_10us`` and ``ramp_1ms`` runs of the whole sign-off of commit 05c3824.
+the ``ramp_10us`` and ``ramp_1ms`` runs of the whole sign-off of commit f36364f.
 
 .. image:: brownout.png
 
 Supply and ``rst_n`` on a step from 1.8 V to 1.30 V with a 1 us edge at tt, extracted threshold
-core, from the ``brownout`` run of the whole sign-off of commit 05c3824.
+core, from the ``brownout`` run of the whole sign-off of commit f36364f.
 
 .. image:: power_cycle_tt.png
 
 The whole circuit with the synthesised register at tt: power-up, a frame written at 1 MHz, a
-step to 1.30 V and back, from the ``power_cycle`` run of the whole sign-off of commit 05c3824.
+step to 1.30 V and back, from the ``power_cycle`` run of the whole sign-off of commit f36364f.
 
 Command register
 ----------------
@@ -113,7 +113,7 @@ The minimum and maximum are taken over the three corners (tt at 1.8 V and 27 C, 
 and -40 C with high resistors and capacitors, ff at 1.98 V and 125 C with low ones) and, where
 named, over 20 mismatch samples at each. The typical figure is tt, the mean of its samples where
 there are samples. Unless another run is named, every figure comes from the whole sign-off of
-commit 05c3824 run by CI (SIGNOFF PASS), and its source is the extracted threshold core with the
+commit f36364f run by CI (SIGNOFF PASS), and its source is the extracted threshold core with the
 other blocks as schematics.
 
 .. list-table::
@@ -126,27 +126,27 @@ other blocks as schematics.
      - Unit
      - Source
    * - Falling threshold
-     - 1.421
-     - 1.459
-     - 1.483
+     - 1.424
+     - 1.464
+     - 1.484
      - V
      - ``threshold``, 20 samples a corner
    * - Hysteresis
      - 41.6
-     - 43.3
-     - 47.1
+     - 43.4
+     - 47.0
      - mV
      - ``threshold``, 20 samples a corner
    * - Release delay after the rising crossing, 10 us ramp
-     - 29.3
-     - 32.2
-     - 38.2
+     - 32.9
+     - 35.8
+     - 41.9
      - us
      - ``ramp_10us``
    * - Release delay after the rising crossing, 1 ms ramp
-     - 16.5
-     - 23.5
-     - 32.0
+     - 20.5
+     - 27.6
+     - 35.7
      - us
      - ``ramp_1ms``
    * - Highest reset level from 0.9 V until the release, 10 us and 1 ms ramps
@@ -174,9 +174,9 @@ other blocks as schematics.
      - us
      - ``wake``
    * - ``refok`` before the end of the settle time at a wake at 1.62 V
-     - 4.4
-     - 6.3
-     - 8.6
+     - 4.3
+     - 6.4
+     - 8.7
      - us
      - ``wake``
    * - Supply at which ``refok`` rises on a 0.9 ms ramp, core alone
@@ -205,8 +205,8 @@ other blocks as schematics.
      - ``startup``, 5 samples a corner, schematic
    * - Reference start-up to 1% after ``en`` at 1.62 V
      - 15.5
-     - 16.6
-     - 16.6
+     - 16.7
+     - 16.7
      - us
      - ``startup``, schematic
    * - Phase margin of the reference loop
@@ -236,7 +236,7 @@ crossings``).
 .. image:: threshold_fall.png
 
 Falling threshold at each corner over 20 mismatch samples, extracted threshold core, whole
-sign-off of commit 05c3824.
+sign-off of commit f36364f.
 
 Guarding while ``en`` is low
 ----------------------------
@@ -283,7 +283,8 @@ reaches 1.30 V. At ff_hot the supply must stay at 1.30 V for 0.094 us, and a hol
 ``rst_n`` at 99.95% of the supply. The ``dip`` bench, run by hand at each corner on the whole
 circuit with the extracted threshold core, searches the hold by bisection with a fresh power-up
 for each run (``signoff sim signoff/leoset.toml dip --corner C --samples 0`` on commit 05c3824,
-as ``make datasheet-benches`` runs it). Reset counts as asserted once ``rst_n`` is below 10% of the
+as ``make datasheet-benches`` runs it). Commit f36364f differs from it only in the release
+timer's bias leg (0.42/6 instead of 0.42/4), which sets the release delay and not the assertion. Reset counts as asserted once ``rst_n`` is below 10% of the
 supply. Dips with faster edges were not searched.
 
 .. list-table::
@@ -310,10 +311,11 @@ Supply current
 --------------
 
 The supply current at 27 C comes from the ``current_supply`` bench, run by ``make
-datasheet-benches`` on commit 05c3824 at tt on the whole circuit with the extracted threshold
-core. The supply steps from 0.9 V to 1.98 V. At each level ``en`` is high for 150 us and then
+datasheet-benches`` on commit 05c3824 (run one at a time by hand, as that target runs it) at tt
+on the whole circuit with the extracted threshold core. The supply steps from 0.9 V to 1.98 V. At each level ``en`` is high for 150 us and then
 low for 250 us, and the current is averaged over the last 50 us of each part. With ``en`` low,
-``rst_n`` keeps the state it had.
+``rst_n`` keeps the state it had. The figure at 1.8 V with ``en`` high equals the ``current`` row
+of the sign-off of commit f36364f (7.93 uA).
 
 .. list-table::
    :header-rows: 1

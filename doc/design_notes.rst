@@ -479,7 +479,7 @@ The benches load ``rst_n`` with the synthesised command register (71 flip-flops 
 sky130_fd_sc_hd) and about 90 fF of routing, and feed the supply through 10 Ohm. The
 register's ``sclk``, ``sdin`` and ``load`` come through kit buffers.
 
-Figures from the whole sign-off run of commit 05c3824 (``.ci/run`` in a fresh clone, SIGNOFF
+Figures from the whole sign-off run of commit f36364f (``.ci/run`` in a fresh clone, SIGNOFF
 PASS), with the extracted core and the other blocks on the schematic:
 
 .. list-table::
@@ -494,24 +494,24 @@ PASS), with the extracted core and the other blocks on the schematic:
      - 1.499 V
      - 1.491 V
    * - Release after the rising crossing, 10 us ramp
-     - 32.2 us
-     - 38.2 us
-     - 29.3 us
+     - 35.8 us
+     - 41.9 us
+     - 32.9 us
    * - Release after the rising crossing, 1 ms ramp
-     - 23.5 us
-     - 32.0 us
-     - 16.5 us
+     - 27.6 us
+     - 35.7 us
+     - 20.5 us
    * - Brown-out response from the 1.535 V crossing
      - 0.79 us
      - 0.68 us
      - 1.14 us
    * - Settle time, ``refok`` and ``vref`` within 1%, after ``en`` at 1.62 V
-     - 12.9, 6.6, 17.4 us
-     - 16.1, 7.4, 16.1 us
-     - 11.2, 6.8, 17.9 us
+     - 13.0, 6.6, 17.4 us
+     - 16.1, 7.4, 16.2 us
+     - 11.1, 6.8, 17.9 us
    * - Output valid after ``en`` at 1.62 V
      - 17.4 us
-     - 16.1 us
+     - 16.2 us
      - 17.9 us
    * - Response to a brown-out 25 us after ``en``
      - 0.99 us
@@ -520,15 +520,11 @@ PASS), with the extracted core and the other blocks on the schematic:
    * - Supply at which ``refok`` rises, 0.9 ms ramp, 5 samples
      - 0.88 V
      - 1.08 V
-     - 0.78 V
+     - 0.77 V
    * - Enabled and sleep supply current at 1.8 V
      - 7.93 uA, 0.153 uA
      -
      -
-
-On the 1 ms ramp at ff_hot the release comes 16.5 us after the crossing, 1.5 us above the
-specification's 15 us, where the 10 us ramp gives 29.3 us. Why the release timer starts earlier
-on that ramp has not been looked into.
 
 Real-number model
 -----------------
@@ -593,7 +589,7 @@ the ``ramp_1ms`` bench up to the corner's supply (``model/ramp_tb.sv``). On that
 release of ``rst_n``, and ``model_above_refok_us`` is the longest time with ``refok`` and
 ``above`` both high below 1.385 V.
 
-Run: the ``model`` bench of the whole sign-off of commit 05c3824 (``.ci/run`` in a fresh clone,
+Run: the ``model`` bench of the whole sign-off of commit f36364f (``.ci/run`` in a fresh clone,
 SIGNOFF PASS). The parameters and the model's figures come from the model, with its parameters
 from block runs on the schematic leaves. The core's figures come from the extracted threshold
 core.
@@ -626,16 +622,16 @@ core.
      - 1.354 V, 1.321 V
      - 0.711 V, 0.667 V
    * - ``I_SETTLE``, ``I_RELEASE``
-     - 159, 76.1 nA
-     - 144, 65.4 nA
-     - 176, 88.4 nA
+     - 159, 66.0 nA
+     - 144, 58.9 nA
+     - 176, 75.0 nA
    * - ``VDD_BIAS_MIN``, ``VDD_REFOK``, ``VDD_REF_MIN``
      - 0.768, 0.895, 0.893 V
      - 0.909, 1.103, 1.071 V
      - 0.612, 0.755, 0.765 V
    * - ``T_REF_START``, and ``refok`` after ``en`` at 1.62 V on the leaves
-     - 3.82 us, 5.97 us
-     - 4.27 us, 6.62 us
+     - 3.83 us, 5.97 us
+     - 4.27 us, 6.63 us
      - 4.53 us, 6.16 us
    * - ``VDD_OUT_MIN``
      - 0.42 V
@@ -658,9 +654,9 @@ core.
      - 1.5023 V
      - 1.4920 V
    * - ``model_release_1ms_us``
-     - 26.3
-     - 33.2
-     - 20.3
+     - 30.3
+     - 36.8
+     - 23.9
    * - ``model_above_refok_us``
      - 0
      - 0
@@ -669,7 +665,7 @@ core.
 With the start-up that ends on ``refok`` or ``va``, the core starts on the slow ramp between 0.76
 and 1.07 V at every corner, and ``refok`` rises within 32 mV of ``VDD_REF_MIN``. The model's
 window with ``refok`` and ``above`` both high below 1.385 V is 0.97 us at ff_hot and none
-elsewhere, against about 22 us of release delay, so its release on the 1 ms ramp comes close to
+elsewhere, against about 24 us of release delay, so its release on the 1 ms ramp comes close to
 one release delay after the rising crossing at every corner (``model_release_1ms``, 15 to
 60 us). If the core stays off while ``refok`` rises, that window grows and the model releases
 early, as the transistors did. The model's ``refok`` comes ``T_REF_START`` after ``en``, 1.6 to

@@ -271,7 +271,7 @@ The change that gives the qualification a flag from the reference itself (``refo
 reviewed by hand calculation with only the specification and the changed plan at hand (Q1 to
 Q3). The landed design before that change was then read from the whole sign-off of commit
 8ce1444 and from these notes (W1 to W4). The figures in the last column come from the whole
-sign-off of commit 05c3824 (``.ci/run`` in a fresh clone, SIGNOFF PASS), on the extracted
+sign-off of commit f36364f (``.ci/run`` in a fresh clone, SIGNOFF PASS), on the extracted
 threshold core, unless the column names another run.
 
 .. list-table::
@@ -319,7 +319,7 @@ threshold core, unless the column names another run.
        low from an LVT pull-up, which fires at 0.6 to 0.7 V at ff, 125 C before the low-current
        state forms, and the core regulates on the slow ramp from 0.75 to 1.08 V.
      - ``hold_ramp_1ms`` and ``release_delay_1ms`` at every corner (0.007 / 0.003 / 0.012%
-       and 23.5 / 32.0 / 16.5 us at tt / ss_cold / ff_hot), and the own rows of
+       and 27.6 / 35.7 / 20.5 us at tt / ss_cold / ff_hot), and the own rows of
        ``refok_ramp`` (both high for 0 us in every sample).
    * - W2
      - The model could not show W1: a reference without headroom forced "below", and
@@ -328,7 +328,7 @@ threshold core, unless the column names another run.
      - The model carries ``refok`` and gives 0 V for ``vref`` below ``VDD_REF_MIN``, so its
        comparator reads "above" there, and both supplies come from a block run on a slow ramp
        (``reference_ramp``).
-     - Own row ``model_release_1ms`` (26.3 / 33.2 / 20.3 us) and the wake records.
+     - Own row ``model_release_1ms`` (30.3 / 36.8 / 23.9 us) and the wake records.
    * - W3
      - ``wake_valid`` stopped at the end of the settle time, 12.3 to 15.4 us, while ``vref``
        was within 1% only 15.3 to 17.4 us after ``en``.
@@ -336,7 +336,7 @@ threshold core, unless the column names another run.
      - ``valid_us`` counts to the latest of the end of the settle time, the last moment
        ``rst_n`` was not released, and ``vref`` back within 1% of its value before sleep.
      - ``wake_valid`` at every corner (17.4 / 16.2 / 17.9 us), and the own row
-       ``wake_refok_margin`` (6.3 / 8.6 / 4.4 us).
+       ``wake_refok_margin`` (6.4 / 8.7 / 4.3 us).
    * - W4
      - At the crossing of ff transistors with high resistors at 125 C, ``vref`` was within 1%
        only 20.7 us after ``en``, against 20 us.
@@ -344,5 +344,5 @@ threshold core, unless the column names another run.
      - Not mended. Three start-up cuts were tried at that crossing (design failures, "Kick
        over-drove the core when it ended on refok alone"). The tail is the loop's own recovery
        after an 8% overshoot.
-     - ``startup`` at ff_hot_high_res, run as in ``make crossings`` on commit 05c3824
+     - ``startup`` at ff_hot_high_res, run as in ``make crossings`` on commit f36364f
        (22.6 us, missed). It stands in ``signoff/pending``.

@@ -33,11 +33,10 @@ The checks hold the model to the specification's limits, not to its own threshol
 Records
 -------
 
-Seed 20261221, 10,000 cycles, commit 05c3824 with the model's defaults updated to the tt
-parameters of that commit's sign-off. The records come from the model, with its parameters from
+Seed 20261221, 10,000 cycles, commit f36364f. The records come from the model, with its parameters from
 block runs on the schematic leaves. The typical run (``make wake-records``) uses the model's
 default parameters, which are those of the model bench at tt. The other two use the parameter
-files that the model bench wrote at ss_cold and ff_hot in the whole sign-off of commit 05c3824
+files that the model bench wrote at ss_cold and ff_hot in the whole sign-off of commit f36364f
 (see the design notes, "Real-number model"), passed as ``PARAMS``. Each run took a few seconds
 and simulated about 4 s of operation.
 
@@ -70,7 +69,7 @@ and simulated about 4 s of operation.
      - 269 and 308
    * - False releases
      - 0
-     - 0
+     - 1
      - 0
    * - Missed assertions
      - 0
@@ -88,6 +87,12 @@ and simulated about 4 s of operation.
      - 12.4 us
      - 14.9 us
      - 10.0 us
+
+At ss_cold one release came at 2096.9 ms with the supply at 1.35 V, as a sag fell through the
+falling threshold: the release timer ran out inside the comparator's decision time (0.54 us at
+ss_cold), before its "below" arrived. With the parameters of the sign-off of commit 05c3824,
+whose release delay at ss_cold was 10% shorter, the same seed gave no false release. This race
+has not been looked into further, and it stands in ``signoff/pending``.
 
 At ff_hot the detector trips at 0.67 V on a falling supply, so 169 dips while asleep that
 reached between 0.67 and 0.9 V left ``rst_n`` high. That is the documented behaviour while
