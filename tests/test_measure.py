@@ -375,8 +375,11 @@ def test_refok_ramp_needs_its_inputs():
 
 # Wake
 
-def waking(settle, late_dip=None, tau=2e-6, overshoot=0.0, refok_delay=4e-6):
-    """Sleep from 10 us, wake at 50 us; vref off in sleep and rising with time constant tau, or falling back from a share of overshoot."""
+def waking(settle, late_dip=None, tau=2e-6, overshoot=0.0, refok_delay=4e-6, sags=()):
+    """Sleep from 10 us, wake at 50 us; vref off in sleep and rising with time constant tau, or falling back from a share of overshoot.
+
+    Each sag (start, level) holds rst_n at that share of the supply for 1 us.
+    """
     time = timeline(1.2e-4)
     vdd = pwl(time, [(0, 1.62), (8e-5, 1.62), (8.1e-5, 1.3), (1.2e-4, 1.3)])
     en = logic(time, vdd, [1e-5, 5e-5], start_high=True)
@@ -385,6 +388,8 @@ def waking(settle, late_dip=None, tau=2e-6, overshoot=0.0, refok_delay=4e-6):
     if late_dip:
         edges = [late_dip, late_dip + 1e-6] + edges
     rst_n = logic(time, vdd, edges, start_high=True)
+    for start, level in sags:
+        rst_n = np.where((time >= start) & (time < start + 1e-6), level * vdd, rst_n)
     checks = [["sleep_start", "1e-5"], ["sleep_end", "5e-5"], ["step_start", "7.9e-5"], ["hold_end", "1.15e-4"]]
     since = np.maximum(time - 5e-5, 0.0)
     start = overshoot if overshoot else -1.0
@@ -404,6 +409,30 @@ def test_wake_valid_is_the_settle_time_when_quiet():
 def test_wake_valid_sees_a_false_reset():
     figures = measure.wake(*waking(12e-6, late_dip=7e-5))
     assert figures["valid_us"] == pytest.approx(21.0, abs=0.05)
+
+
+def test_wake_keeps_reset_released_when_quiet():
+    assert measure.wake(*waking(12e-6))["released_low_pct"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_wake_sees_the_reset_that_it_asserted():
+    figures = measure.wake(*waking(12e-6, late_dip=6.2e-5))
+    assert figures["released_low_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["valid_us"] == pytest.approx(13.0, abs=0.05)
+
+
+def test_wake_released_level_takes_the_lowest_sag_in_either_order():
+    first_low = measure.wake(*waking(12e-6, sags=[(3e-5, 0.3), (6.5e-5, 0.6)]))
+    second_low = measure.wake(*waking(12e-6, sags=[(3e-5, 0.6), (6.5e-5, 0.3)]))
+    assert first_low["released_low_pct"] == pytest.approx(30.0, abs=0.01)
+    assert second_low["released_low_pct"] == pytest.approx(30.0, abs=0.01)
+
+
+def test_wake_released_level_ignores_the_supply_step():
+    # the brown-out step at 80 us asserts reset, and a sag before sleep is no part of the wake
+    figures = measure.wake(*waking(12e-6, sags=[(5e-6, 0.2)]))
+    assert figures["released_low_pct"] == pytest.approx(100.0, abs=0.01)
+    assert figures["armed_response_us"] < 1.0
 
 
 def test_wake_valid_waits_for_the_reference():
@@ -452,6 +481,13 @@ def test_wake_needs_refok():
         measure.wake(wave, checks)
     wave, checks = waking(12e-6)
     wave["refok"] = np.where(wave["time"] < 1e-5, wave["vdd"], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.wake(wave, checks)
+
+
+def test_wake_needs_rst_n():
+    wave, checks = waking(12e-6)
+    del wave["rst_n"]
     with pytest.raises(measure.MeasureError):
         measure.wake(wave, checks)
 

@@ -280,7 +280,11 @@ def refok_ramp(wave, checks):
 
 
 def wake(wave, checks):
-    """Valid time after enable: the latest of the settle time, the last moment reset was not released, and vref back within 1% of its value before sleep."""
+    """Valid time after enable: the latest of the settle time, the last moment reset was not released, and vref back within 1% of its value before sleep.
+
+    The lowest level of rst_n from the start of sleep to the supply step shows a reset that the
+    wake asserted while the supply stayed steady.
+    """
     check_supply(wave)
     time, vdd, rst_n = wave["time"], signal(wave, "vdd"), signal(wave, "rst_n")
     en, settled, vref = signal(wave, "en"), signal(wave, "sdone"), signal(wave, "vref")
@@ -296,7 +300,9 @@ def wake(wave, checks):
     reference = last_moment(time, error, 0.0, False, enable, step)
     refok = first(crossings(time, signal(wave, "refok"), 0.5 * vdd, "rise", enable, step), "rise of refok")
     crossing = first(crossings(time, vdd, 1.535, "fall", step, hold_end), "falling crossing of 1.535 V")
+    steady = window(time, sleep_start, step)
     return {"valid_us": (max(settle, last, reference) - enable) * US, "settle_us": (settle - enable) * US,
+            "released_low_pct": float(np.min(share_of_supply(rst_n, vdd)[steady])),
             "vref_us": (reference - enable) * US, "refok_us": (refok - enable) * US,
             "refok_margin_us": (settle - refok) * US,
             "armed_response_us": assertion_time(time, vdd, rst_n, crossing, hold_end) * US}
