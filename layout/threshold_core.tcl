@@ -552,10 +552,11 @@ mos core_M6 $pfet 0.42 6 {ibr sr} {vg} vdd
 mos core_M7 $pfet 3.2 20 {ibn sn} {vg} vdd
 close_row mirror_c 1
 
-# Tap capacitors, side by side
-next_row caps $stack_x 4
+# Tap capacitors side by side, and CVA from va to ground
+next_row caps $stack_x 5
 set cap_a [capacitor core_CA 50]
 set cap_b [capacitor core_CB 50]
+set cap_va [capacitor core_CVA 22]
 close_row caps 1
 
 # Bandgap wiring
@@ -567,14 +568,15 @@ foreach name {mirror_a mirror_b} {
 }
 tracks mirror_c.s {vdd ibc sc ibs ss ibr sr ibn sn}
 tracks mirror_c.g {vg}
-tracks caps.s {va ta vb tb}
+tracks caps.s {va ta vb tb vss}
 capacitor_trunks $cap_a 50 caps.s va ta
 capacitor_trunks $cap_b 50 caps.s vb tb
+capacitor_trunks $cap_va 22 caps.s va vss
 
 # Keep vref leftmost in the lane with vss beside it, so that no track of
 # another net crosses it and no trunk of a supply-following net runs along it
 lane vref {ref.s mirror_a.s mirror_b.s}
-lane vss {ref.s}
+lane vss {ref.s caps.s}
 lane vdd {ref.s mirror_a.s mirror_b.s mirror_c.s}
 lane va {ref.s mirror_a.s mirror_b.s caps.s}
 lane vb {ref.s mirror_a.s mirror_b.s caps.s}
@@ -718,38 +720,46 @@ lane en {check_n.g check_p.g}
 # Start-up
 # ---------------------------------------------------------------------------
 
-# The pull-up (MPU1 to MPU4), its switches MPE and MPR, and the kick (MK1 to
-# MK3) are series stacks in one diffusion each
-next_row start_n $stack_x 4
+# The pull-up (MPU1 to MPU4), its switches MPE and MPR, and the weak (MKW1 to
+# MKW4) and fast (MKF1 to MKF3) kicks are series stacks in one diffusion each
+next_row start_n $stack_x 6
 mos start_MEN $nfet_svt 0.42 0.5 {enb vss} {en} vss
 mos start_MR $nfet_svt 1 0.5 {det vss} {refok} vss
-mos start_MV $nfet 1.5 1 {vss det vss} {va va} vss
+mos start_MV $nfet 1 1 {det vss} {va} vss
 mos start_MDOFF $nfet_svt 0.42 0.5 {det vss} {enb} vss
-mos start_MK $nfet_svt 0.42 8 {vg - - vss} {det det det} vss
-close_row start_n 5
+mos start_MKW $nfet_svt 0.42 16 {vg - - - vss} {det det det det} vss
+mos start_MKF $nfet_svt 0.42 8 {vg - - vss} {det det fk} vss
+mos start_MOL $nfet_svt 0.42 8 {on vss} {det} vss
+mos start_MOOFF $nfet_svt 0.42 0.5 {on vss} {enb} vss
+mos start_MFN $nfet_svt 0.42 0.5 {fk vss} {on} vss
+close_row start_n 7
 
-next_row start_p $stack_x 5
+next_row start_p $stack_x 7
 mos start_MEP $pfet_svt 0.42 0.5 {enb vdd} {en} vdd
 mos start_MOFF $pfet_svt 0.42 0.5 {vg vdd} {en} vdd
 mos start_MPE $pfet_svt 0.42 0.5 {vdd - up} {enb refok} vdd
 mos start_MPU $pfet 0.42 8 {up - - - det} {vss vss vss vss} vdd
-close_row start_p 4
+mos start_MON $pfet 5 1 {on vdd on} {vg vg} vdd
+mos start_MFP $pfet_svt 0.42 0.5 {fk vdd} {on} vdd
+close_row start_p 6
 
 # Start-up wiring
-tracks start_n.s {vss enb det vg}
-tracks start_n.g {en va refok enb det}
-tracks start_p.s {vdd enb vg up det}
-tracks start_p.g {en enb refok vss}
+tracks start_n.s {vss enb det vg on fk}
+tracks start_n.g {en va refok enb det fk on}
+tracks start_p.s {vdd enb vg up det on fk}
+tracks start_p.g {en enb refok vss vg on}
 local_trunks {start_n start_p} {
     enb {start_n.s start_n.g start_p.s start_p.g}
     det {start_n.s start_n.g start_p.s}
+    on {start_n.s start_n.g start_p.s start_p.g}
+    fk {start_n.s start_n.g start_p.s}
 }
 trunk refok [expr {[pin_x check_p.s refok] + 1.0}] {check_n.s check_p.s start_n.g start_p.g}
 
 lane vdd {start_p.s}
 lane vss {start_n.s start_p.g}
 lane va {start_n.g}
-lane vg {start_n.s start_p.s}
+lane vg {start_n.s start_p.s start_p.g}
 lane en {start_n.g start_p.g}
 
 # ---------------------------------------------------------------------------

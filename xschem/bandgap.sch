@@ -20,7 +20,8 @@ N 2700 0 2820 0 {}
 N 2820 0 2900 0 {}
 N 40 1340 120 1340 {}
 N 120 1340 180 1340 {}
-N 180 1340 580 1340 {}
+N 180 1340 480 1340 {}
+N 480 1340 580 1340 {}
 N 580 1340 720 1340 {}
 N 720 1340 1500 1340 {}
 N 1500 1340 1540 1340 {}
@@ -70,7 +71,10 @@ N 580 310 580 360 {}
 N 40 360 180 360 {}
 N 180 360 300 360 {}
 N 300 360 400 360 {}
-N 400 360 580 360 {}
+N 400 360 480 360 {}
+N 480 360 580 360 {}
+N 480 360 480 430 {}
+N 480 490 480 1340 {}
 N 180 360 180 430 {}
 N 400 360 400 430 {}
 N 180 490 180 520 {}
@@ -322,6 +326,12 @@ of the amplifier} 200 680 0 0 0.25 0.25 {}
 T {CA, CB: 50x50 um MIM across
 the top of each R2, keeps the
 tap divider flat past 100 kHz} 200 820 0 0 0.25 0.25 {}
+T {CVA: 22x22 um MIM, va to ground,
+loads va at least as much as the
+23 extra pnps load vb through RD,
+so at start-up va never leads vb
+and the amplifier does not drive
+vg past its running value} 200 1100 0 0 0.25 0.25 {}
 T {Q1: unit pnp
 centre of the
 5x5 array} 600 700 0 0 0.25 0.25 {}
@@ -413,6 +423,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1600 580 0 0 {name=RBB L=3064 model=res_hi
 C {sky130_fd_pr/res_high_po_1p41.sym} 780 450 0 0 {name=RD L=766 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2000 760 0 0 {name=RO L=1532 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 460 0 0 {name=CA model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 460 0 0 {name=CVA model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 460 0 0 {name=CB model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 900 0 0 {name=CV model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 160 0 0 {name=lb15 lab=vss}
