@@ -144,16 +144,17 @@ With ff transistors and high resistors at 125 C the reference's currents are 17%
 (0.84 uA in the unit branch), and ``vref`` overshoots by 2% after the kick lets go (0.363 V at
 18 us against 0.356 V) and then settles with the loop's slow tail: ``vg`` creeps from 0.994 V to
 1.020 V over 20 us. ``vref`` comes within 1% at 20.7 us after ``en``, 0.7 us over the limit.
-This was read from the waveform of the run's deck (``vref``, ``vg`` and the start-up's ``det``);
-It stands in ``signoff/pending`` as ``crossing-ff-high-res-startup``.
+This was read from the waveform of the run's deck (``vref``, ``vg`` and the start-up's ``det``).
+The two-rate start-up mends it (below).
 
-Start-up with the reference check
----------------------------------
+Start-up
+--------
 
-The reference check changed the start-up (the kick now ends on ``refok`` or on ``va``), the
-timers' bias legs and the compensation capacitor CG. ``startup`` was run again at the four
-crossings on commit f36364f with ``signoff sim crossings/crossings.toml startup --corner C
---samples 0``. The other rows of the table above were not run again.
+The reference check changed the start-up (the kick ended on ``refok`` or on ``va``), and the
+start-up then became the two-rate kick with CVA on ``va`` (design notes, "Reference").
+``startup`` was run again at the four crossings for each, with ``signoff sim
+crossings/crossings.toml startup --corner C --samples 0``, on commit f36364f and on commit
+4c15c28. The other rows of the table above were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -163,17 +164,21 @@ crossings on commit f36364f with ``signoff sim crossings/crossings.toml startup 
      - ff_hot_low_supply
      - ss_cold_low_res
      - ff_hot_high_res
-   * - ``startup``, ``vref`` within 1% (at most 20 us)
+   * - ``startup``, ``vref`` within 1% (at most 20 us), commit f36364f
      - 15.5 us
      - 16.2 us
      - 16.6 us
      - **22.6 us, missed**
+   * - ``startup``, ``vref`` within 1% (at most 20 us), commit 4c15c28
+     - 13.6 us
+     - 17.2 us
+     - 10.3 us
+     - 14.6 us
 
-At ff_hot_high_res ``vref`` overshoots by 8% after the kick and settles with the loop's slow
-tail. Three start-up cuts were run at this crossing while the check was designed: a replica
-clamp on ``vg`` (22.5 us), a stronger ``va`` sense (21.5 us) and the start-up that was built
-(22.7 us before the change of CG, 22.6 us after). None met 20 us (design failures, "Kick
-over-drove the core when it ended on refok alone").
+On commit f36364f ``vref`` overshot by 8% at ff_hot_high_res after the kick and settled with
+the loop's slow tail. Three start-up cuts run at this crossing while the check was designed gave
+22.5, 21.5 and 22.6 us (design failures, "Kick over-drove the core when it ended on refok
+alone"). The two-rate start-up lands the core near its running current without that overshoot.
 
 Detector trip at the ends of its spread
 ---------------------------------------

@@ -71,17 +71,17 @@ rises until the output is valid and the comparator guards again.
 .. image:: power_up.png
 
 Supply and ``rst_n`` on the 10 us and 1 ms power-up ramps at tt, extracted threshold core, from
-the ``ramp_10us`` and ``ramp_1ms`` runs of the whole sign-off of commit f36364f.
+the ``ramp_10us`` and ``ramp_1ms`` runs of the whole sign-off of commit 4c15c28.
 
 .. image:: brownout.png
 
 Supply and ``rst_n`` on a step from 1.8 V to 1.30 V with a 1 us edge at tt, extracted threshold
-core, from the ``brownout`` run of the whole sign-off of commit f36364f.
+core, from the ``brownout`` run of the whole sign-off of commit 4c15c28.
 
 .. image:: power_cycle_tt.png
 
 The whole circuit with the synthesised register at tt: power-up, a frame written at 1 MHz, a
-step to 1.30 V and back, from the ``power_cycle`` run of the whole sign-off of commit f36364f.
+step to 1.30 V and back, from the ``power_cycle`` run of the whole sign-off of commit 4c15c28.
 
 Command register
 ----------------
@@ -113,7 +113,7 @@ The minimum and maximum are taken over the three corners (tt at 1.8 V and 27 C, 
 and -40 C with high resistors and capacitors, ff at 1.98 V and 125 C with low ones) and, where
 named, over 20 mismatch samples at each. The typical figure is tt, the mean of its samples where
 there are samples. Unless another run is named, every figure comes from the whole sign-off of
-commit f36364f run by CI (SIGNOFF PASS), and its source is the extracted threshold core with the
+commit 4c15c28 run by CI (SIGNOFF PASS), and its source is the extracted threshold core with the
 other blocks as schematics.
 
 .. list-table::
@@ -126,27 +126,27 @@ other blocks as schematics.
      - Unit
      - Source
    * - Falling threshold
-     - 1.424
-     - 1.464
-     - 1.484
+     - 1.418
+     - 1.459
+     - 1.482
      - V
      - ``threshold``, 20 samples a corner
    * - Hysteresis
-     - 41.6
-     - 43.4
-     - 47.0
+     - 41.5
+     - 43.5
+     - 47.7
      - mV
      - ``threshold``, 20 samples a corner
    * - Release delay after the rising crossing, 10 us ramp
-     - 32.9
-     - 35.8
-     - 41.9
+     - 30.6
+     - 38.9
+     - 45.1
      - us
      - ``ramp_10us``
    * - Release delay after the rising crossing, 1 ms ramp
-     - 20.5
-     - 27.6
-     - 35.7
+     - 20.1
+     - 27.3
+     - 35.3
      - us
      - ``ramp_1ms``
    * - Highest reset level from 0.9 V until the release, 10 us and 1 ms ramps
@@ -158,7 +158,7 @@ other blocks as schematics.
    * - Brown-out response, 1.8 V to 1.30 V in 1 us, from the 1.535 V crossing
      - 0.68
      - 0.79
-     - 1.14
+     - 1.15
      - us
      - ``brownout``
    * - Hold at 1.30 V that a dip with 1 us edges needs to assert reset
@@ -168,21 +168,27 @@ other blocks as schematics.
      - us
      - ``dip`` (see below)
    * - Output valid after ``en`` at 1.62 V, ``vref`` back within 1%
-     - 16.2
-     - 17.4
-     - 17.9
+     - 13.0
+     - 19.7
+     - 19.7
+     - us
+     - ``wake``
+   * - Output valid after ``en`` at 1.62 V, tt and ff transistors at -40 C
+     - 14.1
+     -
+     - 16.3
      - us
      - ``wake``
    * - ``refok`` before the end of the settle time at a wake at 1.62 V
-     - 4.3
-     - 6.4
-     - 8.7
+     - 3.4
+     - 6.1
+     - 8.6
      - us
      - ``wake``
    * - Supply at which ``refok`` rises on a 0.9 ms ramp, core alone
-     - 0.75
-     - 0.88
-     - 1.08
+     - 0.79
+     - 0.94
+     - 1.15
      - V
      - ``refok_ramp``, 5 samples a corner
    * - Supply current, ``en`` high, 1.8 V, 27 C
@@ -200,25 +206,25 @@ other blocks as schematics.
    * - Reference ``vref`` after start-up at 1.62 V
      - 0.352
      - 0.357
-     - 0.361
+     - 0.360
      - V
      - ``startup``, 5 samples a corner, schematic
    * - Reference start-up to 1% after ``en`` at 1.62 V
-     - 15.5
-     - 16.7
-     - 16.7
+     - 10.3
+     - 10.3
+     - 17.2
      - us
      - ``startup``, schematic
    * - Phase margin of the reference loop
-     - 62.0
-     - 68.8
-     - 71.3
+     - 63.6
+     - 69.0
+     - 72.5
      - deg
      - ``bandgap_loop``, 20 samples a corner, schematic
    * - Falling threshold of the model less that of the core
-     - 0.46
-     - 0.46
-     - 0.70
+     - 0.43
+     - 0.43
+     - 1.28
      - mV
      - ``model``, model against the extracted core
    * - Register slack at 10 MHz, slow and fast corners
@@ -228,15 +234,20 @@ other blocks as schematics.
      - ns
      - ``flow``, routed netlist
 
-Every row of the specification is met. Of the stretch figures, the threshold's ±40 mV is met
-and the 5 uA supply current is not. Outside CI, the reference's start-up takes 22.6 us with ff
-transistors and high resistors at 125 C, over the 20 us of the specification (``make
-crossings``).
+Every row of the specification is met, and the wake keeps ``rst_n`` released with typical and
+fast transistors at -40 C and in four mismatch samples at tt. Neither stretch figure is met.
+The threshold's ±40 mV is missed in 2 of the 60 samples, both at ff_hot, by up to 1.6 mV
+(1.418 V). The added start-up devices move the kit's mismatch draws of each fixed seed, so the
+samples differ from those of earlier runs. The nominal falling threshold at ff_hot is 1.4447 V,
+against 1.4445 V before the change (``threshold`` at ff_hot without mismatch, both run by
+hand). Outside CI, the reference's start-up takes
+10.3 to 17.2 us at the four crossings of ``make crossings``, each under the 20 us of the
+specification.
 
 .. image:: threshold_fall.png
 
 Falling threshold at each corner over 20 mismatch samples, extracted threshold core, whole
-sign-off of commit f36364f.
+sign-off of commit 4c15c28.
 
 Guarding while ``en`` is low
 ----------------------------
@@ -283,8 +294,10 @@ reaches 1.30 V. At ff_hot the supply must stay at 1.30 V for 0.094 us, and a hol
 ``rst_n`` at 99.95% of the supply. The ``dip`` bench, run by hand at each corner on the whole
 circuit with the extracted threshold core, searches the hold by bisection with a fresh power-up
 for each run (``signoff sim signoff/leoset.toml dip --corner C --samples 0`` on commit 05c3824,
-as ``make datasheet-benches`` runs it). Commit f36364f differs from it only in the release
-timer's bias leg (0.42/6 instead of 0.42/4), which sets the release delay and not the assertion. Reset counts as asserted once ``rst_n`` is below 10% of the
+as ``make datasheet-benches`` runs it). Commit 4c15c28 differs from it in the release timer's
+bias leg (0.42/6 instead of 0.42/4), which sets the release delay, and in the reference's
+start-up and the capacitor on ``va``, which act while the reference starts. Neither takes part
+in the assertion, and the dips were not run again. Reset counts as asserted once ``rst_n`` is below 10% of the
 supply. Dips with faster edges were not searched.
 
 .. list-table::
@@ -315,7 +328,10 @@ datasheet-benches`` on commit 05c3824 (run one at a time by hand, as that target
 on the whole circuit with the extracted threshold core. The supply steps from 0.9 V to 1.98 V. At each level ``en`` is high for 150 us and then
 low for 250 us, and the current is averaged over the last 50 us of each part. With ``en`` low,
 ``rst_n`` keeps the state it had. The figure at 1.8 V with ``en`` high equals the ``current`` row
-of the sign-off of commit f36364f (7.93 uA).
+of the sign-off of commit 4c15c28 (7.93 uA). In the ``wake`` runs at tt of commits bb1a1b9 and
+4c15c28 the monitor draws 7.76 uA with ``en`` high and 0.132 uA with it low at 1.62 V, the same
+to 1 nA, so the two-rate start-up draws no current once it has ended. ``current_supply`` was not
+run again.
 
 .. list-table::
    :header-rows: 1

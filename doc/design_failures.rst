@@ -139,11 +139,11 @@ Reset released at 1.05 V on a 1 ms ramp at ff, 125 C (open)
    qualification, which is to be reviewed before it is built. The rows ``hold_ramp_1ms`` and
    ``release_delay_1ms`` stand in ``signoff/pending`` at ff_hot.
 
-Start-up at ff, 125 C with high resistors (open)
+Start-up at ff, 125 C with high resistors
    In ``make crossings`` the reference came within 1% of its value 20.7 us after ``en`` with ff
    transistors and high resistors at 125 C, over the 20 us limit. Its currents are 17% below
    ff_hot's; ``vref`` overshoots 2% after the kick lets go and settles with the loop's slow
-   tail. No fix has been tried; the case stands in ``signoff/pending``.
+   tail. The two-rate start-up (below, "False reset at a wake at -40 C") brings it to 14.6 us.
 
 Larger amplifier devices for matching
    The amplifier's pair, loads and folding mirror give about 9.9 mV of the threshold's sigma.
@@ -484,3 +484,66 @@ Release delay shortened by the small release leg
    commit 05c3824). A 0.42/10 leg overshot the other way (34.2 us at tt on the 1 ms ramp, and
    39.7 us at ff_hot on the 10 us ramp). The release leg is now 0.42/6, with a sixth of the old
    leg's gate.
+
+Start-up overshoot at a wake
+----------------------------
+
+The wake figures below come from ``signoff sim signoff/leoset.toml wake`` with the extracted
+threshold core. The overshoots come from scratch runs of the ``startup`` deck on the reference's
+leaves with a figure of the peak added, and the margins from scratch runs of the whole monitor
+without the register, with 30 us of sleep, on the schematic unless said. Neither scratch deck is
+kept.
+
+False reset at a wake at -40 C
+   On commit bb1a1b9 the wake asserted reset with the supply steady at 1.62 V: 12.1 us after
+   ``en`` at tt, -40 C and 8.9 us after it at ff, -40 C, and in sample 4 of 4 at tt, 27 C. Reset
+   came back only after the release delay, so the output was valid after 41.2, 33.2 and 45.9 us
+   against 25 us, and ``rst_n`` fell to 0% of the supply. The reference overshot after its
+   start-up by 24% at tt, 43% at tt, -40 C, 42% at ff, -40 C and 44% at ss_cold. The kick ended
+   on ``va`` through MV, and ``va`` lags the mirrors' gate by about 1 us, so ``vg`` was already
+   0.2 V past its running value. The amplifier then drove ``vg`` a further 0.07 V, because ``vb``
+   rose more slowly than ``va`` behind the junctions of the 23 extra pnps on ``vq`` and it read
+   that as too little current. The settle timer ends earliest with typical and fast transistors
+   at -40 C, and the comparator still read "below" then. The margin of the tap over ``vref`` at
+   the end of the settle time was only 0.3% at tt, 27 C, and 1.2% at ss_cold. An early end of
+   the settle time is safe at power-up, where reset is already asserted, and not at a wake.
+
+   Four cuts were tried before the one built, on the schematic leaves:
+
+   * A kick that ends on a copy of the core's current (an LVT NMOS on ``ibn``, 4/5 to 8/5), with
+     a capacitor on ``va`` and 1.25 times the amplifier's tail: 0.2 to 7.6% overshoot, but on the
+     0.9 ms ramp of ``refok_ramp`` ``refok`` rose at 1.38 V at tt and 1.45 V at ss_cold against
+     1.30 V, and still at 1.31 V at ss_cold with 2/5. The sense held ``det`` half-way in the core's
+     low-current state, where the amplifier's input pair has no drain room.
+   * A faster amplifier (1.5 and 2 times the tail): ``bandgap_loop``'s operating point at ff_hot
+     landed on a second state with ``vref`` at 1.26 V, with the input pair out of drain room and
+     the folding mirror unable to source the current. It exists from 1.25 times the tail, and
+     three times the tail latched into it during a start-up. The tail stays 10/4.
+   * A copy of ``ibn`` that pulls ``tb`` down while ``refok`` is low, so that the amplifier
+     leaves the low-current state by itself: with 1/5 the slow ramp passed but the overshoot was
+     22 to 28%, and with 0.42/10 ``refok`` rose at 1.41 V at tt.
+   * A weaker kick alone (four 0.42/16 in series) with the capacitor on ``va``: 2 to 10%
+     overshoot, but 20.6 us at tt and 22.6 us at ss_cold to 1%.
+
+   The start-up now has a fast kick that stops as the mirrors begin to conduct (MON against MOL),
+   a weak kick that ends on ``va`` or ``refok`` as before, MV of 1/1, and CVA on ``va`` (design
+   notes, "Reference"). Without CVA the margin at the end of the settle time was 0.7 to 2.9% at
+   tt, -40 C and at ss_cold. With all of it the overshoot is 1.0 / 1.5 / 0.1% at tt / ss_cold /
+   ff_hot and 5.1% and 6.1% at tt and ff with -40 C, and the start-up takes 10.3 to 17.2 us.
+   CVA was sized on both netlists: 30 x 30 um gave the extracted core more margin (scratch runs
+   of the extracted core) but took the
+   leaves' start-up to 22.8 us at ss_cold, and 22 x 22 um keeps both. In the whole sign-off of
+   commit 4c15c28 the wake holds ``rst_n`` released at every corner, at -40 C with tt and ff
+   transistors and in four samples at tt. ``refok`` now leads the end of the settle time by
+   3.4 us at ff_hot, against 4.3 us before, because the weak kick brings the core up later at
+   125 C.
+
+Comparator's turn-on lifts vref at a wake (open)
+   On the extracted core the whole monitor's ``vref`` comes within 1% of its value before sleep
+   19.7 us after ``en`` at tt, while the ``startup`` deck of the leaves gives 10.3 us. A scratch
+   run of the threshold core alone from ``en``, on the schematic at tt with a 30 x 30 um CVA,
+shows why: with ``vg``
+   within 2% of its running value at 10 us, ``vref`` was still 14 to 20% high, because the
+   comparator's tail rose from -0.47 V to 0.93 V as its bias came up and the gate charge of the
+   40/20 input pair lifted ``vref``, which settles through RO against CV and the pair's gate. The
+   same turn-on moves the tap. It is not mended. ``wake_valid`` keeps 5.3 us of margin at tt.

@@ -33,15 +33,23 @@ The amplifier is a single-stage symmetric OTA: a pfet_01v8_lvt pair (100/20) wit
 dominant pole is that node's own capacitance to the supply (a 32 x 32 um MIM, CG). Its tail
 (1.0 uA) is mirrored from ``ibn``, so the crossover follows the core current across corners.
 
-The start-up pulls ``vg`` down through three 0.42/8 nfets in series while ``det`` is high. An
-LVT pull-up (four 0.42/8 pfets) raises ``det`` while ``en`` is high and ``refok`` is low, and
-MPR cuts it once ``refok`` rises, so the pull-up draws no current in operation. Two devices end
-the kick: MR on ``refok``, once the reference check reports a running core, and MV
-(nfet_01v8_lvt 3/1) on ``va``, once ``va`` nears VBE. MV ends the kick before the drop across R1
-has built, which keeps the overshoot of ``vref`` small. It is small enough that the
-low-current state cannot hold ``det`` low, because the LVT pull-up fires the kick at 0.6 to 0.7 V
-at ff, 125 C, before that state forms (design failures, "Kick over-drove the core when it ended
-on refok alone").
+The start-up pulls ``vg`` down while ``det`` is high, in two rates. An LVT pull-up (four 0.42/8
+pfets) raises ``det`` while ``en`` is high and ``refok`` is low, and MPR cuts it once ``refok``
+rises, so the pull-up draws no current in operation. The fast kick (three 0.42/8 nfets in series)
+carries ``vg`` from the supply to where the mirrors begin to conduct: MON, a 10/1 LVT PMOS with its
+gate on ``vg`` and no degeneration, then outpulls its load MOL (0.42/8) and ``fk`` opens the
+fast kick. The weak kick (four 0.42/16 nfets in series) goes on slowly enough that ``va`` and the
+amplifier keep up with ``vg`` near its running value. Two devices end it: MR on ``refok``, once
+the reference check reports a running core, and MV (nfet_01v8_lvt 1/1) on ``va``, once ``va``
+nears VBE. MV is small enough that the low-current state cannot hold ``det`` low, because the LVT
+pull-up fires the kick at 0.6 to 0.7 V at ff, 125 C, before that state forms (design failures,
+"Kick over-drove the core when it ended on refok alone"). MOL and MON draw current only while
+``det`` is high, and MOOFF holds their node low while ``en`` is low.
+
+At start-up ``vb`` would rise more slowly than ``va``, behind the junctions of the 23 extra pnps
+on ``vq``, and the amplifier would read that as too little current and drive ``vg`` past its
+running value. CVA, a 22 x 22 um MIM from ``va`` to ground, keeps ``va`` from leading ``vb``
+(design failures, "False reset at a wake at -40 C").
 
 The reference check tells whether the core runs. When the core regulates, the drop across R1
 (``vb`` to ``vq``) is VT ln 24, 64 mV at -40 C to 108 mV at 125 C, and in the low-current state it
@@ -479,8 +487,9 @@ The benches load ``rst_n`` with the synthesised command register (71 flip-flops 
 sky130_fd_sc_hd) and about 90 fF of routing, and feed the supply through 10 Ohm. The
 register's ``sclk``, ``sdin`` and ``load`` come through kit buffers.
 
-Figures from the whole sign-off run of commit f36364f (``.ci/run`` in a fresh clone, SIGNOFF
-PASS), with the extracted core and the other blocks on the schematic:
+Figures from the whole sign-off run of commit 4c15c28 (``.ci/run`` in a fresh clone, SIGNOFF
+PASS), with the extracted core and the other blocks on the schematic. The two figures at
+-40 C are taken with tt and ff transistors in the tt and ff_hot columns.
 
 .. list-table::
    :header-rows: 1
@@ -494,37 +503,47 @@ PASS), with the extracted core and the other blocks on the schematic:
      - 1.499 V
      - 1.491 V
    * - Release after the rising crossing, 10 us ramp
-     - 35.8 us
-     - 41.9 us
-     - 32.9 us
+     - 38.9 us
+     - 45.1 us
+     - 30.6 us
    * - Release after the rising crossing, 1 ms ramp
-     - 27.6 us
-     - 35.7 us
-     - 20.5 us
+     - 27.3 us
+     - 35.3 us
+     - 20.1 us
    * - Brown-out response from the 1.535 V crossing
      - 0.79 us
      - 0.68 us
-     - 1.14 us
+     - 1.15 us
    * - Settle time, ``refok`` and ``vref`` within 1%, after ``en`` at 1.62 V
-     - 13.0, 6.6, 17.4 us
-     - 16.1, 7.4, 16.2 us
-     - 11.1, 6.8, 17.9 us
+     - 14.7, 8.6, 19.7 us
+     - 17.7, 9.1, 19.2 us
+     - 13.0, 9.6, 13.0 us
    * - Output valid after ``en`` at 1.62 V
-     - 17.4 us
-     - 16.2 us
-     - 17.9 us
-   * - Response to a brown-out 25 us after ``en``
-     - 0.99 us
-     - 0.91 us
+     - 19.7 us
+     - 19.2 us
+     - 13.0 us
+   * - Settle time, ``refok`` and ``vref`` within 1%, at -40 C
+     - 13.4, 7.3, 16.3 us
+     -
+     - 10.2, 6.0, 14.1 us
+   * - Response to a brown-out 100 us after ``en``
+     - 0.98 us
+     - 0.90 us
      - 1.25 us
    * - Supply at which ``refok`` rises, 0.9 ms ramp, 5 samples
-     - 0.88 V
-     - 1.08 V
-     - 0.77 V
-   * - Enabled and sleep supply current at 1.8 V
-     - 7.93 uA, 0.153 uA
+     - 0.96 V
+     - 1.15 V
+     - 0.80 V
+   * - Enabled supply current at 1.8 V
+     - 7.93 uA
      -
      -
+
+At tt ``vref`` comes within 1% of its value before sleep 19.7 us after ``en``, later than the
+10.3 us of the ``startup`` bench on the reference's leaves. When the comparator's bias comes up,
+its tail rises by about 1.4 V and the gate charge of its 40/20 input pair lifts ``vref``, which
+then settles through RO against CV and the pair's gate, about 3.6 us by estimate (design failures, "Comparator's turn-on lifts
+vref at a wake"). The same turn-on moves the tap.
 
 Real-number model
 -----------------
@@ -589,7 +608,7 @@ the ``ramp_1ms`` bench up to the corner's supply (``model/ramp_tb.sv``). On that
 release of ``rst_n``, and ``model_above_refok_us`` is the longest time with ``refok`` and
 ``above`` both high below 1.385 V.
 
-Run: the ``model`` bench of the whole sign-off of commit f36364f (``.ci/run`` in a fresh clone,
+Run: the ``model`` bench of the whole sign-off of commit 4c15c28 (``.ci/run`` in a fresh clone,
 SIGNOFF PASS). The parameters and the model's figures come from the model, with its parameters
 from block runs on the schematic leaves. The core's figures come from the extracted threshold
 core.
@@ -626,29 +645,29 @@ core.
      - 144, 58.9 nA
      - 176, 75.0 nA
    * - ``VDD_BIAS_MIN``, ``VDD_REFOK``, ``VDD_REF_MIN``
-     - 0.768, 0.895, 0.893 V
-     - 0.909, 1.103, 1.071 V
-     - 0.612, 0.755, 0.765 V
+     - 0.790, 0.942, 0.943 V
+     - 0.939, 1.125, 1.108 V
+     - 0.688, 0.794, 0.803 V
    * - ``T_REF_START``, and ``refok`` after ``en`` at 1.62 V on the leaves
-     - 3.83 us, 5.97 us
-     - 4.27 us, 6.63 us
-     - 4.53 us, 6.16 us
+     - 5.23 us, 7.68 us
+     - 5.15 us, 8.06 us
+     - 7.63 us, 8.49 us
    * - ``VDD_OUT_MIN``
      - 0.42 V
      - 0.53 V
      - 0.29 V
    * - Falling threshold, model and extracted core
      - 1.4594 and 1.4598 V
-     - 1.4570 and 1.4576 V
-     - 1.4435 and 1.4442 V
+     - 1.4570 and 1.4575 V
+     - 1.4435 and 1.4448 V
    * - ``threshold_error_mv``
-     - 0.46
-     - 0.59
-     - 0.70
+     - 0.43
+     - 0.55
+     - 1.28
    * - Hysteresis, model and extracted core
-     - 45.0 and 43.3 mV
-     - 45.0 and 42.7 mV
-     - 48.0 and 46.1 mV
+     - 45.0 and 43.4 mV
+     - 45.0 and 42.8 mV
+     - 48.0 and 45.6 mV
    * - Rising threshold of the model on the slow ramp
      - 1.5048 V
      - 1.5023 V
@@ -660,18 +679,18 @@ core.
    * - ``model_above_refok_us``
      - 0
      - 0
-     - 0.97
+     - 0
 
-With the start-up that ends on ``refok`` or ``va``, the core starts on the slow ramp between 0.76
-and 1.07 V at every corner, and ``refok`` rises within 32 mV of ``VDD_REF_MIN``. The model's
-window with ``refok`` and ``above`` both high below 1.385 V is 0.97 us at ff_hot and none
-elsewhere, against about 24 us of release delay, so its release on the 1 ms ramp comes close to
-one release delay after the rising crossing at every corner (``model_release_1ms``, 15 to
-60 us). If the core stays off while ``refok`` rises, that window grows and the model releases
-early, as the transistors did. The model's ``refok`` comes ``T_REF_START`` after ``en``, 1.6 to
-2.4 us before the leaves' own. The model's default parameters are those of tt above.
+With the two-rate start-up, the core starts on the slow ramp between 0.80 and 1.11 V at every
+corner, and ``refok`` rises within 17 mV of ``VDD_REF_MIN``. The model never has ``refok`` and
+``above`` both high below 1.385 V, against about 24 us of release delay, so its release on the
+1 ms ramp comes close to one release delay after the rising crossing at every corner
+(``model_release_1ms``, 15 to 60 us). If the core stays off while ``refok`` rises, that window
+grows and the model releases early, as the transistors did. The model's ``refok`` comes
+``T_REF_START`` after ``en``, 0.9 to 2.9 us before the leaves' own. The model's default
+parameters are those of tt above.
 
-The model's hysteresis lies 1.7 to 3.2 mV above the core's, because the comparator's own band
+The model's hysteresis lies 1.6 to 2.4 mV above the core's, because the comparator's own band
 ``HYST`` is read on its own and adds to the taps' difference. The model's falling threshold is
 held to the core's within 10 mV (``model_agreement``), and its hysteresis to the
 specification's 20 to 65 mV (``model_hysteresis``), which catches a slipped trim between the

@@ -259,9 +259,7 @@ larger comparator) was reviewed against the specification alone.
      - The settle timer (12 us) ends before ``vref`` is within 1% (16 to 17.6 us), and ``vref``
        overshoots at start-up.
      - low
-     - While ``vref`` is high the comparator reads "below", which keeps reset asserted, so an
-       early end of the settle time is safe. ``wake`` measures the valid time as the later of
-       the settle time and the last moment reset was not released.
+     - Safe at power-up, where a "below" keeps reset asserted, but not at a wake (W5).
      - ``wake_valid`` at every corner.
 
 Review of the reference-valid change
@@ -341,8 +339,12 @@ threshold core, unless the column names another run.
      - At the crossing of ff transistors with high resistors at 125 C, ``vref`` was within 1%
        only 20.7 us after ``en``, against 20 us.
      - medium
-     - Not mended. Three start-up cuts were tried at that crossing (design failures, "Kick
-       over-drove the core when it ended on refok alone"). The tail is the loop's own recovery
-       after an 8% overshoot.
-     - ``startup`` at ff_hot_high_res, run as in ``make crossings`` on commit f36364f
-       (22.6 us, missed). It stands in ``signoff/pending``.
+     - Mended by the two-rate start-up of W5.
+     - ``startup`` at ff_hot_high_res, run as in ``make crossings`` (14.6 us, see the crossing
+       runs).
+   * - W5
+     - At a wake at -40 C the settle time ended while ``vref`` still overshot 43%, and the
+       comparator's "below" reset the register.
+     - high
+     - Two-rate kick, and CVA on ``va``.
+     - Own rows ``wake_valid_cold`` and ``wake_kept_released`` (also cold and sampled).

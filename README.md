@@ -88,42 +88,46 @@ Rows that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`.
 
 <!-- results begin -->
-Run: whole sign-off of commit f36364f by `.ci/run` in a fresh clone with an empty HOME, 2026-12-21: SIGNOFF PASS, sign-off 1153 s, CI 1195 s. The Netlist column names the drawn cells that each row's bench ran from their extracted layout, as its cells.spice shows, and otherwise the netlist that the run reported. A sample that gave no figure is void and counts as a miss.
+Run: whole sign-off of commit 4c15c28 by `.ci/run` in a fresh clone with an empty HOME, 2026-12-22: SIGNOFF PASS, sign-off 1281 s, CI 1333 s. The Netlist column names the drawn cells that each row's bench ran from their extracted layout, as its cells.spice shows, and otherwise the netlist that the run reported. A sample that gave no figure is void and counts as a miss.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| threshold_fall | 1.385 to 1.535 V | 1.484 (1.443 to 1.484, 20 of 20 samples) | 1.481 (1.442 to 1.481, 20 of 20 samples) | 1.424 (1.424 to 1.471, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
-| threshold_fall_stretch | 1.42 to 1.5 V | 1.484 (1.443 to 1.484, 20 of 20 samples) | 1.481 (1.442 to 1.481, 20 of 20 samples) | 1.424 (1.424 to 1.471, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met (stretch) |
-| hysteresis | 20 to 65 mV | 44.36 (42.2 to 44.36, 20 of 20 samples) | 43.74 (41.55 to 43.74, 20 of 20 samples) | 46.97 (44.26 to 46.97, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
-| hold_ramp_10us | <= 10 % | 0.004691 | 0.003173 | 0.01061 | extracted threshold_core, other blocks schematic | met |
-| hold_ramp_1ms | <= 10 % | 0.007062 | 0.003487 | 0.012 | extracted threshold_core, other blocks schematic | met |
-| release_delay_10us | 15 to 60 us | 35.84 | 41.94 | 32.86 | extracted threshold_core, other blocks schematic | met |
-| release_delay_1ms | 15 to 60 us | 27.58 | 35.68 | 20.49 | extracted threshold_core, other blocks schematic | met |
-| brownout_response | <= 3 us | 0.7938 | 0.6846 | 1.144 | extracted threshold_core, other blocks schematic | met |
-| wake_valid | <= 25 us | 17.38 | 16.16 | 17.86 | extracted threshold_core, other blocks schematic | met |
+| threshold_fall | 1.385 to 1.535 V | 1.434 (1.434 to 1.482, 20 of 20 samples) | 1.43 (1.43 to 1.479, 20 of 20 samples) | 1.418 (1.418 to 1.47, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
+| threshold_fall_stretch | 1.42 to 1.5 V | 1.434 (1.434 to 1.482, 20 of 20 samples) | 1.43 (1.43 to 1.479, 20 of 20 samples) | 1.418 (1.418 to 1.47, 20 of 20 samples, 2 missed) | extracted threshold_core, other blocks schematic | missed (stretch) |
+| hysteresis | 20 to 65 mV | 44.6 (42.08 to 44.6, 20 of 20 samples) | 44.03 (41.51 to 44.03, 20 of 20 samples) | 47.66 (44.89 to 47.66, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
+| hold_ramp_10us | <= 10 % | 0.004729 | 0.003135 | 0.011 | extracted threshold_core, other blocks schematic | met |
+| hold_ramp_1ms | <= 10 % | 0.007063 | 0.003492 | 0.01201 | extracted threshold_core, other blocks schematic | met |
+| release_delay_10us | 15 to 60 us | 38.88 | 45.07 | 30.61 | extracted threshold_core, other blocks schematic | met |
+| release_delay_1ms | 15 to 60 us | 27.31 | 35.35 | 20.09 | extracted threshold_core, other blocks schematic | met |
+| brownout_response | <= 3 us | 0.7945 | 0.6849 | 1.146 | extracted threshold_core, other blocks schematic | met |
+| wake_valid | <= 25 us | 19.7 | 19.19 | 13 | extracted threshold_core, other blocks schematic | met |
 | supply_current | <= 12 uA | 7.926 |  |  | extracted threshold_core, other blocks schematic | met |
 | supply_current_stretch | <= 5 uA | 7.926 |  |  | extracted threshold_core, other blocks schematic | missed (stretch) |
 | function_typical | <= 0 | 0 |  |  | extracted threshold_core, other blocks schematic | met |
 | function | <= 0 | 0 | 0 | 0 | extracted threshold_core, other blocks schematic | met |
-| bandgap_stability | >= 45 deg | 68.58 | 66.76 | 69.86 | schematic | met |
-| bandgap_startup | <= 20 us | 16.65 | 15.5 | 16.16 | schematic | met |
-| model_agreement | <= 10 mV | 0.4626 | 0.5865 | 0.703 | extracted threshold_core, other blocks schematic | met |
+| bandgap_stability | >= 45 deg | 69.03 | 67.33 | 70.21 | schematic | met |
+| bandgap_startup | <= 20 us | 10.27 | 13.65 | 17.19 | schematic | met |
+| model_agreement | <= 10 mV | 0.4316 | 0.5541 | 1.278 | extracted threshold_core, other blocks schematic | met |
 | logic_bench | <= 0 | 0 |  |  | configured | met |
 | logic_reset | <= 0 | 0 |  |  | configured | met |
 | logic_routing | <= 0 | 0 |  |  | configured | met |
 | logic_slack_slow | >= 0 ns | 1.867 |  |  | configured | met |
 | logic_slack_fast | >= 0 ns | 0.25 |  |  | configured | met |
-| startup_vref_window | 0.3 to 0.4 V | 0.3612 (0.3536 to 0.3612, 5 of 5 samples) | 0.3605 (0.3529 to 0.3605, 5 of 5 samples) | 0.3594 (0.3519 to 0.3594, 5 of 5 samples) | schematic | met |
-| bandgap_stability_samples | >= 45 deg | 65.48 (65.48 to 70.83, 20 of 20 samples) | 62.03 (62.03 to 70.24, 20 of 20 samples) | 67.77 (67.77 to 71.34, 20 of 20 samples) | schematic | met |
-| vref_swing | <= 5 mV | 0.7277 (0.6375 to 0.7277, 20 of 20 samples) | 1.07 (0.739 to 1.07, 20 of 20 samples) | 0.6631 (0.4407 to 0.6631, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
+| startup_vref_window | 0.3 to 0.4 V | 0.3599 (0.3537 to 0.3599, 5 of 5 samples) | 0.359 (0.353 to 0.359, 5 of 5 samples) | 0.3585 (0.352 to 0.3585, 5 of 5 samples) | schematic | met |
+| bandgap_stability_samples | >= 45 deg | 66.38 (66.38 to 72.26, 20 of 20 samples) | 63.61 (63.61 to 72.02, 20 of 20 samples) | 68.36 (68.36 to 72.46, 20 of 20 samples) | schematic | met |
+| vref_swing | <= 5 mV | 0.7391 (0.6435 to 0.7391, 20 of 20 samples) | 1.044 (0.7475 to 1.044, 20 of 20 samples) | 0.8479 (0.4531 to 0.8479, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
 | supply_step_no_reset | >= 90 % | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
 | supply_step_refok | >= 90 % | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
-| refok_rise | <= 1.3 V | 0.8847 (0.8701 to 0.8847, 5 of 5 samples) | 1.08 (1.063 to 1.08, 5 of 5 samples) | 0.7664 (0.7493 to 0.7664, 5 of 5 samples) | extracted threshold_core, other blocks schematic | met |
+| refok_rise | <= 1.3 V | 0.9563 (0.9172 to 0.9563, 5 of 5 samples) | 1.151 (1.088 to 1.151, 5 of 5 samples) | 0.8049 (0.7883 to 0.8049, 5 of 5 samples) | extracted threshold_core, other blocks schematic | met |
 | refok_above_low_supply | <= 10 us | 0 (0 to 0, 5 of 5 samples) | 0 (0 to 0, 5 of 5 samples) | 0 (0 to 0, 5 of 5 samples) | extracted threshold_core, other blocks schematic | met |
-| wake_refok_margin | >= 3 us | 6.384 | 8.668 | 4.263 | extracted threshold_core, other blocks schematic | met |
-| hold_between_thresholds | <= 10 % | 0.004122 |  |  | extracted threshold_core, other blocks schematic | met |
+| wake_refok_margin | >= 3 us | 6.062 | 8.607 | 3.362 | extracted threshold_core, other blocks schematic | met |
+| wake_valid_cold | <= 25 us | 16.3 |  | 14.13 | extracted threshold_core, other blocks schematic | met |
+| wake_kept_released | >= 90 % | 100 | 100 | 100 | extracted threshold_core, other blocks schematic | met |
+| wake_kept_released_cold | >= 90 % | 100 |  | 100 | extracted threshold_core, other blocks schematic | met |
+| wake_kept_released_samples | >= 90 % | 100 (100 to 100, 4 of 4 samples) |  |  | extracted threshold_core, other blocks schematic | met |
+| hold_between_thresholds | <= 10 % | 0.004119 |  |  | extracted threshold_core, other blocks schematic | met |
 | model_hysteresis | 20 to 65 mV | 44.97 | 44.97 | 48.03 | extracted threshold_core, other blocks schematic | met |
-| model_release_1ms | 15 to 60 us | 30.27 | 36.82 | 23.87 | extracted threshold_core, other blocks schematic | met |
+| model_release_1ms | 15 to 60 us | 30.26 | 36.82 | 23.87 | extracted threshold_core, other blocks schematic | met |
 <!-- results end -->
 
 ## Using it
