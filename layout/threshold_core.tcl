@@ -633,7 +633,7 @@ mos amp_MFC $pfet 10 10 {pc sfc} {pc} vdd 0
 mos amp_MFD $pfet 10 10 {vg sfd} {pc} vdd
 mos amp_MPB $pfet 1 4 {pt vdd} {pt} vdd
 mos amp_MTL $pfet 10 4 {tail vdd} {pt} vdd
-set cap_g [capacitor amp_CG 32]
+set cap_g [capacitor amp_CG 16]
 close_row amp_p 2
 
 # Amplifier wiring
@@ -644,7 +644,7 @@ tracks amp_n.s {vss nt snt nu snu pc snt2 vg snu2 ibn pt}
 tracks amp_n.g {nt nu ibn}
 tracks amp_p.s {vdd pc sfc vg sfd pt tail}
 tracks amp_p.g {pc pt}
-capacitor_trunks $cap_g 32 amp_p.s vdd vg
+capacitor_trunks $cap_g 16 amp_p.s vdd vg
 local_trunks {amp_pair amp_n amp_p} {
     nt {amp_pair.s amp_n.s amp_n.g}
     nu {amp_pair.s amp_n.s amp_n.g}

@@ -7,10 +7,10 @@ module leoset #(
     parameter real VREF        = 0.35727,     // V, at VDD_CHAR
     parameter real VREF_LINE   = 0.000707,    // V/V
     parameter real VDD_CHAR    = 1.46,        // V, supply of the block runs
-    parameter real VDD_REF_MIN = 0.943,       // V, vref within 10% on a slow ramp, near zero below
-    parameter real VDD_REFOK   = 0.942,       // V, refok on a slow ramp
-    parameter real VDD_BIAS_MIN = 0.790,      // V, comparator bias at 10% on a slow ramp
-    parameter real T_REF_START = 5234.0,      // ns, from en to the comparator's bias and refok
+    parameter real VDD_REF_MIN = 0.919,       // V, vref within 10% on a slow ramp, near zero below
+    parameter real VDD_REFOK   = 0.918,       // V, refok on a slow ramp
+    parameter real VDD_BIAS_MIN = 0.776,      // V, comparator bias at 10% on a slow ramp
+    parameter real T_REF_START = 4288.0,      // ns, from en to the comparator's bias and refok
 
     // Divider taps
     parameter real K_FALL      = 0.244363,
