@@ -71,17 +71,17 @@ rises until the output is valid and the comparator guards again.
 .. image:: power_up.png
 
 Supply and ``rst_n`` on the 10 us and 1 ms power-up ramps at tt, extracted threshold core, from
-the ``ramp_10us`` and ``ramp_1ms`` runs of the whole sign-off of commit 4c15c28.
+the ``ramp_10us`` and ``ramp_1ms`` runs of the whole sign-off of commit acc40f5.
 
 .. image:: brownout.png
 
 Supply and ``rst_n`` on a step from 1.8 V to 1.30 V with a 1 us edge at tt, extracted threshold
-core, from the ``brownout`` run of the whole sign-off of commit 4c15c28.
+core, from the ``brownout`` run of the whole sign-off of commit acc40f5.
 
 .. image:: power_cycle_tt.png
 
 The whole circuit with the synthesised register at tt: power-up, a frame written at 1 MHz, a
-step to 1.30 V and back, from the ``power_cycle`` run of the whole sign-off of commit 4c15c28.
+step to 1.30 V and back, from the ``power_cycle`` run of the whole sign-off of commit acc40f5.
 
 Command register
 ----------------
@@ -113,7 +113,7 @@ The minimum and maximum are taken over the three corners (tt at 1.8 V and 27 C, 
 and -40 C with high resistors and capacitors, ff at 1.98 V and 125 C with low ones) and, where
 named, over 20 mismatch samples at each. The typical figure is tt, the mean of its samples where
 there are samples. Unless another run is named, every figure comes from the whole sign-off of
-commit 4c15c28 run by CI (SIGNOFF PASS), and its source is the extracted threshold core with the
+commit acc40f5 (``signoff run`` in a fresh clone, SIGNOFF PASS), and its source is the extracted threshold core with the
 other blocks as schematics.
 
 .. list-table::
@@ -126,27 +126,27 @@ other blocks as schematics.
      - Unit
      - Source
    * - Falling threshold
-     - 1.418
-     - 1.459
-     - 1.482
+     - 1.417
+     - 1.454
+     - 1.472
      - V
      - ``threshold``, 20 samples a corner
    * - Hysteresis
-     - 41.5
-     - 43.5
-     - 47.7
+     - 41.7
+     - 43.2
+     - 46.9
      - mV
      - ``threshold``, 20 samples a corner
    * - Release delay after the rising crossing, 10 us ramp
-     - 30.6
-     - 38.9
-     - 45.1
+     - 30.1
+     - 38.5
+     - 43.2
      - us
      - ``ramp_10us``
    * - Release delay after the rising crossing, 1 ms ramp
-     - 20.1
-     - 27.3
-     - 35.3
+     - 20.2
+     - 27.6
+     - 35.0
      - us
      - ``ramp_1ms``
    * - Highest reset level from 0.9 V until the release, 10 us and 1 ms ramps
@@ -156,8 +156,8 @@ other blocks as schematics.
      - % of vdd
      - ``ramp_10us``, ``ramp_1ms``
    * - Brown-out response, 1.8 V to 1.30 V in 1 us, from the 1.535 V crossing
-     - 0.68
-     - 0.79
+     - 0.69
+     - 0.80
      - 1.15
      - us
      - ``brownout``
@@ -168,27 +168,33 @@ other blocks as schematics.
      - us
      - ``dip`` (see below)
    * - Output valid after ``en`` at 1.62 V, ``vref`` back within 1%
-     - 13.0
-     - 19.7
-     - 19.7
+     - 15.9
+     - 15.9
+     - 18.5
      - us
      - ``wake``
    * - Output valid after ``en`` at 1.62 V, tt and ff transistors at -40 C
-     - 14.1
-     -
      - 16.3
+     -
+     - 17.4
+     - us
+     - ``wake``
+   * - Output valid after ``en`` at 1.62 V, tt and ss transistors at 125 C
+     - 19.7
+     -
+     - 21.5
      - us
      - ``wake``
    * - ``refok`` before the end of the settle time at a wake at 1.62 V
-     - 3.4
-     - 6.1
-     - 8.6
+     - 3.9
+     - 6.3
+     - 9.2
      - us
      - ``wake``
    * - Supply at which ``refok`` rises on a 0.9 ms ramp, core alone
-     - 0.79
-     - 0.94
-     - 1.15
+     - 0.77
+     - 0.92
+     - 1.10
      - V
      - ``refok_ramp``, 5 samples a corner
    * - Supply current, ``en`` high, 1.8 V, 27 C
@@ -210,20 +216,26 @@ other blocks as schematics.
      - V
      - ``startup``, 5 samples a corner, schematic
    * - Reference start-up to 1% after ``en`` at 1.62 V
-     - 10.3
-     - 10.3
-     - 17.2
+     - 11.3
+     - 13.3
+     - 13.3
+     - us
+     - ``startup``, schematic
+   * - Reference start-up to 1% after ``en`` at 1.62 V, tt and ss transistors at 125 C
+     - 16.6
+     -
+     - 18.6
      - us
      - ``startup``, schematic
    * - Phase margin of the reference loop
-     - 63.6
+     - 56.1
+     - 64.4
      - 69.0
-     - 72.5
      - deg
      - ``bandgap_loop``, 20 samples a corner, schematic
    * - Falling threshold of the model less that of the core
-     - 0.43
-     - 0.43
+     - 0.46
+     - 0.46
      - 1.28
      - mV
      - ``model``, model against the extracted core
@@ -234,20 +246,21 @@ other blocks as schematics.
      - ns
      - ``flow``, routed netlist
 
-Every row of the specification is met, and the wake keeps ``rst_n`` released with typical and
-fast transistors at -40 C and in four mismatch samples at tt. Neither stretch figure is met.
-The threshold's ±40 mV is missed in 2 of the 60 samples, both at ff_hot, by up to 1.6 mV
-(1.418 V). The added start-up devices move the kit's mismatch draws of each fixed seed, so the
-samples differ from those of earlier runs. The nominal falling threshold at ff_hot is 1.4447 V,
-against 1.4445 V before the change (``threshold`` at ff_hot without mismatch, both run by
-hand). Outside CI, the reference's start-up takes
-10.3 to 17.2 us at the four crossings of ``make crossings``, each under the 20 us of the
-specification.
+Every row of the specification is met. The wake keeps ``rst_n`` released with typical and fast
+transistors at -40 C and in four mismatch samples at tt, and the output is valid within 21.5 us
+with typical and slow transistors at 125 C. Neither stretch figure is met. The threshold's
+±40 mV is missed in 2 of the 60 samples, both at ff_hot, by up to 2.8 mV (1.417 V). A change of
+the drawn core reorders its extracted devices and with them the kit's mismatch draws of each
+fixed seed, so the samples differ from those of earlier runs. The nominal falling threshold at
+ff_hot is 1.4448 V, as before the last change (the extracted core's figure in the ``model``
+bench). Outside CI, the reference's start-up takes 11.3 to 17.8 us at the four crossings of
+``make crossings``, and 16.7 to 18.6 us at their slow corners at 125 C, each under the 20 us of
+the specification.
 
 .. image:: threshold_fall.png
 
 Falling threshold at each corner over 20 mismatch samples, extracted threshold core, whole
-sign-off of commit 4c15c28.
+sign-off of commit acc40f5.
 
 Guarding while ``en`` is low
 ----------------------------
@@ -294,10 +307,11 @@ reaches 1.30 V. At ff_hot the supply must stay at 1.30 V for 0.094 us, and a hol
 ``rst_n`` at 99.95% of the supply. The ``dip`` bench, run by hand at each corner on the whole
 circuit with the extracted threshold core, searches the hold by bisection with a fresh power-up
 for each run (``signoff sim signoff/leoset.toml dip --corner C --samples 0`` on commit 05c3824,
-as ``make datasheet-benches`` runs it). Commit 4c15c28 differs from it in the release timer's
-bias leg (0.42/6 instead of 0.42/4), which sets the release delay, and in the reference's
-start-up and the capacitor on ``va``, which act while the reference starts. Neither takes part
-in the assertion, and the dips were not run again. Reset counts as asserted once ``rst_n`` is below 10% of the
+as ``make datasheet-benches`` runs it). Commit acc40f5 differs from it in the release timer's
+bias leg (0.42/6 instead of 0.42/4), which sets the release delay, in the reference's start-up
+and the capacitor on ``va``, which act while the reference starts, and in the smaller CG on the
+mirrors' gates. The first two take no part in the assertion. CG moved the ``brownout`` response
+by at most 0.005 us at the three corners. The dips were not run again. Reset counts as asserted once ``rst_n`` is below 10% of the
 supply. Dips with faster edges were not searched.
 
 .. list-table::
@@ -328,7 +342,7 @@ datasheet-benches`` on commit 05c3824 (run one at a time by hand, as that target
 on the whole circuit with the extracted threshold core. The supply steps from 0.9 V to 1.98 V. At each level ``en`` is high for 150 us and then
 low for 250 us, and the current is averaged over the last 50 us of each part. With ``en`` low,
 ``rst_n`` keeps the state it had. The figure at 1.8 V with ``en`` high equals the ``current`` row
-of the sign-off of commit 4c15c28 (7.93 uA). In the ``wake`` runs at tt of commits bb1a1b9 and
+of the sign-off of commit acc40f5 (7.93 uA). In the ``wake`` runs at tt of commits bb1a1b9 and
 4c15c28 the monitor draws 7.76 uA with ``en`` high and 0.132 uA with it low at 1.62 V, the same
 to 1 nA, so the two-rate start-up draws no current once it has ended. ``current_supply`` was not
 run again.

@@ -286,6 +286,13 @@ Planted fault stale after a redrawing
    apply. The patch now crosses the two input wires, so the pair's gates swap taps and nothing
    else in the netlist changes.
 
+Scratch runs without the kit's compatibility mode
+   A scratch run of the ``startup`` deck with plain ngspice gave 14.0 us at tt, where
+   ``signoff sim`` gives 10.3 us from the same deck and netlists. ``signoff`` starts ngspice with
+   ``set ngbehavior=hsa`` for the kit, and a plain run does not. Scratch runs for the wake at
+   125 C were first made that way and then repeated with the same start-up file as ``signoff``,
+   and only the repeated figures are quoted.
+
 Layout
 ------
 
@@ -538,6 +545,56 @@ False reset at a wake at -40 C
    3.4 us at ff_hot, against 4.3 us before, because the weak kick brings the core up later at
    125 C.
 
+Late valid output at a wake at 125 C
+   On commit 77d7dd7 the output was valid 26.8 us after ``en`` at ss_cold, 125 C (25.5 to
+   28.1 us in four samples) and 22.9 us at tt, 125 C, against 25 us, with ``rst_n`` released
+   throughout. The ``startup`` deck of the leaves gave 22.4 us at ss_cold, 125 C against 20 us,
+   a corner that no row ran. At 125 C the running ``va`` is 0.468 V, and at ss MV (1/1) outpulls
+   the pull-up only near that level, so ``det`` fell slowly and the weak kick ran at part strength
+   until ``refok`` rose, 12.5 us after ``en``. By then ``vg`` was 54 mV past its running value.
+   The loop's crossover is 28 kHz at ss, 125 C against 42 kHz at ss, -40 C (``bandgap_loop`` on
+   the leaves), because the amplifier's transconductance for a given tail current falls as the
+   temperature rises, and the loop took 13 us to bring ``vg`` back.
+
+   These cuts were tried in scratch runs of the whole monitor without the register, with 200 us
+   of sleep, on the extracted core of commit 77d7dd7 with the devices' sizes edited in its
+   netlist (the deck is not kept):
+
+   * A wider MV (2, 3 and 4 um) ended the kick sooner at ss, 125 C (24.9, 23.1 and 14.6 us), but
+     at ff, 125 C it ended with ``vg`` up to 113 mV above its running value, and ``refok`` led
+     the end of the settle time by only 2.4 to 2.9 us against the 3 us of
+     ``wake_refok_margin``. MV's trip moves with the NMOS corner (``det`` fell at a ``va`` of
+     0.472 V at ss and 0.455 V at ff), while the running ``va`` is the same at every corner.
+   * An LVT NMOS on the reference check's ``sense`` (1/0.5 to 2/0.5) ended the kick at
+     ss, 125 C 10.5 to 10.8 us after ``en`` with ``vg`` within 8 mV of its running value, but
+     the amplifier, whose fold mirror had been off during the kick, still carried ``vg`` 45 to
+     47 mV past it, and the output was valid only after 26.4 us.
+   * Output mirrors 1.25, 1.5, 1.75 and 2 times as strong gave 23.6, 21.4, 26.3 and 26.1 us at
+     ss, 125 C, because the faster output followed the lag of ``vb`` further past the running
+     value, and 16.7 to 21.4 us at ff, 125 C against 12.8 us.
+   * A latch that held ``det`` low once it fell, armed by the end of the fast kick, latched at
+     power-up at 125 C, so the core never started. A buffered ``det`` that switched the weak
+     kick fully on or off, and a CVA of 0, 15, 30 or 40 um, each left ss, 125 C at 25.8 to
+     27.0 us.
+
+   CG is now 16 x 16 um instead of 32 x 32 um, which raises the crossover at ss, 125 C from
+   28 to 35 kHz. A 10 x 10 um CG and none at all gave 20.6 and 19.8 us at ss, 125 C, but a phase
+   margin of only 54.0 and 52.5 degrees over 20 samples at ss_cold, against 56.1 degrees with
+   16 x 16 um and 63.6 degrees before (scratch runs of ``bandgap_loop`` on the leaves, and the
+   whole sign-off). With less charge to move on ``vg`` both kicks run faster, so ``vref``
+   overshoots more after a wake at -40 C (43% against 33% at ff, -40 C), but less of the
+   overshoot is left when the settle time ends (9.1% against 11.7%).
+   In the whole sign-off of commit acc40f5 the output is valid after 21.5 us at ss_cold, 125 C
+   and 19.7 us at tt, 125 C, and after 15.9 / 18.5 / 17.5 us at tt / ss_cold / ff_hot. The
+   ``startup`` deck takes 18.6 us at ss_cold, 125 C (own row ``startup_hot``), and 11.3 to
+   13.3 us at the three corners, against 10.3 to 17.2 us before.
+
+   The model's defaults from the new block runs (``T_REF_START`` 4.29 us against 5.23 us) gave
+   one false release in the wake records at tt where the old ones gave none. Over 60 seeds at tt
+   the count went from 21 to 29, but it follows ``T_REF_START`` without a trend (18 to 29 from
+   3.8 to 6.2 us), so the race in the qualification is caught or missed by where a release falls
+   among a seed's draws, and the change leaves its rate as it was (wake records, "Records").
+
 Comparator's turn-on lifts vref at a wake (open)
    On the extracted core the whole monitor's ``vref`` comes within 1% of its value before sleep
    19.7 us after ``en`` at tt, while the ``startup`` deck of the leaves gives 10.3 us. A scratch
@@ -546,4 +603,7 @@ shows why: with ``vg``
    within 2% of its running value at 10 us, ``vref`` was still 14 to 20% high, because the
    comparator's tail rose from -0.47 V to 0.93 V as its bias came up and the gate charge of the
    40/20 input pair lifted ``vref``, which settles through RO against CV and the pair's gate. The
-   same turn-on moves the tap. It is not mended. ``wake_valid`` keeps 5.3 us of margin at tt.
+   same turn-on moves the tap. It is not mended. ``wake_valid`` keeps 9.1 us of margin at tt. At
+   ss, 125 C a copy of ``vref`` through an ideal buffer at the comparator's input halved the
+   peak of ``vref`` but left the valid time at 26.3 us, so there the loop, not the comparator,
+   set it.

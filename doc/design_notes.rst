@@ -30,8 +30,10 @@ kickback on a fast supply step.
 The amplifier is a single-stage symmetric OTA: a pfet_01v8_lvt pair (100/20) with its body on
 ``vdd``, degenerated nfet_01v8_lvt mirrors (20/10, 0.1 V) and a degenerated PMOS mirror (10/10,
 0.25 V) that folds one side onto the output. Its output is ``vg``, the mirror gates, so the
-dominant pole is that node's own capacitance to the supply (a 32 x 32 um MIM, CG). Its tail
-(1.0 uA) is mirrored from ``ibn``, so the crossover follows the core current across corners.
+dominant pole is that node's own capacitance, the mirrors' gates and a 16 x 16 um MIM (CG) to
+the supply. CG is kept small so that the loop, slowest at 125 C, settles a wake within 25 us
+(design failures, "Late valid output at a wake at 125 C"). Its tail (1.0 uA) is mirrored from
+``ibn``, so the crossover follows the core current across corners.
 
 The start-up pulls ``vg`` down while ``det`` is high, in two rates. An LVT pull-up (four 0.42/8
 pfets) raises ``det`` while ``en`` is high and ``refok`` is low, and MPR cuts it once ``refok``
@@ -91,8 +93,8 @@ Run: ``bandgap_op`` at tt (the three leaves, with loads like their real neighbou
      - 0.6 mV
 
 At the three corners: ``bandgap_loop`` and ``startup`` from the whole sign-off run of commit
-ebec0fa (``.ci/run`` in a fresh clone), and ``bandgap_ramp`` run alone at each corner, all on
-the schematic of the reference's three leaves:
+acc40f5 (``signoff run`` in a fresh clone), and ``bandgap_ramp`` run alone at each corner on the
+same commit, all on the schematic of the reference's three leaves:
 
 .. list-table::
    :header-rows: 1
@@ -122,41 +124,48 @@ the schematic of the reference's three leaves:
      - 40.7 dB
      - 38.9 dB
    * - Loop crossover
-     - 37.4 kHz
-     - 41.9 kHz
-     - 32.1 kHz
+     - 46.5 kHz
+     - 53.8 kHz
+     - 38.7 kHz
    * - Phase margin, nominal devices
-     - 68.8 degrees
-     - 66.8 degrees
-     - 70.2 degrees
+     - 64.1 degrees
+     - 60.6 degrees
+     - 66.5 degrees
    * - Phase margin over 20 mismatch samples
-     - 65.7 to 71.0 degrees
-     - 62.1 to 70.3 degrees
-     - 68.1 to 71.7 degrees
+     - 61.1 to 67.9 degrees
+     - 56.1 to 66.4 degrees
+     - 64.4 to 69.0 degrees
    * - ``vref`` within 1% after enable at 1.62 V (``startup``)
-     - 17.4 us
-     - 16.0 us
-     - 15.3 us
+     - 13.3 us
+     - 11.3 us
+     - 11.6 us
+   * - The same at 125 C, tt and ss transistors (``startup``)
+     - 16.6 us
+     - 18.6 us
+     -
    * - Peak of ``vref`` on the 10 us ramp (``bandgap_ramp``)
-     - 0.412 V
-     - 0.444 V
-     - 0.357 V
+     - 0.359 V
+     - 0.376 V
+     - 0.380 V
    * - ``vref`` at 1.30 V against 1.8 V (``bandgap_ramp``)
      - -0.10%
      - -0.12%
      - -0.14%
    * - Largest move of ``vref`` within 20 us of the 1 us step to 1.30 V (``bandgap_ramp``)
-     - +4.95%
-     - +4.61%
-     - +3.57%
-   * - Supply current of the reference at 1.8 V (``bandgap_ramp``)
-     - 6.26 uA
-     - 5.45 uA
-     - 7.09 uA
+     - +8.2%
+     - +7.1%
+     - +5.0%
+   * - Supply current of the reference at the corner's supply (``bandgap_ramp``)
+     - 6.01 uA
+     - 5.34 uA
+     - 6.71 uA
 
 The pair's smallest drain room is at ff_hot, where VBE is lowest, and its tail's at ss_cold. On
-the step to 1.30 V ``vref`` rises for a few microseconds, as both plates of CG follow the
-supply, and returns within 0.15% of its value; it does not collapse.
+the step to 1.30 V ``vref`` rises for a few microseconds and returns within 0.15% of its value.
+It does not collapse. The rise was 4.2 to 6.9% with the 32 x 32 um CG of commit 77d7dd7
+(``bandgap_ramp`` run alone at each corner), which tied the mirrors' gate more closely to the
+supply. A rise of ``vref`` on a falling supply moves the comparator
+towards "below", and the ``supply_step`` rows hold with it in every sample.
 
 Reference, first design: why ``vref`` was lifted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -487,9 +496,10 @@ The benches load ``rst_n`` with the synthesised command register (71 flip-flops 
 sky130_fd_sc_hd) and about 90 fF of routing, and feed the supply through 10 Ohm. The
 register's ``sclk``, ``sdin`` and ``load`` come through kit buffers.
 
-Figures from the whole sign-off run of commit 4c15c28 (``.ci/run`` in a fresh clone, SIGNOFF
-PASS), with the extracted core and the other blocks on the schematic. The two figures at
--40 C are taken with tt and ff transistors in the tt and ff_hot columns.
+Figures from the whole sign-off run of commit acc40f5 (``signoff run`` in a fresh clone,
+SIGNOFF PASS), with the extracted core and the other blocks on the schematic. The figures at
+-40 C are taken with tt and ff transistors in the tt and ff_hot columns, and those at 125 C
+with tt and ss transistors in the tt and ss_cold columns.
 
 .. list-table::
    :header-rows: 1
@@ -503,44 +513,48 @@ PASS), with the extracted core and the other blocks on the schematic. The two fi
      - 1.499 V
      - 1.491 V
    * - Release after the rising crossing, 10 us ramp
-     - 38.9 us
-     - 45.1 us
-     - 30.6 us
+     - 38.5 us
+     - 43.2 us
+     - 30.1 us
    * - Release after the rising crossing, 1 ms ramp
-     - 27.3 us
-     - 35.3 us
-     - 20.1 us
+     - 27.6 us
+     - 35.0 us
+     - 20.2 us
    * - Brown-out response from the 1.535 V crossing
-     - 0.79 us
-     - 0.68 us
+     - 0.80 us
+     - 0.69 us
      - 1.15 us
    * - Settle time, ``refok`` and ``vref`` within 1%, after ``en`` at 1.62 V
-     - 14.7, 8.6, 19.7 us
-     - 17.7, 9.1, 19.2 us
-     - 13.0, 9.6, 13.0 us
+     - 13.7, 7.4, 15.9 us
+     - 16.9, 7.7, 18.5 us
+     - 12.2, 8.3, 17.5 us
    * - Output valid after ``en`` at 1.62 V
-     - 19.7 us
-     - 19.2 us
-     - 13.0 us
+     - 15.9 us
+     - 18.5 us
+     - 17.5 us
    * - Settle time, ``refok`` and ``vref`` within 1%, at -40 C
-     - 13.4, 7.3, 16.3 us
+     - 12.8, 6.3, 17.4 us
      -
-     - 10.2, 6.0, 14.1 us
+     - 9.5, 5.2, 16.3 us
+   * - Settle time, ``refok`` and ``vref`` within 1%, at 125 C
+     - 14.9, 9.2, 19.7 us
+     - 18.7, 10.6, 21.5 us
+     -
    * - Response to a brown-out 100 us after ``en``
      - 0.98 us
      - 0.90 us
      - 1.25 us
    * - Supply at which ``refok`` rises, 0.9 ms ramp, 5 samples
-     - 0.96 V
-     - 1.15 V
-     - 0.80 V
+     - 0.93 V
+     - 1.10 V
+     - 0.78 V
    * - Enabled supply current at 1.8 V
      - 7.93 uA
      -
      -
 
-At tt ``vref`` comes within 1% of its value before sleep 19.7 us after ``en``, later than the
-10.3 us of the ``startup`` bench on the reference's leaves. When the comparator's bias comes up,
+At tt ``vref`` comes within 1% of its value before sleep 15.9 us after ``en``, later than the
+13.3 us of the ``startup`` bench on the reference's leaves. When the comparator's bias comes up,
 its tail rises by about 1.4 V and the gate charge of its 40/20 input pair lifts ``vref``, which
 then settles through RO against CV and the pair's gate, about 3.6 us by estimate (design failures, "Comparator's turn-on lifts
 vref at a wake"). The same turn-on moves the tap.
@@ -608,8 +622,8 @@ the ``ramp_1ms`` bench up to the corner's supply (``model/ramp_tb.sv``). On that
 release of ``rst_n``, and ``model_above_refok_us`` is the longest time with ``refok`` and
 ``above`` both high below 1.385 V.
 
-Run: the ``model`` bench of the whole sign-off of commit 4c15c28 (``.ci/run`` in a fresh clone,
-SIGNOFF PASS). The parameters and the model's figures come from the model, with its parameters
+Run: the ``model`` bench of the whole sign-off of commit acc40f5 (``signoff run`` in a fresh
+clone, SIGNOFF PASS). The parameters and the model's figures come from the model, with its parameters
 from block runs on the schematic leaves. The core's figures come from the extracted threshold
 core.
 
@@ -645,13 +659,13 @@ core.
      - 144, 58.9 nA
      - 176, 75.0 nA
    * - ``VDD_BIAS_MIN``, ``VDD_REFOK``, ``VDD_REF_MIN``
-     - 0.790, 0.942, 0.943 V
-     - 0.939, 1.125, 1.108 V
-     - 0.688, 0.794, 0.803 V
+     - 0.776, 0.918, 0.919 V
+     - 0.931, 1.107, 1.087 V
+     - 0.669, 0.768, 0.776 V
    * - ``T_REF_START``, and ``refok`` after ``en`` at 1.62 V on the leaves
-     - 5.23 us, 7.68 us
-     - 5.15 us, 8.06 us
-     - 7.63 us, 8.49 us
+     - 4.29 us, 6.49 us
+     - 4.12 us, 6.75 us
+     - 5.48 us, 7.14 us
    * - ``VDD_OUT_MIN``
      - 0.42 V
      - 0.53 V
@@ -661,13 +675,13 @@ core.
      - 1.4570 and 1.4575 V
      - 1.4435 and 1.4448 V
    * - ``threshold_error_mv``
-     - 0.43
-     - 0.55
+     - 0.46
+     - 0.58
      - 1.28
    * - Hysteresis, model and extracted core
-     - 45.0 and 43.4 mV
-     - 45.0 and 42.8 mV
-     - 48.0 and 45.6 mV
+     - 45.0 and 43.3 mV
+     - 45.0 and 42.7 mV
+     - 48.0 and 45.5 mV
    * - Rising threshold of the model on the slow ramp
      - 1.5048 V
      - 1.5023 V
@@ -681,13 +695,13 @@ core.
      - 0
      - 0
 
-With the two-rate start-up, the core starts on the slow ramp between 0.80 and 1.11 V at every
-corner, and ``refok`` rises within 17 mV of ``VDD_REF_MIN``. The model never has ``refok`` and
+With the two-rate start-up, the core starts on the slow ramp between 0.78 and 1.09 V at every
+corner, and ``refok`` rises within 20 mV of ``VDD_REF_MIN``. The model never has ``refok`` and
 ``above`` both high below 1.385 V, against about 24 us of release delay, so its release on the
 1 ms ramp comes close to one release delay after the rising crossing at every corner
 (``model_release_1ms``, 15 to 60 us). If the core stays off while ``refok`` rises, that window
 grows and the model releases early, as the transistors did. The model's ``refok`` comes
-``T_REF_START`` after ``en``, 0.9 to 2.9 us before the leaves' own. The model's default
+``T_REF_START`` after ``en``, 1.7 to 2.6 us before the leaves' own. The model's default
 parameters are those of tt above.
 
 The model's hysteresis lies 1.6 to 2.4 mV above the core's, because the comparator's own band

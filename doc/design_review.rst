@@ -340,7 +340,7 @@ threshold core, unless the column names another run.
        only 20.7 us after ``en``, against 20 us.
      - medium
      - Mended by the two-rate start-up of W5.
-     - ``startup`` at ff_hot_high_res, run as in ``make crossings`` (14.6 us, see the crossing
+     - ``startup`` at ff_hot_high_res, run by ``make crossings`` (17.8 us, see the crossing
        runs).
    * - W5
      - At a wake at -40 C the settle time ended while ``vref`` still overshot 43%, and the
@@ -348,3 +348,8 @@ threshold core, unless the column names another run.
      - high
      - Two-rate kick, and CVA on ``va``.
      - Own rows ``wake_valid_cold`` and ``wake_kept_released`` (also cold and sampled).
+   * - W6
+     - At a wake at 1.62 V with ss transistors at 125 C the output was valid after 26.8 us.
+     - medium
+     - CG of 16 x 16 um, so the loop settles faster at 125 C.
+     - Own rows ``wake_valid_hot`` and ``startup_hot``.

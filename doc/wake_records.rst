@@ -33,11 +33,12 @@ The checks hold the model to the specification's limits, not to its own threshol
 Records
 -------
 
-Seed 20261221, 10,000 cycles, commit f36364f. The records come from the model, with its parameters from
-block runs on the schematic leaves. The typical run (``make wake-records``) uses the model's
-default parameters, which are those of the model bench at tt. The other two use the parameter
-files that the model bench wrote at ss_cold and ff_hot in the whole sign-off of commit f36364f
-(see the design notes, "Real-number model"), passed as ``PARAMS``. Each run took a few seconds
+Seed 20261221, 10,000 cycles, commit acc40f5. The records come from the model, with its
+parameters from block runs on the schematic leaves. The typical run (``make wake-records``) uses
+the model's default parameters, which are those of the model bench at tt rounded to three or four
+digits. The other two use the parameter files that the model bench wrote at ss_cold and ff_hot
+in the whole sign-off of commit acc40f5 (see the design notes, "Real-number model"), passed as
+``PARAMS``. Each run took a few seconds
 and simulated about 4 s of operation.
 
 .. list-table::
@@ -68,7 +69,7 @@ and simulated about 4 s of operation.
      - 269 and 308
      - 269 and 308
    * - False releases
-     - 0
+     - 1
      - 1
      - 0
    * - Missed assertions
@@ -88,11 +89,19 @@ and simulated about 4 s of operation.
      - 14.9 us
      - 10.0 us
 
-At ss_cold one release came at 2096.9 ms with the supply at 1.35 V, as a sag fell through the
-falling threshold: the release timer ran out inside the comparator's decision time (0.54 us at
-ss_cold), before its "below" arrived. With the parameters of the sign-off of commit 05c3824,
-whose release delay at ss_cold was 10% shorter, the same seed gave no false release. This race
-has not been looked into further, and it stands in ``signoff/pending``.
+At tt one release came at 915.0 ms with the supply at 1.28 V, and at ss_cold one at 1851.0 ms
+with the supply at 1.39 V, each as a sag fell through the falling threshold. The release timer
+ran out inside the comparator's decision time (0.62 us at tt, 0.54 us at ss_cold), before its
+"below" arrived. This race stands in ``signoff/pending``.
+
+Whether a run catches the race depends on where each release falls among the fixed draws of
+its seed, not on the design. The parameter file of the tt sign-off run, which the defaults only
+round, gives no false release on the same seed. Over 60 seeds (20261221 to 20261280) at tt the
+count was 29 with the parameters of commit acc40f5 and 21 with those of commit 77d7dd7. The
+count follows ``T_REF_START`` alone, and with the other parameters of acc40f5 kept, a
+``T_REF_START`` of 3.8, 4.29, 4.5, 4.8, 5.23, 5.6 and 6.2 us gave 29, 29, 24, 18, 21, 25 and
+22, with no trend. Over the same 60 seeds the three corners together gave 73 with the
+parameters of acc40f5 and 51 with those of 77d7dd7.
 
 At ff_hot the detector trips at 0.67 V on a falling supply, so 169 dips while asleep that
 reached between 0.67 and 0.9 V left ``rst_n`` high. That is the documented behaviour while
@@ -105,7 +114,7 @@ The model holds the reference's start-up as a delay, and its headroom, ``refok``
 comparator's bias as supply levels read on a slow ramp. Below ``VDD_REF_MIN`` its ``vref`` is
 0 V, so its comparator reads "above" there as the transistors' does while the core is off, and
 only ``refok`` holds reset. It does not show how far ``vref`` has come between the core's start
-and ``VDD_REF_MIN``, and its ``refok`` comes 0.6 to 1.6 us earlier after ``en`` than the
+and ``VDD_REF_MIN``, and its ``refok`` comes 1.7 to 2.6 us earlier after ``en`` than the
 transistors'. Its valid time is the settle timer alone, 1 to 3 us shorter than the ``wake``
 bench's figure on transistors, which also holds the logic and the comparator's first decision.
 The records above say that the qualification logic and its timers handle every sequence drawn,

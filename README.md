@@ -88,44 +88,46 @@ Rows that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`.
 
 <!-- results begin -->
-Run: whole sign-off of commit 4c15c28 by `.ci/run` in a fresh clone with an empty HOME, 2026-12-22: SIGNOFF PASS, sign-off 1281 s, CI 1333 s. The Netlist column names the drawn cells that each row's bench ran from their extracted layout, as its cells.spice shows, and otherwise the netlist that the run reported. A sample that gave no figure is void and counts as a miss.
+Run: whole sign-off of commit acc40f5 by `signoff run signoff/leoset.toml` in a fresh clone after `make all`, 2026-12-22: SIGNOFF PASS, about 25 minutes. The Netlist column names the drawn cells that each row's bench ran from their extracted layout, as its cells.spice shows, and otherwise the netlist that the run reported. A sample that gave no figure is void and counts as a miss.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| threshold_fall | 1.385 to 1.535 V | 1.434 (1.434 to 1.482, 20 of 20 samples) | 1.43 (1.43 to 1.479, 20 of 20 samples) | 1.418 (1.418 to 1.47, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
-| threshold_fall_stretch | 1.42 to 1.5 V | 1.434 (1.434 to 1.482, 20 of 20 samples) | 1.43 (1.43 to 1.479, 20 of 20 samples) | 1.418 (1.418 to 1.47, 20 of 20 samples, 2 missed) | extracted threshold_core, other blocks schematic | missed (stretch) |
-| hysteresis | 20 to 65 mV | 44.6 (42.08 to 44.6, 20 of 20 samples) | 44.03 (41.51 to 44.03, 20 of 20 samples) | 47.66 (44.89 to 47.66, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
-| hold_ramp_10us | <= 10 % | 0.004729 | 0.003135 | 0.011 | extracted threshold_core, other blocks schematic | met |
-| hold_ramp_1ms | <= 10 % | 0.007063 | 0.003492 | 0.01201 | extracted threshold_core, other blocks schematic | met |
-| release_delay_10us | 15 to 60 us | 38.88 | 45.07 | 30.61 | extracted threshold_core, other blocks schematic | met |
-| release_delay_1ms | 15 to 60 us | 27.31 | 35.35 | 20.09 | extracted threshold_core, other blocks schematic | met |
-| brownout_response | <= 3 us | 0.7945 | 0.6849 | 1.146 | extracted threshold_core, other blocks schematic | met |
-| wake_valid | <= 25 us | 19.7 | 19.19 | 13 | extracted threshold_core, other blocks schematic | met |
+| threshold_fall | 1.385 to 1.535 V | 1.432 (1.432 to 1.472, 20 of 20 samples) | 1.429 (1.429 to 1.469, 20 of 20 samples) | 1.417 (1.417 to 1.457, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
+| threshold_fall_stretch | 1.42 to 1.5 V | 1.432 (1.432 to 1.472, 20 of 20 samples) | 1.429 (1.429 to 1.469, 20 of 20 samples) | 1.417 (1.417 to 1.457, 20 of 20 samples, 2 missed) | extracted threshold_core, other blocks schematic | missed (stretch) |
+| hysteresis | 20 to 65 mV | 44.39 (42.39 to 44.39, 20 of 20 samples) | 43.77 (41.74 to 43.77, 20 of 20 samples) | 46.9 (44.07 to 46.9, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
+| hold_ramp_10us | <= 10 % | 0.004659 | 0.003138 | 0.01017 | extracted threshold_core, other blocks schematic | met |
+| hold_ramp_1ms | <= 10 % | 0.007035 | 0.00349 | 0.01202 | extracted threshold_core, other blocks schematic | met |
+| release_delay_10us | 15 to 60 us | 38.48 | 43.16 | 30.05 | extracted threshold_core, other blocks schematic | met |
+| release_delay_1ms | 15 to 60 us | 27.63 | 35.02 | 20.22 | extracted threshold_core, other blocks schematic | met |
+| brownout_response | <= 3 us | 0.797 | 0.687 | 1.151 | extracted threshold_core, other blocks schematic | met |
+| wake_valid | <= 25 us | 15.9 | 18.48 | 17.5 | extracted threshold_core, other blocks schematic | met |
 | supply_current | <= 12 uA | 7.926 |  |  | extracted threshold_core, other blocks schematic | met |
 | supply_current_stretch | <= 5 uA | 7.926 |  |  | extracted threshold_core, other blocks schematic | missed (stretch) |
 | function_typical | <= 0 | 0 |  |  | extracted threshold_core, other blocks schematic | met |
 | function | <= 0 | 0 | 0 | 0 | extracted threshold_core, other blocks schematic | met |
-| bandgap_stability | >= 45 deg | 69.03 | 67.33 | 70.21 | schematic | met |
-| bandgap_startup | <= 20 us | 10.27 | 13.65 | 17.19 | schematic | met |
-| model_agreement | <= 10 mV | 0.4316 | 0.5541 | 1.278 | extracted threshold_core, other blocks schematic | met |
+| bandgap_stability | >= 45 deg | 64.13 | 60.59 | 66.49 | schematic | met |
+| bandgap_startup | <= 20 us | 13.27 | 11.27 | 11.64 | schematic | met |
+| model_agreement | <= 10 mV | 0.459 | 0.5849 | 1.278 | extracted threshold_core, other blocks schematic | met |
 | logic_bench | <= 0 | 0 |  |  | configured | met |
 | logic_reset | <= 0 | 0 |  |  | configured | met |
 | logic_routing | <= 0 | 0 |  |  | configured | met |
 | logic_slack_slow | >= 0 ns | 1.867 |  |  | configured | met |
 | logic_slack_fast | >= 0 ns | 0.25 |  |  | configured | met |
-| startup_vref_window | 0.3 to 0.4 V | 0.3599 (0.3537 to 0.3599, 5 of 5 samples) | 0.359 (0.353 to 0.359, 5 of 5 samples) | 0.3585 (0.352 to 0.3585, 5 of 5 samples) | schematic | met |
-| bandgap_stability_samples | >= 45 deg | 66.38 (66.38 to 72.26, 20 of 20 samples) | 63.61 (63.61 to 72.02, 20 of 20 samples) | 68.36 (68.36 to 72.46, 20 of 20 samples) | schematic | met |
-| vref_swing | <= 5 mV | 0.7391 (0.6435 to 0.7391, 20 of 20 samples) | 1.044 (0.7475 to 1.044, 20 of 20 samples) | 0.8479 (0.4531 to 0.8479, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
+| startup_vref_window | 0.3 to 0.4 V | 0.3599 (0.3537 to 0.3599, 5 of 5 samples) | 0.359 (0.3529 to 0.359, 5 of 5 samples) | 0.3585 (0.352 to 0.3585, 5 of 5 samples) | schematic | met |
+| startup_hot | <= 20 us | 16.64 | 18.63 |  | schematic | met |
+| bandgap_stability_samples | >= 45 deg | 61.07 (61.07 to 67.9, 20 of 20 samples) | 56.07 (56.07 to 66.37, 20 of 20 samples) | 64.43 (64.43 to 68.99, 20 of 20 samples) | schematic | met |
+| vref_swing | <= 5 mV | 0.9034 (0.6665 to 0.9034, 20 of 20 samples) | 1.374 (0.7931 to 1.374, 20 of 20 samples) | 0.7629 (0.4605 to 0.7629, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
 | supply_step_no_reset | >= 90 % | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
 | supply_step_refok | >= 90 % | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
-| refok_rise | <= 1.3 V | 0.9563 (0.9172 to 0.9563, 5 of 5 samples) | 1.151 (1.088 to 1.151, 5 of 5 samples) | 0.8049 (0.7883 to 0.8049, 5 of 5 samples) | extracted threshold_core, other blocks schematic | met |
+| refok_rise | <= 1.3 V | 0.928 (0.9063 to 0.928, 5 of 5 samples) | 1.102 (1.086 to 1.102, 5 of 5 samples) | 0.7827 (0.7682 to 0.7827, 5 of 5 samples) | extracted threshold_core, other blocks schematic | met |
 | refok_above_low_supply | <= 10 us | 0 (0 to 0, 5 of 5 samples) | 0 (0 to 0, 5 of 5 samples) | 0 (0 to 0, 5 of 5 samples) | extracted threshold_core, other blocks schematic | met |
-| wake_refok_margin | >= 3 us | 6.062 | 8.607 | 3.362 | extracted threshold_core, other blocks schematic | met |
-| wake_valid_cold | <= 25 us | 16.3 |  | 14.13 | extracted threshold_core, other blocks schematic | met |
+| wake_refok_margin | >= 3 us | 6.276 | 9.184 | 3.884 | extracted threshold_core, other blocks schematic | met |
+| wake_valid_cold | <= 25 us | 17.43 |  | 16.31 | extracted threshold_core, other blocks schematic | met |
+| wake_valid_hot | <= 25 us | 19.71 | 21.54 |  | extracted threshold_core, other blocks schematic | met |
 | wake_kept_released | >= 90 % | 100 | 100 | 100 | extracted threshold_core, other blocks schematic | met |
 | wake_kept_released_cold | >= 90 % | 100 |  | 100 | extracted threshold_core, other blocks schematic | met |
 | wake_kept_released_samples | >= 90 % | 100 (100 to 100, 4 of 4 samples) |  |  | extracted threshold_core, other blocks schematic | met |
-| hold_between_thresholds | <= 10 % | 0.004119 |  |  | extracted threshold_core, other blocks schematic | met |
+| hold_between_thresholds | <= 10 % | 0.003911 |  |  | extracted threshold_core, other blocks schematic | met |
 | model_hysteresis | 20 to 65 mV | 44.97 | 44.97 | 48.03 | extracted threshold_core, other blocks schematic | met |
 | model_release_1ms | 15 to 60 us | 30.26 | 36.82 | 23.87 | extracted threshold_core, other blocks schematic | met |
 <!-- results end -->
