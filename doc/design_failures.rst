@@ -590,10 +590,10 @@ Late valid output at a wake at 125 C
    13.3 us at the three corners, against 10.3 to 17.2 us before.
 
    The model's defaults from the new block runs (``T_REF_START`` 4.29 us against 5.23 us) gave
-   one false release in the wake records at tt where the old ones gave none. Over 60 seeds at tt
-   the count went from 21 to 29, but it follows ``T_REF_START`` without a trend (18 to 29 from
-   3.8 to 6.2 us), so the race in the qualification is caught or missed by where a release falls
-   among a seed's draws, and the change leaves its rate as it was (wake records, "Records").
+   one false release in the wake records at tt where the old ones gave none. Over 60 seeds the
+   count went from 21 to 29 at tt and from 51 to 73 at the three corners together, but at tt it
+   follows ``T_REF_START`` without a trend (wake records, "Records"), so the race in the
+   qualification is caught or missed by where a release falls among a seed's draws.
 
 Comparator's turn-on lifts vref at a wake (open)
    On the extracted core the whole monitor's ``vref`` comes within 1% of its value before sleep

@@ -38,8 +38,7 @@ parameters from block runs on the schematic leaves. The typical run (``make wake
 the model's default parameters, which are those of the model bench at tt rounded to three or four
 digits. The other two use the parameter files that the model bench wrote at ss_cold and ff_hot
 in the whole sign-off of commit acc40f5 (see the design notes, "Real-number model"), passed as
-``PARAMS``. Each run took a few seconds
-and simulated about 4 s of operation.
+``PARAMS``. Each run took a few seconds and simulated about 4 s of operation.
 
 .. list-table::
    :header-rows: 1
@@ -95,13 +94,10 @@ ran out inside the comparator's decision time (0.62 us at tt, 0.54 us at ss_cold
 "below" arrived. This race stands in ``signoff/pending``.
 
 Whether a run catches the race depends on where each release falls among the fixed draws of
-its seed, not on the design. The parameter file of the tt sign-off run, which the defaults only
-round, gives no false release on the same seed. Over 60 seeds (20261221 to 20261280) at tt the
-count was 29 with the parameters of commit acc40f5 and 21 with those of commit 77d7dd7. The
-count follows ``T_REF_START`` alone, and with the other parameters of acc40f5 kept, a
-``T_REF_START`` of 3.8, 4.29, 4.5, 4.8, 5.23, 5.6 and 6.2 us gave 29, 29, 24, 18, 21, 25 and
-22, with no trend. Over the same 60 seeds the three corners together gave 73 with the
-parameters of acc40f5 and 51 with those of 77d7dd7.
+its seed. The parameter file of the tt sign-off run, which the defaults only round, gives no
+false release on the same seed. Over 60 seeds (20261221 to 20261280) at tt, with the other
+parameters kept, a ``T_REF_START`` of 3.8, 4.29, 4.5, 4.8, 5.23, 5.6 and 6.2 us gave 29, 29,
+24, 18, 21, 25 and 22 false releases, with no trend.
 
 At ff_hot the detector trips at 0.67 V on a falling supply, so 169 dips while asleep that
 reached between 0.67 and 0.9 V left ``rst_n`` high. That is the documented behaviour while
