@@ -352,4 +352,4 @@ threshold core, unless the column names another run.
      - At a wake at 1.62 V with ss transistors at 125 C the output was valid after 26.8 us.
      - medium
      - CG of 16 x 16 um, so the loop settles faster at 125 C.
-     - Own rows ``wake_valid_hot`` and ``startup_hot``.
+     - Own rows ``wake_valid_hot``, ``startup_hot`` and ``startup_hot_vref_window``.

@@ -88,7 +88,7 @@ Rows that are not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`.
 
 <!-- results begin -->
-Run: whole sign-off of commit acc40f5 by `signoff run signoff/leoset.toml` in a fresh clone after `make all`, 2026-12-22: SIGNOFF PASS, about 25 minutes. The Netlist column names the drawn cells that each row's bench ran from their extracted layout, as its cells.spice shows, and otherwise the netlist that the run reported. A sample that gave no figure is void and counts as a miss.
+Run: whole sign-off of commit 17d6c79 by `.ci/run` in a fresh clone with an empty HOME, 2026-12-22: SIGNOFF PASS, sign-off 1277 s, CI about 30 minutes. The Netlist column names the drawn cells that each row's bench ran from their extracted layout, as its cells.spice shows, and otherwise the netlist that the run reported. A sample that gave no figure is void and counts as a miss.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -115,6 +115,7 @@ Run: whole sign-off of commit acc40f5 by `signoff run signoff/leoset.toml` in a 
 | logic_slack_fast | >= 0 ns | 0.25 |  |  | configured | met |
 | startup_vref_window | 0.3 to 0.4 V | 0.3599 (0.3537 to 0.3599, 5 of 5 samples) | 0.359 (0.3529 to 0.359, 5 of 5 samples) | 0.3585 (0.352 to 0.3585, 5 of 5 samples) | schematic | met |
 | startup_hot | <= 20 us | 16.64 | 18.63 |  | schematic | met |
+| startup_hot_vref_window | 0.3 to 0.4 V | 0.356 | 0.3567 |  | schematic | met |
 | bandgap_stability_samples | >= 45 deg | 61.07 (61.07 to 67.9, 20 of 20 samples) | 56.07 (56.07 to 66.37, 20 of 20 samples) | 64.43 (64.43 to 68.99, 20 of 20 samples) | schematic | met |
 | vref_swing | <= 5 mV | 0.9034 (0.6665 to 0.9034, 20 of 20 samples) | 1.374 (0.7931 to 1.374, 20 of 20 samples) | 0.7629 (0.4605 to 0.7629, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
 | supply_step_no_reset | >= 90 % | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | 100 (100 to 100, 20 of 20 samples) | extracted threshold_core, other blocks schematic | met |
